@@ -1,0 +1,41 @@
+# ==============================================================================
+# Makefile : builds, tests and signs off the JINSA macro
+# ==============================================================================
+
+PYTHON   ?= python3
+CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+BUILT    := build/generated
+
+.PHONY: all netlists stimulus generated test signoff check clean
+
+all: check
+
+# ------------------------------------------------------------------------------
+# Generated sources
+# ------------------------------------------------------------------------------
+
+netlists:
+	$(PYTHON) -m jinsa.array spice/jinsa_array.spice
+
+stimulus:
+	$(PYTHON) -m jinsa.stimulus bench
+
+generated:
+	mkdir -p $(BUILT)
+	$(PYTHON) -m jinsa.array $(BUILT)/jinsa_array.spice
+	$(PYTHON) -m jinsa.stimulus $(BUILT)
+
+# ------------------------------------------------------------------------------
+# Tests and sign-off
+# ------------------------------------------------------------------------------
+
+test:
+	$(PYTHON) -m pytest -q tests
+
+signoff: generated
+	for config in $(CONFIGS); do signoff run $$config || exit 1; done
+
+check: test signoff
+
+clean:
+	rm -rf build

@@ -1,0 +1,16 @@
+* cos4_window : cos4 window written to all 64 words and read back
+
+.include bench/macro.sp
+.include bench/drive_buffers.sp
+.include bench/cos4_window.stim
+.csparam tstop={tstop}
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+tran 20p $&tstop 0 0.5n
+wrdata waves.txt all
+meas tran near_trip_cells find v(near_trip) at=3n
+.endc
+.end

@@ -1,0 +1,16 @@
+* hold : inputs launched by kit flops on the same clock edge
+
+.include bench/macro.sp
+.include bench/drive_flops.sp
+.include bench/hold.stim
+.csparam tstop={tstop}
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+tran 20p $&tstop 0 0.5n
+wrdata waves.txt all
+meas tran near_trip_cells find v(near_trip) at=3n
+.endc
+.end

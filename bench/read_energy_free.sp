@@ -1,0 +1,16 @@
+* read_energy_free : read energy with the cells left to find their own state
+
+.include bench/macro.sp
+.include bench/drive_buffers.sp
+.include bench/read_energy_free.stim
+.csparam tstop={tstop}
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+tran 20p $&tstop 0 0.5n
+wrdata waves.txt all
+meas tran near_trip_cells find v(near_trip) at=3n
+.endc
+.end

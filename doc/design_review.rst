@@ -1,0 +1,113 @@
+.. ==============================================================================
+.. design_review.rst : review findings of the JINSA plan and their tests
+.. ==============================================================================
+
+JINSA design review
+===================
+
+1 Findings
+----------
+
+The plan was read by reviewers who had only the specification and the plan,
+and who worked concrete cases through it. Each finding below is a fault they
+could show. The plan was fixed before the circuits were drawn, and each fix is
+covered by the test or run named in the last column. A second reading of the
+fixed plan added the cases S1 and S2.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covering test or run
+   * - R1
+     - A read of 0 after a read of 1 at ss_cold or sf_cold. The series NMOS
+       gated by a bitline had to pass a high level and left the gate node
+       near 0.4 V, so the amplifier never decided.
+     - serious
+     - Outputs and gate nodes are held at VDD while SE is low, regeneration
+       pulls down through an NMOS input pair, the series NMOS only pass
+       falling levels, and a PMOS across each completes the latch about
+       100 ps after SE.
+     - Bench sa_decision at all five corners, row sa_full_levels.
+   * - R2
+     - Any die at tt. The trim added parallel starving devices, so code 7
+       was the fastest and the guard moved into failing codes.
+     - serious
+     - Code 0 is fastest, TRIM switches binary-weighted load capacitors, the
+       guard is two codes slower, and both polarities are read at all eight
+       codes with three reject outcomes.
+     - tests/test_trim.py, bench delay_codes (row delay_step_spread), bench
+       trimmed at every corner.
+   * - R3
+     - Any read at tt. SE dropped WLEN and WLEN came back once SE fell, so a
+       read made about ten wordline pulses.
+     - serious
+     - DLY sets an SE latch in jinsa_ctrl that holds SE until CLK falls, and
+       the latched SE gates WLEN.
+     - Figure pulse_faults of cos4_window and trimmed (rows cos4_pulses and
+       trimmed_pulses), bench ctrl_sequence.
+   * - R4
+     - One whole sign-off run on 8 cores came to 45 to 70 minutes.
+     - serious
+     - One bench, trimmed, carries both trimmed rows and steps TRIM between
+       reads. The worst-column reads start from initial states instead of
+       writes.
+     - CPU seconds of every bench from one sign-off run, in the design note
+       on simulation cost.
+   * - R5
+     - ss_cold, worst column. The amplifier's inputs were left out of the
+       bitline capacitance, so the trim step and the guarded differential
+       were too small.
+     - serious
+     - The budget counts 35 fF, the read mux opens at SE, and the wordline
+       falls within 0.3 ns of SE.
+     - Bench trimmed prints the lowest bitline voltage of each read and the
+       delay from SE to the wordline's fall.
+   * - R6
+     - A read at tt with address and data changing. Twelve flops and the
+       clock lines cost more than the first budget.
+     - moderate
+     - The clock and flop line is budgeted at 0.90 pJ of 1.51 pJ.
+     - Bench read_energy prints each block's current beside the total.
+   * - R7
+     - ff_hot with CLK stopped. 256 cells at 2 nA already exceed 0.5 uA.
+     - moderate
+     - 410 nA for the cells and 90 nA for the periphery, with CLK low and EN
+       low.
+     - Bench standby prints each block's current beside the total.
+   * - R8
+     - ss at 125 C, inputs switched just after the edge. The clock buffer
+       delays the flops' clock, so the pins need a hold time.
+     - moderate
+     - See S1, which replaces this fix.
+     - Bench hold.
+   * - R9
+     - Any bench that writes fewer than 64 words. An unwritten cell settles
+       at its trip point and draws about 10 uA.
+     - moderate
+     - Every deck sets every cell with .ic from its stimulus and prints the
+       number of cells within 0.3 V of their trip point at the first edge.
+     - Figure near_trip_cells of every whole-macro bench, and bench
+       read_energy_free, which leaves the .ic out.
+   * - S1
+     - A counter on the same clock at the fast process and 1.32 V changes
+       ADDR about 0.15 ns after the edge, inside the 0.3 ns hold, and every
+       bench changed its inputs 0.5 ns after the edge, so none showed it.
+     - serious
+     - The input flops take CLK straight from the pin, so the pins need no
+       hold beyond the kit flop's own.
+     - Bench hold, with inputs launched by kit flops on the same CLK, at
+       every corner.
+   * - S2
+     - The checkerboard of the plan can reduce to constant data on the
+       sixteen words read, so a read that never fires still scores zero
+       errors.
+     - serious
+     - The words hold 0101 in even rows and 1010 in odd rows, then the
+       inverse read from the top row down, so every output moves on every
+       read.
+     - tests/test_stimulus.py, bench trimmed.

@@ -1,0 +1,93 @@
+# ==============================================================================
+# test_stimulus.py : pin waveforms and expected reads
+# ==============================================================================
+
+import pytest
+
+from jinsa import stimulus, window
+from jinsa.stimulus import PERIOD, FIRST_EDGE, INPUT_DELAY, Cycle, Stimulus
+
+
+def test_inputs_change_after_the_edge_before():
+    pattern = Stimulus("t", [Cycle(), Cycle("read", 5), Cycle("read", 6)])
+    points = pattern.waveform("addr0")
+    rising = [time for (time, level), (_, after) in zip(points, points[1:]) if level == 0 and after == 1]
+    assert rising == [pytest.approx(FIRST_EDGE + INPUT_DELAY)]
+    falling = [time for (time, level), (_, after) in zip(points, points[1:]) if level == 1 and after == 0]
+    assert falling == [pytest.approx(FIRST_EDGE + PERIOD + INPUT_DELAY)]
+
+
+def test_clock_rises_at_each_edge():
+    pattern = Stimulus("t", [Cycle(), Cycle()])
+    points = pattern.waveform("clk")
+    assert points[1] == (pytest.approx(FIRST_EDGE), 0)
+    assert points[2][1] == 1
+    assert points[5] == (pytest.approx(FIRST_EDGE + PERIOD), 0)
+
+
+def test_trim_moves_in_the_low_half():
+    pattern = Stimulus("t", [Cycle(trim=0), Cycle(trim=1)])
+    (_, first), (time, before), (_, after) = pattern.waveform("trim0")
+    assert (first, before, after) == (0, 0, 1)
+    assert time == pytest.approx(FIRST_EDGE + PERIOD / 2 + INPUT_DELAY)
+
+
+def test_expected_read_follows_the_write():
+    pattern = Stimulus("t", [Cycle("write", 37, 0b1010), Cycle("read", 37), Cycle("read", 36)])
+    reads = pattern.expectations()
+    assert [read["data"] for read in reads] == [0b1010, 0]
+    assert reads[0]["sample"] == pytest.approx(FIRST_EDGE + 2 * PERIOD - stimulus.SAMPLE_LEAD)
+
+
+def test_cos4_starts_inverted_and_reads_the_window():
+    pattern = stimulus.cos4_window()
+    words = window.words()
+    assert [read["data"] for read in pattern.expectations()] == words
+    assert pattern.state[8][4 * 3 + 0] == 0          # word 32 holds 1111, so its cells start at 0
+    assert len(pattern.cycles) == 130
+
+
+def test_every_checkerboard_read_moves_every_output():
+    reads = [read for read in stimulus.checkerboard(2).expectations() if read["tag"] == "checkerboard"]
+    assert len(reads) == 32
+    assert {read["address"] >> 2 for read in reads} == set(range(16))
+    for before, after in zip(reads, reads[1:]):
+        assert before["data"] ^ after["data"] == 0b1111
+
+
+def test_worst_columns_hold_one_cell_against_fifteen():
+    state = stimulus.worst_columns()
+    for bit in range(4):
+        zero = [state[r][4 * bit] for r in range(16)]
+        one = [state[r][4 * bit + 1] for r in range(16)]
+        assert zero == [0] + [1] * 15
+        assert one == [1] + [0] * 15
+
+
+def test_trim_search_alternates_polarity():
+    reads = stimulus.trim_search().expectations()
+    assert [read["trim"] for read in reads] == [code for code in range(8) for _ in (0, 1)]
+    assert [read["data"] for read in reads] == [0, 15] * 8
+
+
+def test_free_state_writes_no_initial_condition():
+    assert ".ic" not in stimulus.read_energy_free().spice()
+    assert stimulus.read_energy().spice().count(".ic") == 256 + 17 + 4
+
+
+def test_launched_inputs_are_set_up_a_cycle_ahead():
+    pattern = Stimulus("t", [Cycle(), Cycle("read", 1), Cycle("read", 0), Cycle()], launched=True)
+    points = pattern.waveform("addr0")
+    assert points[0] == (0.0, 1)
+    (time, before), (_, after) = points[1:3]
+    assert (before, after) == (1, 0)
+    assert time == pytest.approx(FIRST_EDGE + PERIOD / 2 + INPUT_DELAY)
+    assert "VRESET" in pattern.spice()
+
+
+def test_hold_moves_every_address_bit():
+    reads = stimulus.hold().expectations()
+    assert len({read["data"] for read in reads}) == 4
+    for before, after in zip(reads, reads[1:]):
+        assert bin(before["address"] ^ after["address"]).count("1") >= 3
+        assert bin(before["data"] ^ after["data"]).count("1") >= 2
