@@ -6,7 +6,7 @@ PYTHON   ?= python3
 CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BUILT    := build/generated
 
-.PHONY: all netlists stimulus generated test signoff check clean
+.PHONY: all netlists stimulus generated test signoff check plots clean
 
 all: check
 
@@ -36,6 +36,10 @@ signoff: generated
 	for config in $(CONFIGS); do signoff run $$config || exit 1; done
 
 check: test signoff
+
+# Datasheet figures, from the last sign-off run
+plots:
+	$(PYTHON) -m jinsa.plots doc
 
 clean:
 	rm -rf build

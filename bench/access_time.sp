@@ -1,4 +1,6 @@
-* access_time : clock-to-data access time of reads at code 7
+* ==============================================================================
+* access_time.sp : clock-to-data access time of reads at code 7
+* ==============================================================================
 
 .include bench/macro.sp
 .include bench/drive_buffers.sp

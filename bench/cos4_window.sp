@@ -1,4 +1,6 @@
-* cos4_window : cos4 window written to all 64 words and read back
+* ==============================================================================
+* cos4_window.sp : cos4 window written to all 64 words and read back
+* ==============================================================================
 
 .include bench/macro.sp
 .include bench/drive_buffers.sp

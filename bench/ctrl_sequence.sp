@@ -1,4 +1,6 @@
-* ctrl_sequence : jinsa_ctrl and jinsa_delay through read, write, idle, read
+* ==============================================================================
+* ctrl_sequence.sp : jinsa_ctrl and jinsa_delay through read, write, idle, read
+* ==============================================================================
 
 .include spice/jinsa_delay.spice
 .include spice/jinsa_ctrl.spice

@@ -1,4 +1,6 @@
-* delay_codes : jinsa_delay at its eight trim codes
+* ==============================================================================
+* delay_codes.sp : jinsa_delay at its eight trim codes
+* ==============================================================================
 
 .include spice/jinsa_delay.spice
 

@@ -1,4 +1,6 @@
+* ==============================================================================
 * drive_buffers.sp : inputs through kit buffers
+* ==============================================================================
 
 * ------------------------------------------------------------------------------
 * Input drivers

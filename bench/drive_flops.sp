@@ -1,4 +1,6 @@
+* ==============================================================================
 * drive_flops.sp : inputs launched by kit flops on the same clock
+* ==============================================================================
 
 * ------------------------------------------------------------------------------
 * Input drivers

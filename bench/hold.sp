@@ -1,4 +1,6 @@
-* hold : inputs launched by kit flops on the same clock edge
+* ==============================================================================
+* hold.sp : inputs launched by kit flops on the same clock edge
+* ==============================================================================
 
 .include bench/macro.sp
 .include bench/drive_flops.sp

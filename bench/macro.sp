@@ -1,4 +1,6 @@
+* ==============================================================================
 * macro.sp : JINSA with its supplies and kit flop loads
+* ==============================================================================
 
 .include spice/jinsa_array.spice
 .include spice/jinsa_rowdec.spice

@@ -1,4 +1,6 @@
-* read_energy : supply energy of one read cycle
+* ==============================================================================
+* read_energy.sp : supply energy of one read cycle
+* ==============================================================================
 
 .include bench/macro.sp
 .include bench/drive_buffers.sp

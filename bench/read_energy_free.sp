@@ -1,4 +1,6 @@
-* read_energy_free : read energy with the cells left to find their own state
+* ==============================================================================
+* read_energy_free.sp : read energy with the cells left to find their own state
+* ==============================================================================
 
 .include bench/macro.sp
 .include bench/drive_buffers.sp

@@ -1,8 +1,7 @@
-* sa_decision : jinsa_sa decisions, each right after the opposite one
-
 * ==============================================================================
 * sa_decision.sp : sense amplifier decisions at 10, 80 and 250 mV
 * ==============================================================================
+
 * Nine reads, 3 ns apart. Each read sets one input at VDD and the other at
 * VDD minus 10, 80 or 250 mV, with the opposite data of the read before. A
 * read passes when both outputs are within 10% of the rails 250 ps after SE

@@ -1,8 +1,7 @@
-* slice_write : writes of both data values into a loaded column of jinsa_slice
-
 * ==============================================================================
 * slice_write.sp : write and bitline restore of one column
 * ==============================================================================
+
 * Columns 0 and 1 carry four cells each, the pass-gate junctions of twelve
 * more and their wire. Two 6 ns cycles write 1 and then 0 into the cell of
 * column 0 on WL0, while the cell of column 1 on the same wordline reads onto

@@ -1,4 +1,6 @@
-* standby : supply current with the clock stopped
+* ==============================================================================
+* standby.sp : supply current with the clock stopped
+* ==============================================================================
 
 .include bench/macro.sp
 .include bench/drive_buffers.sp

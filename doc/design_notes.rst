@@ -78,9 +78,9 @@ The first whole-macro run of access_time at tt and -40 C took 273 s of CPU
 for six cycles. The load of the PSP devices took 95% of the analysis time,
 and the default sparse solver with a relative tolerance of 1e-4 doubled the
 number of iterations. The configuration now runs ngspice with KLU and its
-default relative tolerance, which took the same deck to 102 s. Every
-whole-macro bench reads without error under these settings. The counter of cells near their trip point, a behavioural
-source that reads 512 nodes, costs 4% of that with KLU and 37% without it.
+default relative tolerance, which took the same deck to 102 s. The counter
+of cells near their trip point, a behavioural source that reads 512 nodes,
+costs 4% of that with KLU and 37% without it.
 
 7 Cell leakage against the standby budget
 -----------------------------------------
@@ -91,3 +91,30 @@ sg13_lv_nmos the leakage rises with channel length (2.2 nA at 0.13 um and
 leaks more than a 0.2 um one, so the cell keeps minimum length, a 0.2 um
 pass gate and a 0.3 um pull-down. The stretch row standby_leakage stays
 open (bench standby).
+
+8 Trim steps spread by 23% at ff_hot
+------------------------------------
+
+Once the row decoder's driver was widened (note 5), the replica wordline in
+the delay line followed it, and the spread of the eight trim steps rose to
+23% at ff_hot. DLY was pulled up by a 2 um PMOS from the slowly falling
+starved node, so its own edge took part of each step. The PMOS is now 4 um,
+and the unit capacitor was cut from about 10 fF to 7 fF, which shortens code
+2 at tt from 224 ps to 201 ps. The spread is now at most 18% over the five
+corners (row delay_step_spread, bench delay_codes).
+
+9 Read energy over 2 pJ
+-----------------------
+
+The first whole-macro read at tt took 1.99 pJ, and 2.05 pJ once the row
+decoder was widened (note 5). Over one read cycle the control block takes
+0.98 pJ, the slices 0.82 pJ, the delay line 0.15 pJ and the row decoder
+0.08 pJ, against the plan's 0.90 pJ for clock, flops and control and 0.05 pJ
+for the delay line. Thirteen kit flops take about 0.26 pJ of the control
+block's share. The unselected bitlines discharge almost fully in the 480 ps
+wordline pulse, so a shorter delay saves little: code 0 takes 1.99 pJ and
+code 7 2.14 pJ. A narrower WLEN input in the row decoder, a larger driver
+NMOS that only the selected row sees, and the smaller trim capacitor brought
+the read to 2.04 pJ. Dropping the reset of the amplifier's drain nodes gave
+2.00 pJ but raised the offset sigma to 11.5 mV and made two wrong decisions
+at ss_cold, so it was not kept. The row read_energy stays open.

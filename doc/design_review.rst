@@ -78,7 +78,9 @@ fixed plan added the cases S1 and S2.
      - moderate
      - 410 nA for the cells and 90 nA for the periphery, with CLK low and EN
        low.
-     - Bench standby prints each block's current beside the total.
+     - Bench standby prints each block's current beside the total, each
+       from its own supply source in one run. The blocks were not run
+       alone.
    * - R8
      - ss at 125 C, inputs switched just after the edge. The clock buffer
        delays the flops' clock, so the pins need a hold time.
@@ -92,7 +94,8 @@ fixed plan added the cases S1 and S2.
      - Every deck sets every cell with .ic from its stimulus and prints the
        number of cells within 0.3 V of their trip point at the first edge.
      - Figure near_trip_cells of every whole-macro bench, and bench
-       read_energy_free, which leaves the .ic out.
+       read_energy_free, which leaves the .ic out and finds all 256 cells
+       near their trip point and 5 bit errors.
    * - S1
      - A counter on the same clock at the fast process and 1.32 V changes
        ADDR about 0.15 ns after the edge, inside the 0.3 ns hold, and every

@@ -12,7 +12,7 @@
 .subckt jinsa_delay_unit NODE SELECT SELECT_B VDD VSS
 XSP NODE SELECT_B LOAD VDD sg13_lv_pmos w=2.00u l=0.13u ng=4   $ fingers keep the drain on the node small
 XSN NODE SELECT   LOAD VSS sg13_lv_nmos w=0.60u l=0.13u ng=1
-XC  VSS  LOAD     VSS  VSS sg13_lv_nmos w=1.45u l=0.50u ng=1   $ about 10 fF, one 42 ps step at tt
+XC  VSS  LOAD     VSS  VSS sg13_lv_nmos w=1.10u l=0.50u ng=1   $ about 7 fF, one 33 ps step at tt
 .ends jinsa_delay_unit
 
 * ------------------------------------------------------------------------------
@@ -25,10 +25,10 @@ XC  VSS  LOAD     VSS  VSS sg13_lv_nmos w=1.45u l=0.50u ng=1   $ about 10 fF, on
 XRN3 REPLICA_B WLEN N2  VSS sg13_lv_nmos w=0.90u l=0.13u ng=1   $ the row decoder's NAND3, WLEN nearest the output
 XRN2 N2        VDD  N1  VSS sg13_lv_nmos w=0.90u l=0.13u ng=1
 XRN1 N1        VDD  VSS VSS sg13_lv_nmos w=0.90u l=0.13u ng=1
-XRP3 REPLICA_B WLEN VDD VDD sg13_lv_pmos w=1.20u l=0.13u ng=1
+XRP3 REPLICA_B WLEN VDD VDD sg13_lv_pmos w=0.90u l=0.13u ng=1
 XRP2 REPLICA_B VDD  VDD VDD sg13_lv_pmos w=0.45u l=0.13u ng=1
 XRP1 REPLICA_B VDD  VDD VDD sg13_lv_pmos w=0.45u l=0.13u ng=1
-XRND REPLICA_WL REPLICA_B VSS VSS sg13_lv_nmos w=1.00u l=0.13u ng=1
+XRND REPLICA_WL REPLICA_B VSS VSS sg13_lv_nmos w=1.50u l=0.13u ng=1
 XRPD REPLICA_WL REPLICA_B VDD VDD sg13_lv_pmos w=1.50u l=0.13u ng=1
 
 * replica wordline load
@@ -82,7 +82,7 @@ XSN FOOT    REPLICA_WL VSS  VSS sg13_lv_nmos w=2.00u l=0.13u ng=1   $ wide, so t
 * wordline has fallen. In between it floats low.
 XWP WORDLINE_B REPLICA_WL VDD VDD sg13_lv_pmos w=0.50u l=0.13u ng=1
 XWN WORDLINE_B REPLICA_WL VSS VSS sg13_lv_nmos w=0.30u l=0.13u ng=1
-XDP DLY        STARVED    VDD VDD sg13_lv_pmos w=2.00u l=0.13u ng=1
+XDP DLY        STARVED    VDD VDD sg13_lv_pmos w=4.00u l=0.13u ng=2
 XDN DLY        WORDLINE_B VSS VSS sg13_lv_nmos w=0.50u l=0.13u ng=1
 
 * trim select

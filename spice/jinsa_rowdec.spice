@@ -28,8 +28,8 @@ XN2 N2 HIGH N1  VSS sg13_lv_nmos w=0.90u l=0.13u ng=1
 XN3 WB WLEN N2  VSS sg13_lv_nmos w=0.90u l=0.13u ng=1
 XP1 WB LOW  VDD VDD sg13_lv_pmos w=0.45u l=0.13u ng=1
 XP2 WB HIGH VDD VDD sg13_lv_pmos w=0.45u l=0.13u ng=1
-XP3 WB WLEN VDD VDD sg13_lv_pmos w=1.20u l=0.13u ng=1   $ wordline falls within 0.3 ns of SE at ss_cold
-XND WL WB   VSS VSS sg13_lv_nmos w=1.00u l=0.13u ng=1   $ 25 fF down in 100 ps, closes the row soon after SE
+XP3 WB WLEN VDD VDD sg13_lv_pmos w=0.90u l=0.13u ng=1   $ wordline falls within 0.3 ns of SE at ss_cold
+XND WL WB   VSS VSS sg13_lv_nmos w=1.50u l=0.13u ng=1   $ closes the row soon after SE, only one row loads WB
 XPD WL WB   VDD VDD sg13_lv_pmos w=1.50u l=0.13u ng=1   $ 10-90% rise in 150 ps into 25 fF at ss_cold
 .ends jinsa_rowdec_driver
 
