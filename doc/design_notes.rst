@@ -11,7 +11,7 @@ cause, the fix and the run that showed it. Figures come from the schematic.
 1 Sense amplifier stalled near mid-rail
 ---------------------------------------
 
-The amplifier in the form of the plan, section 3, reached each NMOS and PMOS
+The amplifier in the form of JINSA architecture, section 3, reached each NMOS and PMOS
 gate of the latch through a series NMOS gated by a bitline. About 190 sizings
 were tried in block runs of jinsa_sa. The best reached full levels 372 ps
 after SE at tt with 80 mV on the bitlines, 791 ps at ss_cold, and never at
@@ -64,12 +64,15 @@ between codes, and was widened to 1 um (bench delay_codes).
 -----------------------------
 
 WLEN was first dropped through SE and an inverter into a kit NAND4, and the
-wordline fell 375 ps after SE at tt. WLEN is now a transistor NAND4 taken
-down directly by the SE latch node. The row decoder's NAND3 pulled its output
-up through a 0.45 um PMOS, which left the wordline falling 410 ps after SE at
-ss_cold. The PMOS on WLEN was widened to 1.2 um and the driver's NMOS to
-1 um, in the row decoder and in the delay line's replica alike (row
-wordline_after_se, bench trimmed).
+wordline fell 375 ps after SE at tt. WLEN is now a transistor NAND4 taken down
+directly by the SE latch node. The row decoder's NAND3 pulled its output up
+through a 0.45 um PMOS, which left the wordline falling 410 ps after SE at
+ss_cold in bench ctrl_sequence. The PMOS on WLEN was widened to 0.9 um and the
+driver's NMOS to 1.5 um, in the row decoder and in the delay line's replica
+alike, and the wordline now falls 243 ps after SE at ss_cold (row
+wordline_after_se, bench trimmed). Only the selected row's driver sees the
+wider NMOS, while all sixteen WLEN inputs load WLEN, which is why the PMOS
+stayed narrower (note 9).
 
 6 Whole-macro runs took 45 s of CPU a cycle
 -------------------------------------------
@@ -85,7 +88,7 @@ costs 4% of that with KLU and 37% without it.
 7 Cell leakage against the standby budget
 -----------------------------------------
 
-A minimum cell leaks 6.7 nA at ff_hot, against the plan's 1.6 nA. In
+A minimum cell leaks 6.7 nA at ff_hot, against the 1.6 nA budget of JINSA architecture, section 5. In
 sg13_lv_nmos the leakage rises with channel length (2.2 nA at 0.13 um and
 18.7 nA at 0.5 um for a 0.15 um device at ff and 125 C), and a 0.15 um device
 leaks more than a 0.2 um one, so the cell keeps minimum length, a 0.2 um
@@ -109,12 +112,12 @@ corners (row delay_step_spread, bench delay_codes).
 The first whole-macro read at tt took 1.99 pJ, and 2.05 pJ once the row
 decoder was widened (note 5). Over one read cycle the control block takes
 0.98 pJ, the slices 0.82 pJ, the delay line 0.15 pJ and the row decoder
-0.08 pJ, against the plan's 0.90 pJ for clock, flops and control and 0.05 pJ
+0.08 pJ, against the budget of JINSA architecture, section 5, of 0.90 pJ for clock, flops and control and 0.05 pJ
 for the delay line. Thirteen kit flops take about 0.26 pJ of the control
 block's share. The unselected bitlines discharge almost fully in the 480 ps
 wordline pulse, so a shorter delay saves little: code 0 takes 1.99 pJ and
-code 7 2.14 pJ. A narrower WLEN input in the row decoder, a larger driver
-NMOS that only the selected row sees, and the smaller trim capacitor brought
-the read to 2.04 pJ. Dropping the reset of the amplifier's drain nodes gave
+code 7 2.14 pJ. Narrowing the row decoder's WLEN PMOS from 1.2 um to
+0.9 um, widening the driver NMOS that only the selected row sees, and the
+smaller trim capacitor brought the read to 2.04 pJ. Dropping the reset of the amplifier's drain nodes gave
 2.00 pJ but raised the offset sigma to 11.5 mV and made two wrong decisions
 at ss_cold, so it was not kept. The row read_energy stays open.

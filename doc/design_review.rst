@@ -8,11 +8,11 @@ JINSA design review
 1 Findings
 ----------
 
-The plan was read by reviewers who had only the specification and the plan,
-and who worked concrete cases through it. Each finding below is a fault they
-could show. The plan was fixed before the circuits were drawn, and each fix is
-covered by the test or run named in the last column. A second reading of the
-fixed plan added the cases S1 and S2.
+The plan, JINSA architecture, was read by reviewers who had only the
+specification and the plan, and who worked concrete cases through it. Each
+finding below is a fault they could show. The plan was fixed before the
+circuits were drawn, and each fix is covered by the test or run named in the
+last column. A second reading of the fixed plan added the cases S1 and S2.
 
 .. list-table::
    :header-rows: 1

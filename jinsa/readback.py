@@ -81,12 +81,13 @@ def analyse(waves, summary, vdd):
     wordline_rise = np.sort(np.concatenate([crossings(time, w, half, True) for w in wordline]))
     wordline_fall = np.sort(np.concatenate([crossings(time, w, half, False) for w in wordline]))
 
-    pulse_faults = 0
+    pulse_faults, pulses = 0, {}
     for k, cycle in enumerate(summary["cycles"]):
         edge = summary["first_edge"] + k * period
         start, stop = edge, edge + period
         wanted_wordlines = 0 if cycle["op"] == "idle" else 1
         wanted_se = 1 if cycle["op"] == "read" else 0
+        pulses[k] = (count(wordline_rise, start, start + period / 2), count(se_rise, start, start + period / 2))
         pulse_faults += abs(count(wordline_rise, start, stop) - wanted_wordlines)
         pulse_faults += abs(count(se_rise, start, stop) - wanted_se)
 
@@ -119,6 +120,7 @@ def analyse(waves, summary, vdd):
         lag = float(fallen[0] - fired[0]) if len(fired) and len(fallen) else float("nan")
         rows.append({"cycle": read["cycle"], "address": read["address"], "trim": read["trim"], "tag": read["tag"],
                      "expected": read["data"], "read": got, "errors": wrong, "bitline_low_v": lowest,
+                     "wordline_pulses": pulses[read["cycle"]][0], "se_pulses": pulses[read["cycle"]][1],
                      "se_to_wordline_fall_ps": 1e12 * lag})
 
     lags = [row["se_to_wordline_fall_ps"] for row in rows]
@@ -154,9 +156,10 @@ def supply(waves, start, stop):
 
 
 def report(figures, rows, out=sys.stdout):
-    print("cycle address trim expected read bitline_low_V se_to_wordline_fall_ps", file=out)
+    print("cycle address trim expected read wordline_pulses se_pulses bitline_low_V se_to_wordline_fall_ps", file=out)
     for row in rows:
         print(f"{row['cycle']:5d} {row['address']:7d} {row['trim']:4d} {row['expected']:8x} {row['read']:4x} "
+              f"{row['wordline_pulses']:15d} {row['se_pulses']:9d} "
               f"{row['bitline_low_v']:13.3f} {row['se_to_wordline_fall_ps']:22.1f}", file=out)
     for name, value in figures.items():
         print(f"{name} = {value:.6g}", file=out)

@@ -107,6 +107,12 @@ def test_second_wordline_pulse_in_a_read_is_a_fault():
     assert figures["pulse_faults"] == 1
 
 
+def test_pulses_are_counted_for_each_read():
+    pattern, summary = summary_of(CYCLES)
+    _, rows = readback.analyse(macro(pattern, extra_wordline=pattern.edge(3) + 5e-9), summary, VDD)
+    assert [(row["wordline_pulses"], row["se_pulses"]) for row in rows] == [(1, 1), (2, 1), (1, 1)]
+
+
 def test_se_to_wordline_fall():
     pattern, summary = summary_of(CYCLES)
     figures, rows = readback.analyse(macro(pattern), summary, VDD)

@@ -80,8 +80,8 @@ slice only, because the slice is not drawn yet.
 
 The first twelve lines hold the specification's rows, the rest the design's. The
 run ends SIGNOFF OPEN, because every row it misses stands in signoff/pending
-with its reason. The sense amplifier departs from the plan's form, as the
-first design note explains, and it misses its full-level target.
+with its reason. The sense amplifier departs from the form of JINSA architecture, section 3,
+as the first design note explains, and it misses its full-level target.
 
 ## 3 Set-up
 
