@@ -82,7 +82,7 @@ XSN FOOT    REPLICA_WL VSS  VSS sg13_lv_nmos w=2.00u l=0.13u ng=1   $ wide, so t
 * wordline has fallen. In between it floats low.
 XWP WORDLINE_B REPLICA_WL VDD VDD sg13_lv_pmos w=0.50u l=0.13u ng=1
 XWN WORDLINE_B REPLICA_WL VSS VSS sg13_lv_nmos w=0.30u l=0.13u ng=1
-XDP DLY        STARVED    VDD VDD sg13_lv_pmos w=4.00u l=0.13u ng=2
+XDP DLY        STARVED    VDD VDD sg13_lv_pmos w=4.00u l=0.13u ng=2   $ sharp DLY edge, so the latch adds no code-dependent delay
 XDN DLY        WORDLINE_B VSS VSS sg13_lv_nmos w=0.50u l=0.13u ng=1
 
 * trim select
