@@ -89,13 +89,13 @@ XCDOUT dout vss cparasitic c=20f   $ kit flop and 15 fF of wire
 + v(xcell2.q)={vdd} v(xcell2.qb)=0 v(xcell3.q)={vdd} v(xcell3.qb)=0
 + v(xhalf0.q)=0 v(xhalf0.qb)={vdd} v(xhalf1.q)={vdd} v(xhalf1.qb)=0
 + v(xhalf2.q)={vdd} v(xhalf2.qb)=0 v(xhalf3.q)={vdd} v(xhalf3.qb)=0
-+ v(xslice.xdout.q)={vdd} v(xslice.xdout.qb)=0 v(dout)={vdd}
++ v(xslice.latch)={vdd} v(xslice.latch_b)=0 v(dout)={vdd}
 + v(xslice.out)={vdd} v(xslice.outb)={vdd}
 
 .control
 set num_threads=1
 save v(vdd) v(write) v(pre_n) v(bl0) v(blb0) v(bl1) v(xhalf0.q) v(dout) v(xcell0.q) v(xslice.in) v(xslice.inb)
-tran 5p 13n 0 20p
+tran 5p 13.1n 0 20p
 
 * ------------------------------------------------------------------------------
 * Writes and restores

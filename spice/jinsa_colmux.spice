@@ -67,33 +67,33 @@ XEQIN   IN      PRE_N   INB     VDD     sg13_lv_pmos w=0.30u l=0.13u ng=1   $ re
 * ------------------------------------------------------------------------------
 * WSEL = YSEL and WRITE, as a NAND and an inverter.
 
-XWS0N1  WSB0    YSEL0   WSM0    VSS     sg13_lv_nmos w=0.40u l=0.13u ng=1
-XWS0N2  WSM0    WRITE   VSS     VSS     sg13_lv_nmos w=0.40u l=0.13u ng=1
-XWS0P1  WSB0    YSEL0   VDD     VDD     sg13_lv_pmos w=0.40u l=0.13u ng=1
-XWS0P2  WSB0    WRITE   VDD     VDD     sg13_lv_pmos w=0.40u l=0.13u ng=1
-XWS0IN  WSEL0   WSB0    VSS     VSS     sg13_lv_nmos w=0.40u l=0.13u ng=1
-XWS0IP  WSEL0   WSB0    VDD     VDD     sg13_lv_pmos w=1.0u  l=0.13u ng=1   $ raises two 1.5 um mux gates in 50 ps
+XWS0N1  WSB0    YSEL0   WSM0    VSS     sg13_lv_nmos w=0.80u l=0.13u ng=1
+XWS0N2  WSM0    WRITE   VSS     VSS     sg13_lv_nmos w=0.80u l=0.13u ng=1
+XWS0P1  WSB0    YSEL0   VDD     VDD     sg13_lv_pmos w=0.80u l=0.13u ng=1
+XWS0P2  WSB0    WRITE   VDD     VDD     sg13_lv_pmos w=0.80u l=0.13u ng=1
+XWS0IN  WSEL0   WSB0    VSS     VSS     sg13_lv_nmos w=0.80u l=0.13u ng=1
+XWS0IP  WSEL0   WSB0    VDD     VDD     sg13_lv_pmos w=2.0u  l=0.13u ng=1   $ two 1.5 um mux gates and 10 fF of drawn wire in 50 ps
 
-XWS1N1  WSB1    YSEL1   WSM1    VSS     sg13_lv_nmos w=0.40u l=0.13u ng=1
-XWS1N2  WSM1    WRITE   VSS     VSS     sg13_lv_nmos w=0.40u l=0.13u ng=1
-XWS1P1  WSB1    YSEL1   VDD     VDD     sg13_lv_pmos w=0.40u l=0.13u ng=1
-XWS1P2  WSB1    WRITE   VDD     VDD     sg13_lv_pmos w=0.40u l=0.13u ng=1
-XWS1IN  WSEL1   WSB1    VSS     VSS     sg13_lv_nmos w=0.40u l=0.13u ng=1
-XWS1IP  WSEL1   WSB1    VDD     VDD     sg13_lv_pmos w=1.0u  l=0.13u ng=1
+XWS1N1  WSB1    YSEL1   WSM1    VSS     sg13_lv_nmos w=0.80u l=0.13u ng=1
+XWS1N2  WSM1    WRITE   VSS     VSS     sg13_lv_nmos w=0.80u l=0.13u ng=1
+XWS1P1  WSB1    YSEL1   VDD     VDD     sg13_lv_pmos w=0.80u l=0.13u ng=1
+XWS1P2  WSB1    WRITE   VDD     VDD     sg13_lv_pmos w=0.80u l=0.13u ng=1
+XWS1IN  WSEL1   WSB1    VSS     VSS     sg13_lv_nmos w=0.80u l=0.13u ng=1
+XWS1IP  WSEL1   WSB1    VDD     VDD     sg13_lv_pmos w=2.0u  l=0.13u ng=1
 
-XWS2N1  WSB2    YSEL2   WSM2    VSS     sg13_lv_nmos w=0.40u l=0.13u ng=1
-XWS2N2  WSM2    WRITE   VSS     VSS     sg13_lv_nmos w=0.40u l=0.13u ng=1
-XWS2P1  WSB2    YSEL2   VDD     VDD     sg13_lv_pmos w=0.40u l=0.13u ng=1
-XWS2P2  WSB2    WRITE   VDD     VDD     sg13_lv_pmos w=0.40u l=0.13u ng=1
-XWS2IN  WSEL2   WSB2    VSS     VSS     sg13_lv_nmos w=0.40u l=0.13u ng=1
-XWS2IP  WSEL2   WSB2    VDD     VDD     sg13_lv_pmos w=1.0u  l=0.13u ng=1
+XWS2N1  WSB2    YSEL2   WSM2    VSS     sg13_lv_nmos w=0.80u l=0.13u ng=1
+XWS2N2  WSM2    WRITE   VSS     VSS     sg13_lv_nmos w=0.80u l=0.13u ng=1
+XWS2P1  WSB2    YSEL2   VDD     VDD     sg13_lv_pmos w=0.80u l=0.13u ng=1
+XWS2P2  WSB2    WRITE   VDD     VDD     sg13_lv_pmos w=0.80u l=0.13u ng=1
+XWS2IN  WSEL2   WSB2    VSS     VSS     sg13_lv_nmos w=0.80u l=0.13u ng=1
+XWS2IP  WSEL2   WSB2    VDD     VDD     sg13_lv_pmos w=2.0u  l=0.13u ng=1
 
-XWS3N1  WSB3    YSEL3   WSM3    VSS     sg13_lv_nmos w=0.40u l=0.13u ng=1
-XWS3N2  WSM3    WRITE   VSS     VSS     sg13_lv_nmos w=0.40u l=0.13u ng=1
-XWS3P1  WSB3    YSEL3   VDD     VDD     sg13_lv_pmos w=0.40u l=0.13u ng=1
-XWS3P2  WSB3    WRITE   VDD     VDD     sg13_lv_pmos w=0.40u l=0.13u ng=1
-XWS3IN  WSEL3   WSB3    VSS     VSS     sg13_lv_nmos w=0.40u l=0.13u ng=1
-XWS3IP  WSEL3   WSB3    VDD     VDD     sg13_lv_pmos w=1.0u  l=0.13u ng=1
+XWS3N1  WSB3    YSEL3   WSM3    VSS     sg13_lv_nmos w=0.80u l=0.13u ng=1
+XWS3N2  WSM3    WRITE   VSS     VSS     sg13_lv_nmos w=0.80u l=0.13u ng=1
+XWS3P1  WSB3    YSEL3   VDD     VDD     sg13_lv_pmos w=0.80u l=0.13u ng=1
+XWS3P2  WSB3    WRITE   VDD     VDD     sg13_lv_pmos w=0.80u l=0.13u ng=1
+XWS3IN  WSEL3   WSB3    VSS     VSS     sg13_lv_nmos w=0.80u l=0.13u ng=1
+XWS3IP  WSEL3   WSB3    VDD     VDD     sg13_lv_pmos w=2.0u  l=0.13u ng=1
 
 * ------------------------------------------------------------------------------
 * Write mux
@@ -113,32 +113,13 @@ XMWB3   BLB3    WSEL3   WDB     VSS     sg13_lv_nmos w=1.5u  l=0.13u ng=1
 * ------------------------------------------------------------------------------
 * WD follows D and WDB its complement, both full swing at all times.
 
-XDIN    DB1     D       VSS     VSS     sg13_lv_nmos w=0.30u l=0.13u ng=1   $ small load on the D wire
-XDIP    DB1     D       VDD     VDD     sg13_lv_pmos w=0.60u l=0.13u ng=1
-XDBN    D2      DB1     VSS     VSS     sg13_lv_nmos w=0.30u l=0.13u ng=1
-XDBP    D2      DB1     VDD     VDD     sg13_lv_pmos w=0.60u l=0.13u ng=1
+XDIN    DB1     D       VSS     VSS     sg13_lv_nmos w=0.60u l=0.13u ng=1   $ drives the 2 um XWDN gate and the drawn DB1 wire
+XDIP    DB1     D       VDD     VDD     sg13_lv_pmos w=1.20u l=0.13u ng=1
+XDBN    D2      DB1     VSS     VSS     sg13_lv_nmos w=0.60u l=0.13u ng=1
+XDBP    D2      DB1     VDD     VDD     sg13_lv_pmos w=1.20u l=0.13u ng=1
 XWDN    WD      DB1     VSS     VSS     sg13_lv_nmos w=2.0u  l=0.13u ng=2   $ below the 1.5 um mux in resistance
 XWDP    WD      DB1     VDD     VDD     sg13_lv_pmos w=1.0u  l=0.13u ng=1   $ only holds WD high
 XWDBN   WDB     D2      VSS     VSS     sg13_lv_nmos w=2.0u  l=0.13u ng=2   $ mirror of XWDN
 XWDBP   WDB     D2      VDD     VDD     sg13_lv_pmos w=1.0u  l=0.13u ng=1
-
-* ------------------------------------------------------------------------------
-* Wire loads
-* ------------------------------------------------------------------------------
-* The slice is four cells wide, about 11 um, at 0.2 fF/um.
-
-XCIN    IN    VSS cparasitic c=2.5f   $ across four columns to the amplifier, 12 um
-XCINB   INB   VSS cparasitic c=2.5f   $ across four columns to the amplifier, 12 um
-XCWD    WD    VSS cparasitic c=2.2f   $ across four columns, 11 um
-XCWDB   WDB   VSS cparasitic c=2.2f   $ across four columns, 11 um
-XCSEB   SEB   VSS cparasitic c=2.2f   $ across four columns, 11 um
-XCRS0   RSELB0 VSS cparasitic c=0.6f   $ to the two mux gates, 3 um
-XCRS1   RSELB1 VSS cparasitic c=0.6f   $ to the two mux gates, 3 um
-XCRS2   RSELB2 VSS cparasitic c=0.6f   $ to the two mux gates, 3 um
-XCRS3   RSELB3 VSS cparasitic c=0.6f   $ to the two mux gates, 3 um
-XCWS0   WSEL0  VSS cparasitic c=0.6f   $ to the two mux gates, 3 um
-XCWS1   WSEL1  VSS cparasitic c=0.6f   $ to the two mux gates, 3 um
-XCWS2   WSEL2  VSS cparasitic c=0.6f   $ to the two mux gates, 3 um
-XCWS3   WSEL3  VSS cparasitic c=0.6f   $ to the two mux gates, 3 um
 
 .ends jinsa_colmux

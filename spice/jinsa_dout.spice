@@ -3,9 +3,10 @@
 * ==============================================================================
 * OUTB low sets DOUT, OUT low resets it, and both high hold it. SE low
 * holds both sense amplifier outputs high, so writes and idle cycles leave
-* DOUT alone.
+* DOUT alone. Q and QB are ports only so that benches can set the latch at
+* the first edge on the schematic and on the extracted slice alike.
 
-.subckt jinsa_dout OUT OUTB DOUT VDD VSS
+.subckt jinsa_dout OUT OUTB DOUT Q QB VDD VSS
 
 * ------------------------------------------------------------------------------
 * Input inverters
@@ -38,12 +39,5 @@ XQP2    Q     QB    QM  VDD sg13_lv_pmos w=0.60u l=0.13u ng=1
 
 XDON    DOUT  QB    VSS VSS sg13_lv_nmos w=1.0u l=0.13u ng=1   $ 20 fF in about 60 ps at ss_cold
 XDOP    DOUT  QB    VDD VDD sg13_lv_pmos w=2.0u l=0.13u ng=2   $ rise equal to the fall
-
-* ------------------------------------------------------------------------------
-* Wire loads
-* ------------------------------------------------------------------------------
-
-XCQ     Q     VSS cparasitic c=0.4f   $ latch cross-over, 2 um
-XCQB    QB    VSS cparasitic c=0.6f   $ cross-over and driver gate, 3 um
 
 .ends jinsa_dout

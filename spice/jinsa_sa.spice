@@ -81,15 +81,4 @@ XD2P    SED2  SEB1  VDD VDD sg13_lv_pmos w=0.30u l=0.13u ng=1
 XD3N    DONEB SED2  VSS VSS sg13_lv_nmos w=0.30u l=0.13u ng=1 $ drives both completion gates
 XD3P    DONEB SED2  VDD VDD sg13_lv_pmos w=0.60u l=0.13u ng=1
 
-* ------------------------------------------------------------------------------
-* Wire loads
-* ------------------------------------------------------------------------------
-* A mirrored layout about 6 um tall, at 0.2 fF/um.
-
-XCOUT   OUT   VSS cparasitic c=1f     $ latch to the output latch, 5 um
-XCOUTB  OUTB  VSS cparasitic c=1f     $ latch to the output latch, 5 um
-XCPG    PG    VSS cparasitic c=0.4f   $ cross-over, 2 um
-XCPGB   PGB   VSS cparasitic c=0.4f   $ cross-over, 2 um
-XCDONE  DONEB VSS cparasitic c=0.6f   $ to both completion gates, 3 um
-
 .ends jinsa_sa

@@ -26,6 +26,6 @@ XPRE3 BL3 BLB3 PRE_N VDD jinsa_precharge
 XMUX  BL0 BL1 BL2 BL3 BLB0 BLB1 BLB2 BLB3 PRE_N YSEL0 YSEL1 YSEL2 YSEL3 WRITE D SE IN INB
 + VDD VSS jinsa_colmux
 XSA   IN INB SE OUT OUTB VDD VSS jinsa_sa
-XDOUT OUT OUTB DOUT VDD VSS jinsa_dout
+XDOUT OUT OUTB DOUT LATCH LATCH_B VDD VSS jinsa_dout
 
 .ends jinsa_slice

@@ -1,0 +1,562 @@
+#!/usr/bin/env python3
+# ==============================================================================
+# jinsa_slice.py : draws the four-column slice jinsa_slice
+# ==============================================================================
+"""Draws jinsa_slice on IHP SG13G2 layers and writes it as GDS.
+
+Devices sit in rows of one polarity. Each row has a channel of Metal2
+tracks below it for the gates and one above it for sources and drains,
+reached by vertical Metal1. Nets that join channels run on vertical Metal3,
+or on Metal4 where Metal3 is taken.
+"""
+
+import argparse
+import pathlib
+
+import gdstk
+
+# ------------------------------------------------------------------------------
+# Kit layers
+# ------------------------------------------------------------------------------
+
+ACTIV   = (1, 0)
+GATPOLY = (5, 0)
+CONT    = (6, 0)
+METAL1  = (8, 0)
+METAL2  = (10, 0)
+PSD     = (14, 0)
+VIA1    = (19, 0)
+VIA2    = (29, 0)
+METAL3  = (30, 0)
+NWELL   = (31, 0)
+VIA3    = (49, 0)
+METAL4  = (50, 0)
+PIN     = 2
+TEXT    = 25
+
+# ------------------------------------------------------------------------------
+# Geometry (um)
+# ------------------------------------------------------------------------------
+
+COLUMN       = 2.70    # assumed bitcell pitch
+WIDTH        = 4 * COLUMN
+MARGIN       = 0.40    # device keep-out at the slice edges
+GAP          = 0.25    # between diffusions of one row
+TAP_GAP      = 0.50    # clears the tap's own implant rules
+CUT          = 0.16    # contact
+CUT_SPACE    = 0.18
+CUT_TO_GATE  = 0.11
+NARROW_GATE  = 0.14    # keeps a widened contact landing 0.07 from the poly
+NARROW       = 0.30    # narrower diffusion is widened under its contacts
+TRACK        = 0.42    # Metal2 track pitch
+RISER        = 0.45    # riser pitch, six to a column
+WIRE         = 0.20
+VIA          = 0.19
+LANDING      = 0.145   # via centre to the end of the metal around it
+GATE_TRACK   = 0.60    # diffusion bottom to the nearest gate track
+DRAIN_TRACK  = 0.25    # row top to the nearest source and drain track
+SHORTEST     = 0.75    # Metal2 segment length that meets the minimum area
+CHANNEL_GAP  = 0.50
+TAP_HEIGHT   = 0.80
+COUPLING     = 0.10    # um of detour worth one channel less beside another riser
+
+# ------------------------------------------------------------------------------
+# Devices
+# ------------------------------------------------------------------------------
+# A chain is one diffusion strip: nets[0] gates[0] nets[1] gates[1] ... with
+# w the width of each finger, so a device of ng fingers is a chain of ng gates.
+
+
+def mos(w, l, nets, gates):
+    return {"w": w, "l": l, "nets": nets.split(), "gates": gates.split()}
+
+
+def tap():
+    return {"tap": True}
+
+
+def dummy(w, l, rail):
+    return mos(w, l, f"{rail} {rail}", rail)
+
+
+# Rows from the top of the slice. Pins, bitlines and controls are named as
+# the ports of jinsa_slice, inner nets after the schematic's own.
+ROWS = [
+    ("p", "precharge", [
+        mos(0.15, 0.13, "VDD BL0 BLB0 VDD BL1 BLB1 VDD BL2 BLB2 VDD BL3 BLB3 VDD", " ".join(["PRE_N"] * 12)),
+        tap()], None),
+    ("n", "write mux", [
+        mos(1.5, 0.13, "BL0 WD BL1", "WSEL0 WSEL1"),
+        mos(1.5, 0.13, "BLB0 WDB BLB1", "WSEL0 WSEL1"),
+        mos(1.5, 0.13, "BL2 WD BL3", "WSEL2 WSEL3"),
+        mos(1.5, 0.13, "BLB2 WDB BLB3", "WSEL2 WSEL3"),
+        tap()], None),
+    ("p", "read mux", [
+        mos(1.5, 0.13, "BL0 IN BL1", "RSELB0 RSELB1"),
+        mos(1.5, 0.13, "BLB0 INB BLB1", "RSELB0 RSELB1"),
+        mos(1.5, 0.13, "BL2 IN BL3", "RSELB2 RSELB3"),
+        mos(1.5, 0.13, "BLB2 INB BLB3", "RSELB2 RSELB3"),
+        mos(0.30, 0.13, "VDD IN INB VDD", "PRE_N PRE_N PRE_N"),
+        tap()], None),
+    ("n", "amplifier input pair", [
+        tap(),
+        dummy(4.0, 0.20, "VSS"),
+        mos(4.0, 0.20, "DA TAIL DA", "IN IN"),
+        mos(1.5, 0.13, "VSS TAIL VSS", "SE SE"),
+        mos(4.0, 0.20, "DB TAIL DB", "INB INB"),
+        dummy(4.0, 0.20, "VSS"),
+        tap()], "mirror"),
+    ("n", "amplifier latch", [
+        tap(),
+        mos(1.0, 0.13, "PG OUTB", "IN"),
+        dummy(2.0, 0.26, "VSS"),
+        mos(2.0, 0.26, "DA OUTB DA", "OUT OUT"),
+        mos(2.0, 0.26, "DB OUT DB", "OUTB OUTB"),
+        dummy(2.0, 0.26, "VSS"),
+        mos(1.0, 0.13, "OUT PGB", "INB"),
+        tap()], "mirror"),
+    ("p", "amplifier load and reset", [
+        mos(0.30, 0.13, "PG OUTB", "SE"),
+        mos(0.50, 0.13, "OUTB PG", "DONEB"),
+        mos(0.50, 0.13, "DA VDD OUTB", "SE SE"),
+        mos(2.0, 0.13, "VDD OUTB", "PGB"),
+        mos(2.0, 0.13, "OUT VDD", "PG"),
+        mos(0.50, 0.13, "OUT VDD DB", "SE SE"),
+        mos(0.50, 0.13, "PGB OUT", "DONEB"),
+        mos(0.30, 0.13, "OUT PGB", "SE")], "mirror"),
+    ("p", "completion delay and output latch", [
+        mos(0.30, 0.13, "SEB1 VDD SED2", "SE SEB1"),
+        mos(0.60, 0.13, "DONEB VDD", "SED2"),
+        mos(0.60, 0.13, "VDD QBM QB", "SET Q"),
+        mos(0.30, 0.13, "SET VDD RESET", "OUTB OUT"),
+        mos(0.60, 0.13, "Q QM VDD", "QB RESET"),
+        mos(1.0, 0.13, "VDD DOUT VDD", "QB QB"),
+        tap()], 3),
+    ("n", "completion delay and output latch", [
+        mos(0.15, 0.13, "SEB1 VSS SED2", "SE SEB1"),
+        mos(0.30, 0.13, "DONEB VSS", "SED2"),
+        mos(0.40, 0.13, "QB VSS Q", "SET RESET"),
+        mos(0.60, 0.13, "SET VSS RESET", "OUTB OUT"),
+        mos(0.30, 0.13, "QB VSS Q", "Q QB"),
+        mos(1.0, 0.13, "DOUT VSS", "QB"),
+        tap()], 3),
+    ("n", "write driver and read select", [
+        mos(1.0, 0.13, "VSS WD VSS WDB VSS", "DB1 DB1 D2 D2"),
+        mos(0.60, 0.13, "DB1 VSS D2", "D DB1"),
+        mos(0.60, 0.13, "RSELB0 RSM0 VSS RSM1 RSELB1", "YSEL0 SEB SEB YSEL1"),
+        mos(0.60, 0.13, "RSELB2 RSM2 VSS RSM3 RSELB3", "YSEL2 SEB SEB YSEL3"),
+        tap()], None),
+    ("p", "read select and write driver", [
+        mos(0.60, 0.13, "VDD RSELB0 VDD RSELB1 VDD RSELB2 VDD RSELB3 VDD SEB",
+            "YSEL0 SEB SEB YSEL1 YSEL2 SEB SEB YSEL3 SE"),
+        mos(1.20, 0.13, "DB1 VDD D2", "D DB1"),
+        mos(1.0, 0.13, "WD VDD WDB", "DB1 D2"),
+        tap()], None),
+    ("p", "write select", [
+        mos(0.80, 0.13, "VDD WSB0 VDD WSB1 VDD WSB2 VDD WSB3 VDD",
+            "YSEL0 WRITE WRITE YSEL1 YSEL2 WRITE WRITE YSEL3"),
+        mos(2.0, 0.13, "WSEL0 VDD WSEL1", "WSB0 WSB1"),
+        mos(2.0, 0.13, "WSEL2 VDD WSEL3", "WSB2 WSB3"),
+        tap()], None),
+    ("n", "write select", [
+        mos(0.80, 0.13, "WSB0 WSM0 VSS WSM1 WSB1", "YSEL0 WRITE WRITE YSEL1"),
+        mos(0.80, 0.13, "WSB2 WSM2 VSS WSM3 WSB3", "YSEL2 WRITE WRITE YSEL3"),
+        mos(0.80, 0.13, "WSEL0 VSS WSEL1", "WSB0 WSB1"),
+        mos(0.80, 0.13, "WSEL2 VSS WSEL3", "WSB2 WSB3"),
+        mos(0.30, 0.13, "SEB VSS", "SE"),
+        tap()], None),
+]
+
+RAILS     = {"VDD", "VSS"}
+CONTROLS  = ["PRE_N", "YSEL0", "YSEL1", "YSEL2", "YSEL3", "WRITE", "SE"]
+SLOTS     = [RISER / 2 + RISER * k for k in range(1, round(WIDTH / RISER) - 1)]
+BITLINES  = {f"{side}{c}": RISER * (6 * c + (2.5 if side == "BL" else 3.5)) for c in range(4) for side in ("BL", "BLB")}
+BOTTOM    = ["D", "DOUT"]
+MIRRORED  = [("IN", "INB"), ("DA", "DB"), ("OUTB", "OUT"), ("PG", "PGB")]
+
+
+# ------------------------------------------------------------------------------
+# Drawing helpers
+# ------------------------------------------------------------------------------
+
+def snap(value):
+    return round(value / 0.005) * 0.005
+
+
+class Drawing:
+    def __init__(self, name):
+        self.cell = gdstk.Cell(name)
+
+    def box(self, layer, x0, y0, x1, y1):
+        self.cell.add(gdstk.rectangle((snap(x0), snap(y0)), (snap(x1), snap(y1)),
+                                      layer=layer[0], datatype=layer[1]))
+
+    def square(self, layer, x, y, size):
+        self.box(layer, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
+
+    def contacts(self, x, y0, y1):
+        """A column of contacts centred in y0..y1; returns the span covered."""
+        count = int((y1 - y0 - CUT) / (CUT + CUT_SPACE) + 1e-6) + 1
+        span = count * CUT + (count - 1) * CUT_SPACE
+        start = y0 + (y1 - y0 - span) / 2
+        for k in range(count):
+            bottom = start + k * (CUT + CUT_SPACE)
+            self.box(CONT, x - CUT / 2, bottom, x + CUT / 2, bottom + CUT)
+        return start, start + span
+
+    def via1(self, x, y):
+        self.square(VIA1, x, y, VIA)
+        self.box(METAL1, x - 0.105, y - LANDING, x + 0.105, y + LANDING)
+
+    def via2(self, x, y):
+        self.square(VIA2, x, y, VIA)
+
+    def pin(self, layer, name, x0, y0, x1, y1):
+        self.box((layer[0], PIN), x0, y0, x1, y1)
+        self.cell.add(gdstk.Label(name, (snap((x0 + x1) / 2), snap((y0 + y1) / 2)),
+                                  layer=layer[0], texttype=TEXT))
+
+
+# ------------------------------------------------------------------------------
+# Placement
+# ------------------------------------------------------------------------------
+
+def chain_points(item, x0):
+    """Centres of the terminals and gates of a chain whose diffusion starts at x0."""
+    spacing = NARROW_GATE if item["w"] < NARROW else CUT_TO_GATE
+    terminals, gates = [x0 + 0.07 + CUT / 2], []
+    for _ in item["gates"]:
+        gates.append(terminals[-1] + CUT / 2 + spacing + item["l"] / 2)
+        terminals.append(gates[-1] + item["l"] / 2 + spacing + CUT / 2)
+    return terminals, gates
+
+
+def item_width(item):
+    if item.get("tap"):
+        return 0.30
+    terminals, _ = chain_points(item, 0.0)
+    return terminals[-1] + 0.07 + CUT / 2
+
+
+def place(items, where):
+    """Left edges of the row's items: packed from the left, centred for a
+    mirrored row, or packed around the item whose index is given."""
+    gaps = [TAP_GAP if a.get("tap") or b.get("tap") else GAP for a, b in zip(items, items[1:])]
+    edges, x = [], 0.0
+    for item, gap in zip(items, gaps + [0.0]):
+        edges.append(x)
+        x += item_width(item) + gap
+    if where == "mirror":
+        shift = (WIDTH - x) / 2
+    elif isinstance(where, int):
+        shift = WIDTH / 2 - edges[where] - item_width(items[where]) / 2
+    else:
+        shift = MARGIN
+    assert shift >= MARGIN - 1e-9 and x + shift <= WIDTH - MARGIN + 1e-9, f"row is {x:.2f} um wide"
+    return [snap(edge + shift) for edge in edges]
+
+
+def terminals_of(rows):
+    """Per row: its height, and the (net, x, side) of every terminal."""
+    found = []
+    for kind, _, items, where in rows:
+        height = max(max(item.get("w", 0.0), NARROW) if not item.get("tap") else TAP_HEIGHT for item in items)
+        points = []
+        for item, x0 in zip(items, place(items, where)):
+            if item.get("tap"):
+                points.append(("VDD" if kind == "p" else "VSS", x0 + 0.15, "drain"))
+                continue
+            terminals, gates = chain_points(item, x0)
+            points += [(net, x, "drain") for net, x in zip(item["nets"], terminals)]
+            points += [(net, x, "gate") for net, x in zip(item["gates"], gates)]
+        found.append((height, points))
+    return found
+
+
+# ------------------------------------------------------------------------------
+# Wiring plan
+# ------------------------------------------------------------------------------
+# Channels are numbered from the bottom: row r (counted from the top) has its
+# gate channel below it and its drain channel above it.
+
+def channel_index(rows, r, side):
+    return 2 * (len(rows) - 1 - r) + (1 if side == "drain" else 0)
+
+
+def plan(rows):
+    terminals = terminals_of(rows)
+    uses = {}
+    for r, (_, points) in enumerate(terminals):
+        for net, x, side in points:
+            uses.setdefault(net, {}).setdefault(channel_index(rows, r, side), []).append(x)
+    top = 2 * len(rows)
+
+    # Vertical risers, on Metal3 where free and else on Metal4. Each net
+    # takes the nearest free slot, weighed against how tightly its span
+    # fills the slot, with the weight raised until every net has a slot.
+    def allot(weight):
+        risers, taken = {}, {METAL3: [], METAL4: []}
+
+        def free(layer, x, low, high):
+            return all(abs(x - other) >= RISER - 1e-6 or high < b_low or low > b_high
+                       for other, b_low, b_high in taken[layer])
+
+        def span(net):
+            channels = sorted(uses[net])
+            low, high = channels[0], channels[-1]
+            if net in BITLINES:
+                high = top
+            if net in BOTTOM:
+                low = -1
+            return low, high
+
+        def fits(net, x, low, high):
+            if free(METAL3, x, low, high):
+                return METAL3
+            pads = [(channel - 1, channel + 1) for channel in uses[net]]
+            if net not in BITLINES and free(METAL4, x, low, high) and all(free(METAL3, x, *pad) for pad in pads):
+                return METAL4
+            return None
+
+        def take(net, x, low, high, layer):
+            risers[net] = (snap(x), layer)
+            taken[layer].append((x, low, high))
+            if layer == METAL4:
+                taken[METAL3] += [(x, channel - 1, channel + 1) for channel in uses[net]]
+
+        def wanted(net):
+            xs = [x for points in uses[net].values() for x in points]
+            return sum(xs) / len(xs)
+
+        for net, x in BITLINES.items():
+            take(net, x, *span(net), METAL3)
+        for left, right in MIRRORED:
+            low, high = min(span(left)[0], span(right)[0]), max(span(left)[1], span(right)[1])
+            for x in sorted(SLOTS, key=lambda x: abs(x - wanted(left))):
+                layer = fits(left, x, low, high) if x < WIDTH / 2 else None
+                if layer and fits(right, WIDTH - x, low, high) == layer:
+                    take(left, x, low, high, layer)
+                    take(right, WIDTH - x, low, high, layer)
+                    break
+
+        def crowd(x, low, high):
+            return sum(max(0, min(high, b_high) - max(low, b_low) + 1) for layer in taken.values()
+                       for other, b_low, b_high in layer if 1e-6 < abs(x - other) < 1.5 * RISER)
+
+        def fit(x, low, high):
+            above = [b_low - high for other, b_low, _ in taken[METAL3] if abs(other - x) < 1e-6 and b_low > high]
+            return min(above, default=4 * len(rows))
+
+        needing = [net for net in uses if net not in risers and (len(uses[net]) > 1 or net in BOTTOM)]
+        bitline_low = min(span(net)[0] for net in BITLINES)
+        for net in sorted(needing, key=lambda net: (span(net)[1] < bitline_low, span(net))):
+            low, high = span(net)
+            order = sorted(SLOTS, key=lambda x: abs(x - wanted(net)) + COUPLING * crowd(x, low, high)
+                           + weight * fit(x, low, high))
+            x, layer = next(((x, layer) for x in order
+                            if (layer := fits(net, x, low, high))), (None, None))
+            if x is None:
+                return None
+            take(net, x, low, high, layer)
+        return risers
+
+    for weight in (0.0, 0.1, 0.3, 1.0, 100.0):
+        if (risers := allot(weight)) is not None:
+            break
+    else:
+        raise SystemExit("jinsa_slice: the risers do not fit")
+
+    # Metal2 tracks, one net a segment, packed from the left
+    tracks = {}
+    first = {net: max(uses[net]) for net in CONTROLS if net in uses}
+    for channel in range(top):
+        segments = []
+        for net, channels in uses.items():
+            if channel not in channels:
+                continue
+            xs = channels[channel] + ([risers[net][0]] if net in risers else [])
+            if len(xs) < 2 and net not in risers:
+                continue
+            full = net in RAILS or first.get(net) == channel
+            left, right = min(xs) - LANDING, max(xs) + LANDING
+            if right - left < SHORTEST:
+                grown = min(max((left + right - SHORTEST) / 2, 0.11), WIDTH - 0.11 - SHORTEST)
+                left, right = min(left, grown), max(right, grown + SHORTEST)
+            segments.append((not full, 0.0 if full else snap(left), WIDTH if full else snap(right), net))
+        lanes, placed = [], {}
+        for partial, left, right, net in sorted(segments):
+            for lane, end in enumerate(lanes):
+                if partial and end is not None and left - end >= 0.21 - 1e-6:
+                    lanes[lane] = right
+                    break
+            else:
+                lane = len(lanes)
+                lanes.append(right if partial else None)
+            placed[net] = (lane, left, right)
+        tracks[channel] = placed
+    return terminals, uses, risers, tracks
+
+
+# ------------------------------------------------------------------------------
+# Drawing
+# ------------------------------------------------------------------------------
+
+def draw(rows, name="jinsa_slice"):
+    terminals, uses, risers, tracks = plan(rows)
+    drawing = Drawing(name)
+    lanes = {channel: 1 + max((lane for lane, _, _ in placed.values()), default=-1)
+             for channel, placed in tracks.items()}
+
+    # Vertical positions, from the bottom
+    track_y, bases, y = {}, [None] * len(rows), 0.40
+    for r in reversed(range(len(rows))):
+        height = terminals[r][0]
+        below, above = channel_index(rows, r, "gate"), channel_index(rows, r, "drain")
+        count = max(lanes[below], 1)
+        track_y[below] = [y + TRACK * (count - 1 - k) for k in range(count)]
+        bases[r] = y + TRACK * (count - 1) + GATE_TRACK
+        start = bases[r] + height + DRAIN_TRACK
+        count = max(lanes[above], 1)
+        track_y[above] = [start + TRACK * k for k in range(count)]
+        y = start + TRACK * (count - 1) + CHANNEL_GAP
+    top = y - CHANNEL_GAP + 0.40
+
+    def y_of(net, channel):
+        return track_y[channel][tracks[channel][net][0]]
+
+    # Devices
+    for r, (kind, _, items, where) in enumerate(rows):
+        base, height = bases[r], terminals[r][0]
+        below, above = channel_index(rows, r, "gate"), channel_index(rows, r, "drain")
+        for item, x0 in zip(items, place(items, where)):
+            if item.get("tap"):
+                net = "VDD" if kind == "p" else "VSS"
+                drawing.box(ACTIV, x0, base, x0 + 0.30, base + height)
+                if kind == "n":
+                    drawing.box(PSD, x0 - 0.03, base - 0.03, x0 + 0.33, base + height + 0.03)
+                low, _ = drawing.contacts(x0 + 0.15, base + 0.07, base + height - 0.07)
+                drawing.box(METAL1, x0 + 0.07, low - 0.05, x0 + 0.23, y_of(net, above))
+                drawing.via1(x0 + 0.15, y_of(net, above))
+                continue
+            w, l = item["w"], item["l"]
+            terminal_xs, gate_xs = chain_points(item, x0)
+            right = terminal_xs[-1] + 0.15
+            drawing.box(ACTIV, x0, base, right, base + w)
+            for net, x in zip(item["nets"], terminal_xs):
+                if w < NARROW:
+                    drawing.box(ACTIV, x - 0.15, base, x + 0.15, base + NARROW)
+                low, high = drawing.contacts(x, base + 0.07, base + max(w, NARROW) - 0.07)
+                if net in tracks[above]:
+                    drawing.box(METAL1, x - 0.08, low - 0.05, x + 0.08, y_of(net, above))
+                    drawing.via1(x, y_of(net, above))
+                else:
+                    drawing.box(METAL1, x - 0.08, low - 0.05, x + 0.08, max(high + 0.05, low + 0.55))
+            for net, x in zip(item["gates"], gate_xs):
+                drawing.box(GATPOLY, x - l / 2, base - 0.45, x + l / 2, base + w + 0.18)
+                drawing.box(GATPOLY, x - 0.15, base - 0.45, x + 0.15, base - 0.15)
+                drawing.box(CONT, x - CUT / 2, base - 0.38, x + CUT / 2, base - 0.22)
+                drawing.box(METAL1, x - 0.08, y_of(net, below), x + 0.08, base - 0.17)
+                drawing.via1(x, y_of(net, below))
+
+    # PMOS implant, one for each run of chains between taps, taken to the
+    # slice edge where an abutted slice's implant would come too close
+    for r, (kind, _, items, where) in enumerate(rows):
+        if kind != "p":
+            continue
+        runs, edges = [[]], place(items, where)
+        for item, x0 in zip(items, edges):
+            if item.get("tap"):
+                runs.append([])
+            else:
+                runs[-1].append((x0, x0 + item_width(item)))
+        for run in filter(None, runs):
+            left, right = run[0][0] - 0.30, run[-1][1] + 0.30
+            left, right = (0.0 if left < 0.31 else left), (WIDTH if right > WIDTH - 0.31 else right)
+            drawing.box(PSD, left, bases[r] - 0.30, right, bases[r] + terminals[r][0] + 0.30)
+
+    # Wells, one for each run of PMOS rows
+    r = 0
+    while r < len(rows):
+        if rows[r][0] != "p":
+            r += 1
+            continue
+        last = r
+        while last + 1 < len(rows) and rows[last + 1][0] == "p":
+            last += 1
+        drawing.box(NWELL, 0.0, bases[last] - 0.45, WIDTH, bases[r] + terminals[r][0] + 0.45)
+        r = last + 1
+
+    # Tracks and risers
+    for channel, placed in tracks.items():
+        for net, (lane, low, high) in placed.items():
+            y = track_y[channel][lane]
+            drawing.box(METAL2, low, y - WIRE / 2, high, y + WIRE / 2)
+            if net in risers:
+                x, layer = risers[net]
+                drawing.via2(x, y)
+                if layer == METAL4:
+                    drawing.box(METAL3, x - WIRE / 2, y - 0.36, x + WIRE / 2, y + 0.36)
+                    drawing.square(VIA3, x, y, VIA)
+    for net, (x, layer) in risers.items():
+        ys = [y_of(net, channel) for channel in uses[net]]
+        low = 0.0 if net in BOTTOM else min(ys) - LANDING
+        high = top if net in BITLINES else max(ys) + LANDING
+        drawing.box(layer, x - WIRE / 2, low, x + WIRE / 2, high)
+
+    # Pins
+    for net, x in BITLINES.items():
+        drawing.pin(METAL3, net, x - WIRE / 2, top - 0.40, x + WIRE / 2, top)
+    for net in BOTTOM:
+        x, layer = risers[net]
+        drawing.pin(layer, net, x - WIRE / 2, 0.0, x + WIRE / 2, 0.40)
+    for net in CONTROLS + sorted(RAILS):
+        channel = max(channel for channel, placed in tracks.items() if net in placed and placed[net][2] == WIDTH)
+        y = y_of(net, channel)
+        drawing.pin(METAL2, net, 0.0, y - WIRE / 2, 0.40, y + WIRE / 2)
+    return drawing.cell, top
+
+
+# ------------------------------------------------------------------------------
+# Picture
+# ------------------------------------------------------------------------------
+
+def picture(gds, path):
+    """Renders the layout with the kit's layer colours through KLayout."""
+    import os
+
+    import klayout.lay as lay  # only the picture needs KLayout
+
+    view = lay.LayoutView()
+    view.load_layout(str(gds), True)
+    properties = pathlib.Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp"
+    view.load_layer_props(str(properties))
+    view.max_hier()
+    view.zoom_fit()
+    view.set_config("background-color", "#ffffff")
+    view.set_config("grid-visible", "false")
+    view.set_config("text-visible", "false")
+    view.save_image(str(path), 360, 1400)
+
+
+# ------------------------------------------------------------------------------
+# Command line
+# ------------------------------------------------------------------------------
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    parser.add_argument("--gds", default="build/layout/jinsa_slice.gds")
+    parser.add_argument("--png", help="also render the layout to this PNG file")
+    options = parser.parse_args()
+    cell, top = draw(ROWS)
+    library = gdstk.Library("jinsa", unit=1e-6, precision=1e-9)
+    library.add(cell)
+    gds = pathlib.Path(options.gds)
+    gds.parent.mkdir(parents=True, exist_ok=True)
+    library.write_gds(gds)
+    print(f"jinsa_slice: {WIDTH:.2f} um by {top:.2f} um, {WIDTH * top:.0f} um2, in {gds}")
+    if options.png:
+        picture(gds, options.png)
+
+
+if __name__ == "__main__":
+    main()
