@@ -60,13 +60,14 @@ XBTRIM2 trim2 trim2_source vdd_bench 0 sg13g2_buf_1
 
 XCTRL clk en we addr0 addr1 addr2 addr3 addr4 addr5 din0 din1 din2 din3 dly
 + ra0 ra1 ra2 ra3 ran0 ran1 ran2 ran3 ysel0 ysel1 ysel2 ysel3 d0 d1 d2 d3
-+ wlen pre_n se write vdd 0 jinsa_ctrl
-XDELAY wlen trim0 trim1 trim2 dly vdd 0 jinsa_delay
++ launch wlen pre_n se write vdd 0 jinsa_ctrl
+XDELAY launch trim0 trim1 trim2 dly vdd 0 jinsa_delay
 
 * output loads
 XCWLEN  wlen  0 cparasitic c=43f   $ 16 NAND3 inputs (37 fF) and 30 um (6 fF)
+XCLNCH  launch 0 cparasitic c=2f   $ 10 um to the delay line
 XCPRE   pre_n 0 cparasitic c=25f   $ 50 um and four slices' precharge gates
-XCSE    se    0 cparasitic c=18f   $ 50 um and four sense-amplifier tails
+XCSE    se    0 cparasitic c=45f   $ 50 um and four slices' SE gates
 XCWRITE write 0 cparasitic c=14f   $ 50 um and four write drivers
 XCDLY   dly   0 cparasitic c=2f    $ 10 um
 XCYSEL0 ysel0 0 cparasitic c=14f   $ 50 um and four mux gates
@@ -116,7 +117,7 @@ XHOLD clk en we held_addr0 held_addr1 held_addr2 held_addr3 held_addr4 held_addr
 + din0 din1 din2 din3 0
 + held_ra0 held_ra1 held_ra2 held_ra3 held_ran0 held_ran1 held_ran2 held_ran3
 + held_ysel0 held_ysel1 held_ysel2 held_ysel3 held_d0 held_d1 held_d2 held_d3
-+ held_wlen held_pre_n held_se held_write vdd 0 jinsa_ctrl
++ held_launch held_wlen held_pre_n held_se held_write vdd 0 jinsa_ctrl
 XCHELD0 held_ra0 0 cparasitic c=8f
 XCHELD1 held_ra1 0 cparasitic c=8f
 XCHELD2 held_ra2 0 cparasitic c=8f
@@ -210,9 +211,6 @@ let value = read0_se_wlen * 1e12
 echo "read0_se_to_wlen_fall_ps = $&value"
 let value = read0_line_se * 1e12
 echo "read0_wordline_to_se_ps = $&value"
-meas tran read0_se_line trig v(se) val=$&half td=1.90n rise=1 targ v(xdelay.replica_wl) val=$&half td=1.90n fall=1
-let value = read0_se_line * 1e12
-echo "read0_se_to_wordline_fall_ps = $&value"
 
 meas tran write1_clk_wlen trig v(clk) val=$&half td=27.94n rise=1 targ v(wlen) val=$&half td=27.94n rise=1
 meas tran write1_clk_pre trig v(clk) val=$&half td=27.94n rise=1 targ v(pre_n) val=$&half td=27.94n rise=1
@@ -245,9 +243,6 @@ let value = read3_se_wlen * 1e12
 echo "read3_se_to_wlen_fall_ps = $&value"
 let value = read3_line_se * 1e12
 echo "read3_wordline_to_se_ps = $&value"
-meas tran read3_se_line trig v(se) val=$&half td=80.02n rise=1 targ v(xdelay.replica_wl) val=$&half td=80.02n fall=1
-let value = read3_se_line * 1e12
-echo "read3_se_to_wordline_fall_ps = $&value"
 
 * precharge against wordline, smallest over the accesses
 compose gaps values $&read0_gap $&write1_gap $&read3_gap

@@ -15,14 +15,14 @@ VB    vdd_bench 0 {vdd}
 * Stimulus
 * ------------------------------------------------------------------------------
 * One 4 ns slot per code, code k in slot k. The code settles 1.5 ns before
-* WLEN rises, WLEN stays high for 1 ns, and the line then rests 3 ns.
+* LAUNCH rises, LAUNCH stays high for 1 ns, and the line then rests 3 ns.
 
-VWLEN  wlen_source  0 PULSE(0 {vdd} 1.5n 50p 50p 1n    4n)
+VLAUNCH launch_source 0 PULSE(0 {vdd} 1.5n 50p 50p 1n    4n)
 VTRIM0 trim0_source 0 PULSE(0 {vdd} 4n  50p 50p 3.95n 8n)
 VTRIM1 trim1_source 0 PULSE(0 {vdd} 8n  50p 50p 7.95n 16n)
 VTRIM2 trim2_source 0 PULSE(0 {vdd} 16n 50p 50p 15.95n 32n)
 
-XBWLEN  wlen  wlen_source  vdd_bench 0 sg13g2_buf_4
+XBLAUNCH launch launch_source vdd_bench 0 sg13g2_buf_2   $ the control block's inv_2
 XBTRIM0 trim0 trim0_source vdd_bench 0 sg13g2_buf_1
 XBTRIM1 trim1 trim1_source vdd_bench 0 sg13g2_buf_1
 XBTRIM2 trim2 trim2_source vdd_bench 0 sg13g2_buf_1
@@ -31,30 +31,30 @@ XBTRIM2 trim2 trim2_source vdd_bench 0 sg13g2_buf_1
 * Delay line and its loads
 * ------------------------------------------------------------------------------
 
-XDELAY wlen trim0 trim1 trim2 dly vdd 0 jinsa_delay
+XDELAY launch trim0 trim1 trim2 dly vdd 0 jinsa_delay
 
-XCWLEN wlen 0 cparasitic c=43f   $ 16 NAND3 inputs (37 fF) and 30 um (6 fF)
+XCLAUNCH launch 0 cparasitic c=2f   $ 10 um from the control block
 XCDLY  dly  0 cparasitic c=2f    $ 10 um to the control block
 XLDLY  dly_load dly vdd 0 sg13g2_inv_2   $ the control block's 3 um of gate on DLY
 
 .control
 set num_threads=1
-save v(wlen) v(dly) v(xdelay.replica_wl) v(vdd)
+save v(launch) v(dly) v(xdelay.replica_wl) v(vdd)
 tran 10p 32n 0 20p
 
 let half = v(vdd)[0] / 2
 let low  = v(vdd)[0] * 0.1
 let high = v(vdd)[0] * 0.9
 
-* WLEN to DLY, one slot a code
-meas tran wlen0 trig v(wlen) val=$&half td=0n rise=1 targ v(dly) val=$&half td=0n rise=1
-meas tran wlen1 trig v(wlen) val=$&half td=4n rise=1 targ v(dly) val=$&half td=4n rise=1
-meas tran wlen2 trig v(wlen) val=$&half td=8n rise=1 targ v(dly) val=$&half td=8n rise=1
-meas tran wlen3 trig v(wlen) val=$&half td=12n rise=1 targ v(dly) val=$&half td=12n rise=1
-meas tran wlen4 trig v(wlen) val=$&half td=16n rise=1 targ v(dly) val=$&half td=16n rise=1
-meas tran wlen5 trig v(wlen) val=$&half td=20n rise=1 targ v(dly) val=$&half td=20n rise=1
-meas tran wlen6 trig v(wlen) val=$&half td=24n rise=1 targ v(dly) val=$&half td=24n rise=1
-meas tran wlen7 trig v(wlen) val=$&half td=28n rise=1 targ v(dly) val=$&half td=28n rise=1
+* LAUNCH to DLY, one slot a code
+meas tran launch0 trig v(launch) val=$&half td=0n rise=1 targ v(dly) val=$&half td=0n rise=1
+meas tran launch1 trig v(launch) val=$&half td=4n rise=1 targ v(dly) val=$&half td=4n rise=1
+meas tran launch2 trig v(launch) val=$&half td=8n rise=1 targ v(dly) val=$&half td=8n rise=1
+meas tran launch3 trig v(launch) val=$&half td=12n rise=1 targ v(dly) val=$&half td=12n rise=1
+meas tran launch4 trig v(launch) val=$&half td=16n rise=1 targ v(dly) val=$&half td=16n rise=1
+meas tran launch5 trig v(launch) val=$&half td=20n rise=1 targ v(dly) val=$&half td=20n rise=1
+meas tran launch6 trig v(launch) val=$&half td=24n rise=1 targ v(dly) val=$&half td=24n rise=1
+meas tran launch7 trig v(launch) val=$&half td=28n rise=1 targ v(dly) val=$&half td=28n rise=1
 
 * replica wordline to DLY
 meas tran line0 trig v(xdelay.replica_wl) val=$&half td=0n rise=1 targ v(dly) val=$&half td=0n rise=1
@@ -80,22 +80,22 @@ let spread = (vecmax(steps) / vecmin(steps) - 1) * 100
 let monotonic = vecmin(steps) gt 0
 
 * figures
-let wlen_ps = wlen0 * 1e12
-echo "wlen_code0_ps = $&wlen_ps"
-let wlen_ps = wlen1 * 1e12
-echo "wlen_code1_ps = $&wlen_ps"
-let wlen_ps = wlen2 * 1e12
-echo "wlen_code2_ps = $&wlen_ps"
-let wlen_ps = wlen3 * 1e12
-echo "wlen_code3_ps = $&wlen_ps"
-let wlen_ps = wlen4 * 1e12
-echo "wlen_code4_ps = $&wlen_ps"
-let wlen_ps = wlen5 * 1e12
-echo "wlen_code5_ps = $&wlen_ps"
-let wlen_ps = wlen6 * 1e12
-echo "wlen_code6_ps = $&wlen_ps"
-let wlen_ps = wlen7 * 1e12
-echo "wlen_code7_ps = $&wlen_ps"
+let launch_ps = launch0 * 1e12
+echo "launch_code0_ps = $&launch_ps"
+let launch_ps = launch1 * 1e12
+echo "launch_code1_ps = $&launch_ps"
+let launch_ps = launch2 * 1e12
+echo "launch_code2_ps = $&launch_ps"
+let launch_ps = launch3 * 1e12
+echo "launch_code3_ps = $&launch_ps"
+let launch_ps = launch4 * 1e12
+echo "launch_code4_ps = $&launch_ps"
+let launch_ps = launch5 * 1e12
+echo "launch_code5_ps = $&launch_ps"
+let launch_ps = launch6 * 1e12
+echo "launch_code6_ps = $&launch_ps"
+let launch_ps = launch7 * 1e12
+echo "launch_code7_ps = $&launch_ps"
 let line_ps = line0 * 1e12
 echo "delay_code0_ps = $&line_ps"
 let line_ps = line1 * 1e12

@@ -21,9 +21,9 @@ XCORE CLK EN WE ADDR0 ADDR1 ADDR2 ADDR3 ADDR4 ADDR5 DIN0 DIN1 DIN2 DIN3 DOUT0 DO
 
 XCTRL CLK EN WE ADDR0 ADDR1 ADDR2 ADDR3 ADDR4 ADDR5 DIN0 DIN1 DIN2 DIN3 DLY
 + RA0 RA1 RA2 RA3 RAN0 RAN1 RAN2 RAN3 YSEL0 YSEL1 YSEL2 YSEL3 D0 D1 D2 D3
-+ WLEN PRE_N SE WRITE VDD_CTRL VSS jinsa_ctrl
++ LAUNCH WLEN PRE_N SE WRITE VDD_CTRL VSS jinsa_ctrl
 
-XDELAY WLEN TRIM0 TRIM1 TRIM2 DLY VDD_DELAY VSS jinsa_delay
+XDELAY LAUNCH TRIM0 TRIM1 TRIM2 DLY VDD_DELAY VSS jinsa_delay
 
 * ------------------------------------------------------------------------------
 * Rows and array
@@ -54,22 +54,23 @@ XSLICE3 BL12 BL13 BL14 BL15 BLB12 BLB13 BLB14 BLB15
 * ------------------------------------------------------------------------------
 * Lengths assume a core 45 um wide and 40 um tall at 0.2 fF/um.
 
-XCPRE  PRE_N VSS cparasitic c=10f   $ across four slices, 50 um
-XCSE   SE    VSS cparasitic c=10f   $ across four slices, 50 um
-XCWR   WRITE VSS cparasitic c=10f   $ across four slices, 50 um
-XCWLEN WLEN  VSS cparasitic c=6f    $ to the row decoder and delay line, 30 um
-XCYS0  YSEL0 VSS cparasitic c=10f   $ across four slices, 50 um
-XCYS1  YSEL1 VSS cparasitic c=10f   $ across four slices, 50 um
-XCYS2  YSEL2 VSS cparasitic c=10f   $ across four slices, 50 um
-XCYS3  YSEL3 VSS cparasitic c=10f   $ across four slices, 50 um
-XCRA0  RA0   VSS cparasitic c=4f    $ to the predecoders, 20 um
-XCRAN0 RAN0  VSS cparasitic c=4f    $ to the predecoders, 20 um
-XCRA1  RA1   VSS cparasitic c=4f    $ to the predecoders, 20 um
-XCRAN1 RAN1  VSS cparasitic c=4f    $ to the predecoders, 20 um
-XCRA2  RA2   VSS cparasitic c=4f    $ to the predecoders, 20 um
-XCRAN2 RAN2  VSS cparasitic c=4f    $ to the predecoders, 20 um
-XCRA3  RA3   VSS cparasitic c=4f    $ to the predecoders, 20 um
-XCRAN3 RAN3  VSS cparasitic c=4f    $ to the predecoders, 20 um
-XCDLY  DLY   VSS cparasitic c=2f    $ delay line to control, 10 um
+XCPRE    PRE_N  VSS cparasitic c=10f  $ across four slices, 50 um
+XCSE     SE     VSS cparasitic c=10f  $ across four slices, 50 um
+XCWR     WRITE  VSS cparasitic c=10f  $ across four slices, 50 um
+XCWLEN   WLEN   VSS cparasitic c=6f   $ to the row decoder, 30 um
+XCYS0    YSEL0  VSS cparasitic c=10f  $ across four slices, 50 um
+XCYS1    YSEL1  VSS cparasitic c=10f  $ across four slices, 50 um
+XCYS2    YSEL2  VSS cparasitic c=10f  $ across four slices, 50 um
+XCYS3    YSEL3  VSS cparasitic c=10f  $ across four slices, 50 um
+XCRA0    RA0    VSS cparasitic c=4f   $ to the predecoders, 20 um
+XCRAN0   RAN0   VSS cparasitic c=4f   $ to the predecoders, 20 um
+XCRA1    RA1    VSS cparasitic c=4f   $ to the predecoders, 20 um
+XCRAN1   RAN1   VSS cparasitic c=4f   $ to the predecoders, 20 um
+XCRA2    RA2    VSS cparasitic c=4f   $ to the predecoders, 20 um
+XCRAN2   RAN2   VSS cparasitic c=4f   $ to the predecoders, 20 um
+XCRA3    RA3    VSS cparasitic c=4f   $ to the predecoders, 20 um
+XCRAN3   RAN3   VSS cparasitic c=4f   $ to the predecoders, 20 um
+XCDLY    DLY    VSS cparasitic c=2f   $ delay line to control, 10 um
+XCLAUNCH LAUNCH VSS cparasitic c=2f   $ control to delay line, 10 um
 
 .ends jinsa_core

@@ -4,7 +4,7 @@
 
 .subckt jinsa_ctrl CLK EN WE ADDR0 ADDR1 ADDR2 ADDR3 ADDR4 ADDR5 DIN0 DIN1 DIN2 DIN3 DLY
 + RA0 RA1 RA2 RA3 RAN0 RAN1 RAN2 RAN3 YSEL0 YSEL1 YSEL2 YSEL3 D0 D1 D2 D3
-+ WLEN PRE_N SE WRITE VDD VSS
++ LAUNCH WLEN PRE_N SE WRITE VDD VSS
 
 * ------------------------------------------------------------------------------
 * Input flops
@@ -26,10 +26,10 @@ XFWE    WRITING  READING   CLK WE    VDD VDD VSS sg13g2_dfrbp_1
 XFEN    ENABLED  ENABLED_B CLK EN    VDD VDD VSS sg13g2_dfrbp_1
 
 * column decoder
-XYSEL0 YSEL0 COLUMN1   COLUMN0   VDD VSS sg13g2_nor2_1   $ 10 fF of wire and 4 fF of mux gates
-XYSEL1 YSEL1 COLUMN1   COLUMN0_B VDD VSS sg13g2_nor2_1
-XYSEL2 YSEL2 COLUMN1_B COLUMN0   VDD VSS sg13g2_nor2_1
-XYSEL3 YSEL3 COLUMN1_B COLUMN0_B VDD VSS sg13g2_nor2_1
+XYSEL0 YSEL0 COLUMN1   COLUMN0   VDD VSS sg13g2_nor2_2   $ about 80 fF of drawn wire and mux gates over four slices
+XYSEL1 YSEL1 COLUMN1   COLUMN0_B VDD VSS sg13g2_nor2_2
+XYSEL2 YSEL2 COLUMN1_B COLUMN0   VDD VSS sg13g2_nor2_2
+XYSEL3 YSEL3 COLUMN1_B COLUMN0_B VDD VSS sg13g2_nor2_2
 
 * ------------------------------------------------------------------------------
 * Clock and flop replica
@@ -70,6 +70,21 @@ XPREN2 STACK1 DLY_B       STACK2 VSS sg13_lv_nmos w=1.50u l=0.13u ng=1
 XPREN3 STACK2 SE_B        VSS    VSS sg13_lv_nmos w=1.50u l=0.13u ng=1
 
 * ------------------------------------------------------------------------------
+* Sense timing launch
+* ------------------------------------------------------------------------------
+* LAUNCH starts the delay line's replica wordline one predecode allowance
+* ahead of WLEN, through a gate like WLEN's, so SE at code 0 comes as the
+* selected wordline rises. It falls with CLK.
+* LAUNCH_B = not (MOVED and CLOCK and ENABLED)
+XLAUNCHP1 LAUNCH_B      MOVED   VDD           VDD sg13_lv_pmos w=1.00u l=0.13u ng=1
+XLAUNCHP2 LAUNCH_B      CLOCK   VDD           VDD sg13_lv_pmos w=1.50u l=0.13u ng=1
+XLAUNCHP3 LAUNCH_B      ENABLED VDD           VDD sg13_lv_pmos w=1.00u l=0.13u ng=1
+XLAUNCHN1 LAUNCH_B      MOVED   LAUNCH_STACK1 VSS sg13_lv_nmos w=1.50u l=0.13u ng=1
+XLAUNCHN2 LAUNCH_STACK1 CLOCK   LAUNCH_STACK2 VSS sg13_lv_nmos w=1.50u l=0.13u ng=1
+XLAUNCHN3 LAUNCH_STACK2 ENABLED VSS           VSS sg13_lv_nmos w=1.50u l=0.13u ng=1
+XILAUNCH  LAUNCH        LAUNCH_B VDD VSS sg13g2_inv_2   $ a sharp edge, SE at code 0 as the wordline rises
+
+* ------------------------------------------------------------------------------
 * Wordline and write enables
 * ------------------------------------------------------------------------------
 
@@ -82,7 +97,7 @@ XWLENN1 WLEN_B DECODED GATE1 VSS sg13_lv_nmos w=1.50u l=0.13u ng=1
 XWLENN2 GATE1  CLOCK   GATE2 VSS sg13_lv_nmos w=1.50u l=0.13u ng=1
 XWLENN3 GATE2  ENABLED GATE3 VSS sg13_lv_nmos w=1.50u l=0.13u ng=1
 XWLENN4 GATE3  SENSE_B VSS   VSS sg13_lv_nmos w=1.50u l=0.13u ng=1
-XIWLEN  WLEN   WLEN_B  VDD VSS sg13g2_inv_4   $ 16 NAND3 inputs, the delay line and 6 fF of wire
+XIWLEN  WLEN   WLEN_B  VDD VSS sg13g2_inv_4   $ 16 NAND3 inputs and 6 fF of wire
 
 XNWRITE  WRITE_B  DECODED CLOCK ENABLED WRITING VDD VSS sg13g2_nand4_1
 XIWRITE  WRITE    WRITE_B                       VDD VSS sg13g2_inv_2   $ 10 fF of wire and 4 fF of driver gates
@@ -108,8 +123,8 @@ XLP3 SENSE_B SE      RESET VDD sg13_lv_pmos w=0.50u l=0.13u ng=1
 XLP4 SENSE_B ACTIVE  RESET VDD sg13_lv_pmos w=0.50u l=0.13u ng=1
 
 * sense enable driver
-XSEP SE   SENSE_B VDD VDD sg13_lv_pmos w=3.00u l=0.13u ng=2   $ 10 fF of wire and 8 fF of tail gates
-XSEN SE   SENSE_B VSS VSS sg13_lv_nmos w=1.00u l=0.13u ng=1
+XSEP SE   SENSE_B VDD VDD sg13_lv_pmos w=16.5u l=0.13u ng=10  $ 160 fF of drawn slice wire and gates, sets SE at code 0
+XSEN SE   SENSE_B VSS VSS sg13_lv_nmos w=4.00u l=0.13u ng=2
 XISE SE_B SE      VDD VSS sg13g2_inv_1
 
 .ends jinsa_ctrl

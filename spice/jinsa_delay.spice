@@ -12,20 +12,23 @@
 .subckt jinsa_delay_unit NODE SELECT SELECT_B VDD VSS
 XSP NODE SELECT_B LOAD VDD sg13_lv_pmos w=2.00u l=0.13u ng=4   $ fingers keep the drain on the node small
 XSN NODE SELECT   LOAD VSS sg13_lv_nmos w=0.60u l=0.13u ng=1
-XC  VSS  LOAD     VSS  VSS sg13_lv_nmos w=1.10u l=0.50u ng=1   $ about 7 fF, one 33 ps step at tt
+XC  VSS  LOAD     VSS  VSS sg13_lv_nmos w=1.65u l=0.50u ng=1   $ about 9 fF, a step of 40 to 50 mV at tt with the drawn slice
 .ends jinsa_delay_unit
 
 * ------------------------------------------------------------------------------
 * Delay line
 * ------------------------------------------------------------------------------
 
-.subckt jinsa_delay WLEN TRIM0 TRIM1 TRIM2 DLY VDD VSS
+.subckt jinsa_delay LAUNCH TRIM0 TRIM1 TRIM2 DLY VDD VSS
 
 * replica wordline driver
-XRN3 REPLICA_B WLEN N2  VSS sg13_lv_nmos w=0.90u l=0.13u ng=1   $ the row decoder's NAND3, WLEN nearest the output
+* LAUNCH rises one predecode allowance ahead of WLEN, so the replica wordline
+* leads the rows by about the fixed delay of the SE path, and code 0 fires SE
+* as the selected wordline rises. LAUNCH and the replica fall with CLK.
+XRN3 REPLICA_B LAUNCH N2  VSS sg13_lv_nmos w=0.90u l=0.13u ng=1   $ the row decoder's NAND3, LAUNCH nearest the output
 XRN2 N2        VDD  N1  VSS sg13_lv_nmos w=0.90u l=0.13u ng=1
 XRN1 N1        VDD  VSS VSS sg13_lv_nmos w=0.90u l=0.13u ng=1
-XRP3 REPLICA_B WLEN VDD VDD sg13_lv_pmos w=0.90u l=0.13u ng=1
+XRP3 REPLICA_B LAUNCH VDD VDD sg13_lv_pmos w=0.90u l=0.13u ng=1
 XRP2 REPLICA_B VDD  VDD VDD sg13_lv_pmos w=0.45u l=0.13u ng=1
 XRP1 REPLICA_B VDD  VDD VDD sg13_lv_pmos w=0.45u l=0.13u ng=1
 XRND REPLICA_WL REPLICA_B VSS VSS sg13_lv_nmos w=1.50u l=0.13u ng=1
@@ -70,10 +73,10 @@ XG31 VDD REPLICA_WL VDD VSS sg13_lv_nmos w=0.30u l=0.13u ng=1
 XCWL REPLICA_WL VSS cparasitic c=9f    $ 14 fF of wordline less the next stages' 5 fF of gate
 
 * starved stage
-* The reset PMOS takes WLEN, which turns it off before the replica wordline
+* The reset PMOS takes LAUNCH, which turns it off before the replica wordline
 * starts to rise, so it never fights the starved pull-down.
-XSP STARVED WLEN       VDD  VDD sg13_lv_pmos w=1.00u l=0.13u ng=1   $ seven units back to 90% in 1.1 ns at ss_cold
-XSS STARVED VDD        FOOT VSS sg13_lv_nmos w=0.60u l=0.13u ng=1   $ two access widths, gate at VDD, sets the current
+XSP STARVED LAUNCH     VDD  VDD sg13_lv_pmos w=1.00u l=0.13u ng=1   $ seven units back to 90% in 1.1 ns at ss_cold
+XSS STARVED VDD        FOOT VSS sg13_lv_nmos w=0.60u l=0.13u ng=1   $ gate at VDD, sets the current, 44 mV of bitline a step at tt
 XSN FOOT    REPLICA_WL VSS  VSS sg13_lv_nmos w=2.00u l=0.13u ng=1   $ wide, so the current is the starving device's
 
 * output stage
@@ -81,7 +84,7 @@ XSN FOOT    REPLICA_WL VSS  VSS sg13_lv_nmos w=2.00u l=0.13u ng=1   $ wide, so t
 * VDD - |Vtp| with no NMOS to fight, and pulled down only once the replica
 * wordline has fallen. In between it floats low.
 XWP WORDLINE_B REPLICA_WL VDD VDD sg13_lv_pmos w=0.50u l=0.13u ng=1
-XWN WORDLINE_B REPLICA_WL VSS VSS sg13_lv_nmos w=0.30u l=0.13u ng=1
+XWN WORDLINE_B REPLICA_WL VSS VSS sg13_lv_nmos w=1.00u l=0.13u ng=1   $ lets go of DLY early, keeps the first step within 20% at ff_hot
 XDP DLY        STARVED    VDD VDD sg13_lv_pmos w=4.00u l=0.13u ng=2   $ sharp DLY edge, so the latch adds no code-dependent delay
 XDN DLY        WORDLINE_B VSS VSS sg13_lv_nmos w=0.50u l=0.13u ng=1
 
