@@ -6,7 +6,7 @@ PYTHON   ?= python3
 CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BUILT    := build/generated
 
-.PHONY: all netlists stimulus generated test signoff check plots clean
+.PHONY: all netlists stimulus generated layout test signoff check crossings plots clean
 
 all: check
 
@@ -25,6 +25,10 @@ generated:
 	$(PYTHON) -m jinsa.array $(BUILT)/jinsa_array.spice
 	$(PYTHON) -m jinsa.stimulus $(BUILT)
 
+# GDS of the drawn slice, never committed
+layout:
+	$(PYTHON) layout/jinsa_slice.py
+
 # ------------------------------------------------------------------------------
 # Tests and sign-off
 # ------------------------------------------------------------------------------
@@ -32,10 +36,14 @@ generated:
 test:
 	$(PYTHON) -m pytest -q tests
 
-signoff: generated
+signoff: generated layout
 	for config in $(CONFIGS); do signoff run $$config || exit 1; done
 
 check: test signoff
+
+# Block benches at the crossings of the ranges, outside CI
+crossings: generated layout
+	signoff run crossings/jinsa_crossings.toml
 
 # Datasheet figures, from the last sign-off run
 plots:

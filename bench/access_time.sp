@@ -2,6 +2,7 @@
 * access_time.sp : clock-to-data access time of reads at code 7
 * ==============================================================================
 
+.include bench/blocks.sp
 .include bench/macro.sp
 .include bench/drive_buffers.sp
 .include bench/access.stim

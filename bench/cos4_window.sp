@@ -2,6 +2,7 @@
 * cos4_window.sp : cos4 window written to all 64 words and read back
 * ==============================================================================
 
+.include bench/blocks.sp
 .include bench/macro.sp
 .include bench/drive_buffers.sp
 .include bench/cos4_window.stim

@@ -2,6 +2,7 @@
 * hold.sp : inputs launched by kit flops on the same clock edge
 * ==============================================================================
 
+.include bench/blocks.sp
 .include bench/macro.sp
 .include bench/drive_flops.sp
 .include bench/hold.stim

@@ -2,12 +2,9 @@
 * macro.sp : JINSA with its supplies and kit flop loads
 * ==============================================================================
 
-.include spice/jinsa_array.spice
-.include spice/jinsa_rowdec.spice
-.include spice/jinsa_slice.spice
-.include spice/jinsa_delay.spice
-.include spice/jinsa_ctrl.spice
-.include spice/jinsa.spice
+* The blocks are not included here. A deck includes bench/blocks.sp first,
+* and a command bench takes them from the sign-off run's netlist alone.
+
 .include bench/probes.sp
 
 * ------------------------------------------------------------------------------

@@ -2,6 +2,7 @@
 * read_energy.sp : supply energy of one read cycle
 * ==============================================================================
 
+.include bench/blocks.sp
 .include bench/macro.sp
 .include bench/drive_buffers.sp
 .include bench/read_energy.stim

@@ -2,6 +2,7 @@
 * read_energy_free.sp : read energy with the cells left to find their own state
 * ==============================================================================
 
+.include bench/blocks.sp
 .include bench/macro.sp
 .include bench/drive_buffers.sp
 .include bench/read_energy_free.stim

@@ -2,6 +2,7 @@
 * standby.sp : supply current with the clock stopped
 * ==============================================================================
 
+.include bench/blocks.sp
 .include bench/macro.sp
 .include bench/drive_buffers.sp
 .include bench/standby.stim

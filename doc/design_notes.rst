@@ -121,3 +121,165 @@ code 7 2.14 pJ. Narrowing the row decoder's WLEN PMOS from 1.2 um to
 smaller trim capacitor brought the read to 2.04 pJ. Dropping the reset of the amplifier's drain nodes gave
 2.00 pJ but raised the offset sigma to 11.5 mV and made two wrong decisions
 at ss_cold, so it was not kept. The row read_energy stays open.
+
+10 Latch resistance without a measurable benefit
+------------------------------------------------
+
+The bench sa_offset_reference builds, at run time, the same slice with the
+gates of the two bitline-gated series NMOS moved to VDD, and runs it on the
+same 40 seeds as sa_offset. On the schematic slice at tt the amplifier gave
+9.04 mV and the comparison 8.80 mV, and no sample pair differed by more than
+1.79 mV. The read mux opens at SE, so IN and INB float, and the input pair's
+gate capacitance drags them down as the tail and the drains fall. In one
+step of the bisection, IN fell from 1.19 V to 0.83 V within 100 ps of SE. A
+series NMOS gated by that level conducts only once its output is below about
+0.4 V, which is after the decision, wherever its PMOS gate node starts. The
+comparison row keeps the effect measured.
+
+11 Gate nodes held a threshold below VDD
+----------------------------------------
+
+One attempt was made at a form in which the series NMOS conduct from the
+first millivolts of the decision. The reset bypasses of PG and PGB became
+NMOS from VDD gated by the inverted SE, so both gate nodes sat a threshold
+below VDD, a PMOS equalized PG and PGB while SE was low, and the completion
+bypass was gated by a NAND of SE and the delayed SE so that it turned off as
+soon as SE fell. PG and PGB sat at 0.82 V to 0.84 V at SE at tt. The offset
+sigma was 9.76 mV against 9.43 mV for its own comparison over 40 seeds, 3.5%
+worse instead of the 20% better that would keep it, so the form was not
+kept. Two faults were met on the way. An NMOS-only reset left PG at 1.51 V
+on one side and PGB at 0.8 V on the other, which made 2 to 4 wrong
+decisions a corner, and the equalizing PMOS mended it. A completion path of
+two series PMOS kept the last decision on the node between them and dumped
+it on the output, which made 2 wrong decisions a corner on 10 mV reads after
+opposite data, and a single completion device a side mended it.
+
+12 Sense amplifier short of full levels
+---------------------------------------
+
+The row sa_full_levels asks for both outputs within 10% of the rails 250 ps
+after SE. The NMOS phase pulls both outputs to about 0.5 V, where at 1.08 V
+neither the NMOS nor the PMOS of the latch has much overdrive. Three
+attempts were run in bench sa_decision on the schematic, each with zero wrong
+decisions. The table below gives the worst rail error of each at the five
+corners.
+
+=======================================  =====  =======  ======  =======  ======
+Attempt                                  tt     ss_cold  ff_hot  sf_cold  fs_hot
+=======================================  =====  =======  ======  =======  ======
+Present form                             48.9   53.0     24.8    54.3     57.9
+1 Completion bypass 25 ps after SE       47.7   53.5     22.6    54.3     57.3
+2 As 1, with a larger core               34.5   47.5     0.8     46.9     47.9
+3 As 2, NMOS across the completion PMOS  32.3   49.2     0.9     44.0     49.3
+=======================================  =====  =======  ======  =======  ======
+
+The larger core of the second attempt has 4 um pull-ups, a latch NMOS of
+0.13 um length and a 6 um tail. The second attempt raised the offset sigma to 13.10 mV over 40 samples,
+over the specification's 10 mV. Even with the PMOS gates wired straight to
+the opposite outputs and the larger core, ss_cold stayed at 48%. The row
+stays open with these three attempts recorded.
+
+13 Metal2 segments below minimum area
+-------------------------------------
+
+The first DRC run of the drawn slice found 15 M2.d errors. Nets whose track
+segment held a single via landing were 0.29 um long. Every segment is now
+stretched to 0.75 um before the tracks are packed.
+
+14 Risers ran out of slots
+--------------------------
+
+Below the bitlines 23 to 29 nets needed a vertical riser at once, against
+about 24 slots. The bitlines now sit on a 0.45 um grid of six slots a
+column, the nets that pass the bitlines are placed first, and Metal4 takes
+the risers where Metal3 is taken.
+
+15 Implant spacing across abutted slices
+----------------------------------------
+
+PMOS pSD ended 0.1 um from the slice edge, so two abutted slices would have
+had pSD 0.2 um apart against the 0.31 um of rule pSD.b. pSD now runs to the
+edge where it comes within 0.31 um of it, and risers keep off the outer
+slots, whose Via2 end caps broke rule V2.c1.
+
+16 Write time of the extracted slice
+------------------------------------
+
+The extracted slice wrote in 0.66 ns at ss_cold against 0.33 ns on the
+schematic. The write-select gates and the data inverters had been sized for
+0.6 fF of wire, and the drawn nets carry 8 fF to 23 fF, much of it coupling
+between parallel risers. Three row orders gave 0.64 ns to 0.76 ns, so the
+layout alone could not meet the row. The write-select NAND and inverter were
+doubled to 0.8 um and 2 um and the data inverters to 0.6 um and 1.2 um, and
+the extracted slice now writes in 0.475 ns at ss_cold (bench slice_write,
+configuration slice). The bench also ran its transient to 13.1 ns, because
+at ss_cold the extracted run ended just short of the 13 ns at which it
+measures.
+
+17 Reads failed cold with the extracted slice
+---------------------------------------------
+
+With the drawn slice in the macro, every read at ss_cold and -40 C failed.
+YSEL carries 13 fF to 19 fF of drawn wire in each slice, about 80 fF over
+four, against the 10 fF for which the kit NOR2 drivers were chosen, so the
+newly selected column's read select was still at 0.85 V when SE fired and
+the amplifier saw about 4 mV. The column decoder now uses sg13g2_nor2_2.
+
+18 Latch state out of reach of the extracted slice
+--------------------------------------------------
+
+Every whole-macro deck sets the output latches with .ic. On the extracted
+slice the latch nodes are flat nets inside the slice, and a hierarchical
+name that does not exist is a syntax error in ngspice. The output latch
+now brings its two nodes out as ports, so the slice names them LATCH and
+LATCH_B on the schematic and on the extracted slice alike.
+
+19 Launch taken from the precharge gate
+---------------------------------------
+
+The first launch of the sense timing was the inverse of the kit NAND3 that
+makes PRECHARGE_B. That node also drives the PRE_N gate, which delayed the
+launch by about 40 ps, and SE at code 0 came 74 ps after the wordline. The
+launch is now a transistor NAND3 of MOVED, CLOCK and ENABLED sized like the
+WLEN gate, followed by a kit inverter.
+
+20 Starved stage launched without the replica
+---------------------------------------------
+
+Gating the starved stage's foot from the launch directly, without the
+replica wordline, made the pull-down of DLY fight its output PMOS for about
+150 ps, and removed the interlock that holds PRE_N until the rows have
+closed. The replica wordline was kept and is now driven from the launch.
+
+21 SE latch loaded by the launch gate
+-------------------------------------
+
+A launch gate that also took SENSE_B, so that it would fall at SE, loaded
+SENSE_B by 5 fF and slowed SE. The launch now falls with CLK alone. The
+replica and DLY stay high through the read, which is harmless because the
+SE latch holds SE and SE holds PRE_N high.
+
+22 Trim step spread at ff_hot
+-----------------------------
+
+Driven from the new, lightly loaded launch inverter, the trim steps spread
+by 20.2% to 21.5% at ff_hot (bench delay_codes), because the first cut's
+WLEN edge had been slowed by 43 fF. A wider starved foot traded ss_cold
+against ff_hot (3 um gave 20.9% at ss_cold, 4 um gave 24.7% at ss_cold and
+13.2% at ff_hot). A 1 um NMOS in the WORDLINE_B inverter was kept, which
+gave 18.8% at ss_cold and 19.3% at ff_hot on the schematic.
+
+23 Code 0 over 15 mV at the fs process
+--------------------------------------
+
+With a 3.0 um SE driver PMOS, the fs process at 27 C and 1.2 V read 15.1 mV
+at code 0. A 3.3 um PMOS moved SE about 3 ps earlier, and code 0 read
+4.1 mV to 14.1 mV on the five processes with the schematic slice.
+
+24 Split supply in the energy deck
+----------------------------------
+
+Splitting the control block's supply with 0 V sources inside the
+subcircuit slowed the read-energy transient more than eightfold. The
+net-by-net account of read energy is taken from saved node waveforms
+instead.

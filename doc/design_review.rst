@@ -12,7 +12,8 @@ The plan, JINSA architecture, was read by reviewers who had only the
 specification and the plan, and who worked concrete cases through it. Each
 finding below is a fault they could show. The plan was fixed before the
 circuits were drawn, and each fix is covered by the test or run named in the
-last column. A second reading of the fixed plan added the cases S1 and S2.
+last column. A second reading of the fixed plan added the cases S1 and S2,
+and a reading of the first cut with its measured figures added D1 to D6.
 
 .. list-table::
    :header-rows: 1
@@ -114,3 +115,63 @@ last column. A second reading of the fixed plan added the cases S1 and S2.
        inverse read from the top row down, so every output moves on every
        read.
      - tests/test_stimulus.py, bench trimmed.
+   * - D1
+     - The trim search at 27 C and 1.2 V on all five processes. Code 0
+       already gave about 300 mV at SE, every code passed, and the trim set
+       the same code on every die, because the whole SE path came after the
+       replica wordline.
+     - serious
+     - The delay line is launched from the clock path one predecode
+       allowance ahead of WLEN, through a NAND3 like the WLEN gate, so code
+       0 gives at most 15 mV. One starved stage carries the trim loads.
+     - Bench trimmed prints the differential at SE of every code of its
+       trim search at every corner's process, and row sense_code0 holds the
+       code-0 figure to 0 to 15 mV.
+   * - D2
+     - A read at tt took 2.04 pJ against 2 pJ. The 480 ps wordline pulse
+       discharged the twelve half-selected columns, and 0.72 pJ of the
+       control block was not explained by its flops.
+     - serious
+     - The short wordline pulse of D1. The control block's energy was
+       accounted net by net, and its switched nets explain all but 4% of
+       it, so no crowbar path was found.
+     - Row read_energy, with each block's current printed beside the total
+       and the account in the datasheet.
+   * - D3
+     - sa_offset at tt on 40 seeds. The same amplifier with its series
+       devices' gates at VDD gave the same sigma, so the latch resistance
+       had no measured effect.
+     - serious
+     - The comparison is a row. One form that holds the gate nodes a
+       threshold below VDD was tried and not kept, because it was not 20%
+       better (design note 11).
+     - Row sa_offset_reference_sigma beside sa_offset_sigma, on the same
+       seeds.
+   * - D4
+     - The nominal die at ss_cold with code 0 near 0 mV. A step is worth
+       less at ss_cold than at tt, so a guard of two codes left about
+       61 mV.
+     - serious
+     - The guard is three codes, and a die is rejected when c + 3 exceeds
+       7 (tests/test_trim.py).
+     - Bench trimmed at every corner, which also prints the corner's own
+       step from reads at codes 0 and 7.
+   * - D5
+     - The drawn slice in the command benches. They included the slice's
+       schematic after the netlist of the sign-off run, so only the
+       simulator's first-definition rule chose the extracted slice.
+     - moderate
+     - Command benches take every leaf block from the sign-off run's
+       netlist alone, and the decks include the leaves through
+       bench/blocks.sp.
+     - Rows access_time, bitline_differential and sa_offset_sigma on the
+       extracted slice, and the same benches on the schematic, in the
+       datasheet.
+   * - D6
+     - ff_hot with CLK stopped. The first cut drew 4.98 uA, most of it in
+       the cells and the control block, against the budget's split.
+     - moderate
+     - The measured split is given in the datasheet, and the stretch row
+       stays unmet.
+     - Bench standby, which prints each block's current.
+

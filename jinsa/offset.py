@@ -6,18 +6,28 @@
 Run by the sign-off run as a command bench, once for each corner and
 mismatch sample. Every simulation of one sample uses the same header, so
 the same seed and the same mismatch draw, and only the differential
-changes between them.
+changes between them. With --reference the gates of the amplifier's two
+series devices are moved to the supply, which gives the same amplifier
+without its bitline-gated latch resistance for comparison.
 """
 
+import argparse
 import os
+import re
 import sys
 from pathlib import Path
 
 from jinsa import ngspice
 
+ROOT = Path(__file__).resolve().parents[1]
 SPAN_MV = 60.0
 STEPS = 12
 WANTED = ("vdd_v", "dout_v", "out_v", "outb_v")
+STANDARD_CELLS = "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
+
+SERIES_GATES = {"in", "inb"}
+SERIES_ENDS = {"pg", "pgb"}
+SUPPLY = "vdd"
 
 
 class OffsetError(RuntimeError):
@@ -52,8 +62,128 @@ def bisect(decide, low, high, steps=STEPS):
 
 
 # ------------------------------------------------------------------------------
+# Netlist
+# ------------------------------------------------------------------------------
+
+def statements(text):
+    """Each SPICE statement as a list of (line, start, end, word), continuations joined."""
+    lines = text.splitlines(keepends=True)
+    found = []
+    for number, line in enumerate(lines):
+        code = line.rstrip("\r\n")
+        if not code.strip() or code.lstrip().startswith("*"):
+            continue
+        for marker in (" $", "\t$", ";"):
+            if marker in code:
+                code = code[:code.index(marker)]
+        start = 0
+        if code.lstrip().startswith("+"):
+            start = code.index("+") + 1
+        words = [(number, match.start(), match.end(), match[0]) for match in re.finditer(r"\S+", code[start:])]
+        words = [(number, begin + start, end + start, word) for number, begin, end, word in words]
+        if start and found:
+            found[-1].extend(words)
+        elif words and not start:
+            found.append(words)
+    return lines, found
+
+
+def leaf(net):
+    """A net's own name, without the instance path of a flat netlist or the piece of an RC net."""
+    whole = re.sub(r"__\d+$", "", net.lower())
+    return re.split(r"[/.:_]", whole)[-1]
+
+
+def mosfet(words):
+    """(drain, gate, source, model) of a MOS statement, or None."""
+    name = words[0][3].lower()
+    if name[0] not in "xm":
+        return None
+    nodes = []
+    for _, _, _, word in words[1:]:
+        if "=" in word:
+            break
+        nodes.append(word)
+    if name[0] == "x":
+        if len(nodes) != 5:
+            return None
+        model = nodes.pop()
+    elif len(nodes) >= 5:
+        model, nodes = nodes[4], nodes[:4]
+    else:
+        return None
+    return nodes[0], nodes[1], nodes[2], model.lower()
+
+
+def reference_netlist(text):
+    """The same netlist with the gates of the two series devices on the supply.
+
+    A series device is an NMOS with its gate on IN or INB and its source or
+    drain on PG or PGB, as in jinsa_sa and in the flat extracted slice. The
+    supply is the VDD port of the subcircuit that holds the device.
+    """
+    lines, found = statements(text)
+    ports, moved = [], []
+    for words in found:
+        keyword = words[0][3].lower()
+        if keyword == ".subckt":
+            ports = [word for _, _, _, word in words[2:] if "=" not in word]
+            continue
+        if keyword == ".ends":
+            ports = []
+            continue
+        device = mosfet(words)
+        if not device:
+            continue
+        drain, gate, source, model = device
+        if "nmos" not in model or leaf(gate) not in SERIES_GATES:
+            continue
+        if leaf(drain) not in SERIES_ENDS and leaf(source) not in SERIES_ENDS:
+            continue
+        supply = [port for port in ports if port.lower() == SUPPLY]
+        if not supply:
+            raise OffsetError(f"series device {words[0][3]} sits in no subcircuit with a VDD port")
+        moved.append((words[0][3], words[2], supply[0]))
+
+    if len(moved) != 2:
+        names = ", ".join(name for name, _, _ in moved) or "none"
+        raise OffsetError(f"expected exactly two series devices (gate on IN or INB, source or drain on PG or PGB), found {len(moved)}: {names}")
+
+    for _, (number, start, end, _), supply in sorted(moved, key=lambda one: one[1][:2], reverse=True):
+        line = lines[number]
+        lines[number] = line[:start] + supply + line[end:]
+    return "".join(lines), [name for name, _, _ in moved]
+
+
+def project_includes(deck, folder):
+    """The .include and .lib lines of deck that name a file under the project's spice/."""
+    spice = (ROOT / "spice").resolve()
+    named = []
+    for line in deck.splitlines():
+        match = re.match(r"\s*\.(?:include|inc|lib)\s+['\"]?([^'\"\s]+)", line, re.I)
+        if not match:
+            continue
+        path = Path(match[1])
+        places = [path] if path.is_absolute() else [Path(folder) / path, ROOT / path]
+        if any(place.resolve().is_relative_to(spice) for place in places):
+            named.append(line.strip())
+    return named
+
+
+# ------------------------------------------------------------------------------
 # Deck
 # ------------------------------------------------------------------------------
+
+def standard_cells():
+    """The kit's standard-cell netlist, for the bench's own control buffers."""
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        raise OffsetError("$PDK_ROOT is not set, so the kit's standard cells cannot be found")
+    path = Path(root) / STANDARD_CELLS
+    if not path.is_file():
+        raise OffsetError(f"no standard cell netlist at {path}")
+    return path
+
 
 def body(differential_mv, stdcells):
     """One read of column 0 with V(BL0) - V(BLB0) = differential_mv at SE."""
@@ -96,7 +226,7 @@ XCU3B blb3 vss cparasitic c=13f
 XSLICE bl0 bl1 bl2 bl3 blb0 blb1 blb2 blb3 pre_n ysel0 off off off off off se dout vdd vss jinsa_slice
 XCDOUT dout vss cparasitic c=20f
 
-.ic v(xslice.xdout.q)=0 v(xslice.xdout.qb)={{vdd}} v(dout)=0
+.ic v(xslice.latch)=0 v(xslice.latch_b)={{vdd}} v(dout)=0
 + v(xslice.out)={{vdd}} v(xslice.outb)={{vdd}}
 
 .control
@@ -132,12 +262,22 @@ def decision(figures):
 # Command bench
 # ------------------------------------------------------------------------------
 
-def main():
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m jinsa.offset", description=__doc__.splitlines()[0])
+    parser.add_argument("--reference", action="store_true",
+                        help="move the series devices' gates to the supply, for comparison")
+    args = parser.parse_args(argv)
+
+    stdcells = standard_cells()
     header = ngspice.header()
-    stdcells = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
-    if not stdcells.is_file():
-        raise OffsetError(f"no standard cell netlist at {stdcells}")
+    if not re.search(r"^\s*\.subckt\s+jinsa_slice\b", header, re.I | re.M):
+        raise OffsetError("$SIGNOFF_NETLIST holds no jinsa_slice")
+    if args.reference:
+        header, moved = reference_netlist(header)
+        print(f"reference: gates of {' and '.join(moved)} on the supply")
     folder = Path(os.environ.get("SIGNOFF_DIR", "build/offset"))
+    if stray := project_includes(header + body(0.0, stdcells), folder):
+        raise OffsetError(f"the deck includes a leaf cell of the project beside $SIGNOFF_NETLIST: {stray[0]}")
     runs = []
 
     def decide(differential_mv):

@@ -16,6 +16,7 @@ INPUT_DELAY = 0.5e-9
 SOURCE_EDGE = 100e-12
 SAMPLE_LEAD = 0.2e-9
 TAIL        = 1e-9
+NOMINAL     = 3       # trimmed code of a die without mismatch
 
 FLOPS  = ([f"xdut.xctrl.xf{name}" for name in ["addr0", "addr1", "addr2", "addr3", "addr4", "addr5",
                                                "din0", "din1", "din2", "din3", "we", "en", "toggle"]]
@@ -160,8 +161,8 @@ class Stimulus:
             lines.append(f".ic v({flop}.net5)=0 v({flop}.net2)={{vdd}}")
         for bit in range(4):
             q = 1 - ((first >> bit) & 1)
-            name = f"{CORE}.xslice{bit}.xdout"
-            lines.append(f".ic v({name}.q)={'{vdd}' if q else '0'} v({name}.qb)={'0' if q else '{vdd}'}")
+            name = f"{CORE}.xslice{bit}"
+            lines.append(f".ic v({name}.latch)={'{vdd}' if q else '0'} v({name}.latch_b)={'0' if q else '{vdd}'}")
         return lines
 
     def summary(self):
@@ -191,7 +192,7 @@ def cos4_window():
     words = window.words()
     cycles = [Cycle()]
     cycles += [Cycle("write", n, words[n]) for n in range(64)]
-    cycles += [Cycle("read", n, trim=2) for n in range(64)]
+    cycles += [Cycle("read", n, trim=NOMINAL) for n in range(64)]
     cycles += [Cycle()]
     return Stimulus("cos4_window", cycles, inverse_of(words))
 
@@ -215,6 +216,15 @@ def trim_search():
         cycles += [Cycle("read", 0, trim=code, tag="zero"), Cycle("read", 1, trim=code, tag="one")]
     cycles += [Cycle()]
     return Stimulus("trim_search", cycles, worst_columns())
+
+
+def step_sweep():
+    """Worst-column reads at the fastest and slowest codes, for the step at a corner's own conditions."""
+    cycles = [Cycle()]
+    for code in (0, 7):
+        cycles += [Cycle("read", 0, trim=code, tag="zero"), Cycle("read", 1, trim=code, tag="one")]
+    cycles += [Cycle()]
+    return Stimulus("step_sweep", cycles, worst_columns())
 
 
 def checkerboard(code):
@@ -241,7 +251,7 @@ def access():
 def read_energy():
     """Reads whose address and data both change; the last read is the one measured."""
     cycles = [Cycle()]
-    cycles += [Cycle("read", address, trim=2) for address in (0, 1, 6, 9)]
+    cycles += [Cycle("read", address, trim=NOMINAL) for address in (0, 1, 6, 9)]
     cycles += [Cycle()]
     return Stimulus("read_energy", cycles, worst_columns())
 
@@ -260,8 +270,8 @@ def hold():
     for address, data in words.items():
         for bit in range(4):
             state[address >> 2][4 * bit + (address & 3)] = 1 - ((data >> bit) & 1)
-    cycles = [Cycle()] + [Cycle("write", address, data, trim=2) for address, data in words.items()]
-    cycles += [Cycle("read", address, trim=2) for address in words] + [Cycle()]
+    cycles = [Cycle()] + [Cycle("write", address, data, trim=NOMINAL) for address, data in words.items()]
+    cycles += [Cycle("read", address, trim=NOMINAL) for address in words] + [Cycle()]
     return Stimulus("hold", cycles, state, launched=True)
 
 

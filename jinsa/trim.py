@@ -7,7 +7,7 @@ from typing import NamedTuple
 import numpy as np
 
 CODES = 8
-GUARD = 2
+GUARD = 3
 POLARITIES = (0, 1)
 
 PASS = "pass"

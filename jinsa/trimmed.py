@@ -13,7 +13,7 @@ from . import ngspice, readback, stimulus, trim
 
 TRIM_TEMP = 27
 TRIM_VDD  = 1.2
-KIT_CELLS = "$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
+KIT_CELLS = "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 SENSE     = ("in", "inb")
 
 
@@ -34,12 +34,24 @@ def conditions(header, vdd=None, temp=None):
     return header
 
 
+def kit_cells():
+    """The kit's standard-cell netlist, for the bench's drivers and loads."""
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        raise ngspice.SimulationError("$PDK_ROOT is not set, so the kit's standard cells cannot be found")
+    path = Path(root) / KIT_CELLS
+    if not path.is_file():
+        raise ngspice.SimulationError(f"no standard cell netlist at {path}")
+    return path
+
+
 def deck(header, pattern, root):
     sense = " ".join(f"{readback.CORE}.xslice{bit}.{node}" for bit in range(4) for node in SENSE)
     return "\n".join([
         f"* {pattern.name} : whole macro, {len(pattern.cycles)} cycles",
         header,
-        f".include {os.path.expandvars(KIT_CELLS)}",
+        f".include {kit_cells()}",
+        f".include {root}/spice/jinsa.spice",
         f".include {root}/bench/macro.sp",
         f".include {root}/bench/drive_buffers.sp",
         f".include {pattern.name}.stim",
@@ -70,7 +82,10 @@ def simulate(header, pattern, folder, root):
 # ------------------------------------------------------------------------------
 
 def sensed(waves, rows, vdd):
-    """Differential at the amplifier inputs as SE crosses VDD/2, signed so that the right side is positive."""
+    """Differential at the amplifier inputs as SE crosses VDD/2, signed so that the right side is positive.
+
+    Each row gives the four slices' differentials of its read, in volts.
+    """
     time = readback.wave(waves, "time")
     se_rise = readback.crossings(time, readback.wave(waves, f"{readback.CORE}.se"), vdd / 2, True)
     found = []
@@ -78,16 +93,68 @@ def sensed(waves, rows, vdd):
         fired = se_rise[se_rise > row["edge"]]
         if not len(fired):
             raise readback.WaveError(f"SE never rose in the read of cycle {row['cycle']}")
+        differences = []
         for bit in range(4):
             true, complement = (readback.wave(waves, f"{readback.CORE}.xslice{bit}.{node}") for node in SENSE)
             difference = readback.at(time, true - complement, fired[0])
-            found.append(difference if (row["expected"] >> bit) & 1 else -difference)
+            differences.append(difference if (row["expected"] >> bit) & 1 else -difference)
+        found.append(differences)
     return found
+
+
+def worst_reads(waves, pattern, vdd):
+    """Rows of the worst-column reads of a run, each with its four differentials."""
+    summary = pattern.summary()
+    results, rows = readback.analyse(waves, summary, vdd)
+    worst = [dict(row, edge=read["edge"]) for row, read in zip(rows, summary["reads"]) if row["tag"] in ("zero", "one")]
+    for row, differences in zip(worst, sensed(waves, worst, vdd)):
+        row["sensed"] = differences
+    return results, rows, worst
 
 
 # ------------------------------------------------------------------------------
 # Bench
 # ------------------------------------------------------------------------------
+
+def trim_die(header, folder, root):
+    """Trim search at 27 C and 1.2 V: the code, and the table of reads and differentials."""
+    search = stimulus.trim_search()
+    _, waves = simulate(conditions(header, TRIM_VDD, TRIM_TEMP), search, folder / "trim", root)
+    _, _, worst = worst_reads(waves, search, TRIM_VDD)
+    passed = {(code, tag): True for code in range(8) for tag in ("zero", "one")}
+    sensed_mv = {}
+    for row in worst:
+        key = (row["trim"], row["tag"])
+        passed[key] = row["errors"] == 0
+        sensed_mv[key] = 1e3 * min(row["sensed"])
+    code, reason = trim.search([passed[c, "zero"] for c in range(8)], [passed[c, "one"] for c in range(8)])
+
+    print("trim search at 27 C and 1.2 V, differential at SE in mV, worst of four slices")
+    print("code pass_zero pass_one dv_zero_mv dv_one_mv")
+    for c in range(8):
+        print(f"{c:4d} {int(passed[c, 'zero']):9d} {int(passed[c, 'one']):8d} "
+              f"{sensed_mv[c, 'zero']:10.1f} {sensed_mv[c, 'one']:9.1f}")
+    print(f"trim outcome: {reason}")
+    code_zero = [1e3 * value for row in worst if row["trim"] == 0 for value in row["sensed"]]
+    print(f"dv_code0_max_mv = {max(code_zero):.6g}")
+    print(f"dv_code0_min_mv = {min(code_zero):.6g}")
+    print(f"fails_code0 = {int(not (passed[0, 'zero'] and passed[0, 'one']))}")
+    return code, reason
+
+
+def corner_step(header, folder, root, vdd):
+    """Mean step of one code at the corner's own conditions, from reads at codes 0 and 7."""
+    sweep = stimulus.step_sweep()
+    _, waves = simulate(header, sweep, folder / "step", root)
+    _, _, worst = worst_reads(waves, sweep, vdd)
+    steps = []
+    for tag in ("zero", "one"):
+        fastest, slowest = ([row["sensed"] for row in worst if row["tag"] == tag and row["trim"] == code]
+                            for code in (0, 7))
+        steps += [(slow - fast) / 7 for fast, slow in zip(fastest[0], slowest[0])]
+    print(f"step_mv = {1e3 * min(steps):.6g}")
+    print(f"step_max_mv = {1e3 * max(steps):.6g}")
+
 
 def main():
     root = Path.cwd()
@@ -96,28 +163,19 @@ def main():
     header = ngspice.header()
 
     # trim at 27 C and 1.2 V
-    search = stimulus.trim_search()
-    figures, waves = simulate(conditions(header, TRIM_VDD, TRIM_TEMP), search, folder / "trim", root)
-    _, rows = readback.analyse(waves, search.summary(), TRIM_VDD)
-    outcome = {code: [None, None] for code in range(8)}
-    for row in rows:
-        outcome[row["trim"]][row["tag"] == "one"] = row["errors"] == 0
-    code, reason = trim.search([outcome[c][0] for c in range(8)], [outcome[c][1] for c in range(8)])
-    print("trim code pass_zero pass_one")
-    for c in range(8):
-        print(f"     {c:4d} {int(outcome[c][0]):9d} {int(outcome[c][1]):8d}")
-    print(f"trim outcome: {reason}")
+    code, reason = trim_die(header, folder, root)
     if code is None:
         raise SystemExit(f"the trim rejects this die: {reason}")
     print(f"trim_code = {code}")
 
+    # step at the corner
+    corner_step(header, folder, root, vdd)
+
     # proof at the corner
     proof = stimulus.checkerboard(code)
     figures, waves = simulate(header, proof, folder / "proof", root)
-    summary = proof.summary()
-    results, rows = readback.analyse(waves, summary, vdd)
-    worst = [dict(row, edge=read["edge"]) for row, read in zip(rows, summary["reads"]) if row["tag"] in ("zero", "one")]
-    differences = sensed(waves, worst, vdd)
+    results, rows, worst = worst_reads(waves, proof, vdd)
+    differences = [value for row in worst for value in row["sensed"]]
     readback.report(results, rows)
     print(f"near_trip_cells = {figures['near_trip_cells']:.6g}")
     print(f"dv_sense_mv = {1e3 * min(differences):.6g}")

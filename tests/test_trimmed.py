@@ -1,0 +1,101 @@
+# ==============================================================================
+# test_trimmed.py : sensed differential and trim conditions
+# ==============================================================================
+
+import numpy as np
+import pytest
+
+from jinsa import ngspice, readback, trimmed
+from jinsa.readback import CORE
+
+VDD  = 1.2
+STEP = 1e-12
+
+
+def bench(se_at, slopes):
+    """SE rising at se_at, and each slice's IN falling at its slope in V/s from 0."""
+    time = np.arange(0, 3e-9, STEP)
+    waves = {"time": time, f"v({CORE}.se)": VDD * np.clip((time - se_at) / 20e-12, 0, 1)}
+    for bit, slope in enumerate(slopes):
+        waves[f"v({CORE}.xslice{bit}.in)"] = VDD - slope * time
+        waves[f"v({CORE}.xslice{bit}.inb)"] = np.full_like(time, VDD)
+    return waves
+
+
+# ------------------------------------------------------------------------------
+# Sensed differential
+# ------------------------------------------------------------------------------
+
+def test_known_differential():
+    # SE crosses VDD/2 10 ps after it starts, so IN has fallen for 1.01 ns
+    waves = bench(1.0e-9, [0.1e9, 0.2e9, 0.05e9, 0.0])
+    found = trimmed.sensed(waves, [{"cycle": 1, "edge": 0.0, "expected": 0b0000}], VDD)
+    assert found == [pytest.approx([0.101, 0.202, 0.0505, 0.0], abs=1e-4)]
+
+
+def test_sign_follows_expected_data():
+    waves = bench(1.0e-9, [0.1e9] * 4)
+    zero, one = trimmed.sensed(waves, [{"cycle": 1, "edge": 0.0, "expected": 0b0000},
+                                       {"cycle": 2, "edge": 0.0, "expected": 0b1111}], VDD)
+    assert min(zero) > 0.09
+    assert max(one) < -0.09
+
+
+def test_first_se_after_the_edge():
+    waves = bench(1.0e-9, [0.1e9] * 4)
+    waves[f"v({CORE}.se)"] += VDD * np.clip((waves["time"] - 0.2e-9) / 20e-12, 0, 1)
+    waves[f"v({CORE}.se)"] -= VDD * np.clip((waves["time"] - 0.4e-9) / 20e-12, 0, 1)
+    early, late = trimmed.sensed(waves, [{"cycle": 1, "edge": 0.0, "expected": 0},
+                                         {"cycle": 2, "edge": 0.5e-9, "expected": 0}], VDD)
+    assert early[0] == pytest.approx(0.021, abs=1e-3)
+    assert late[0] == pytest.approx(0.101, abs=1e-3)
+
+
+def test_se_never_rises():
+    waves = bench(5e-9, [0.1e9] * 4)
+    with pytest.raises(readback.WaveError):
+        trimmed.sensed(waves, [{"cycle": 1, "edge": 0.0, "expected": 0}], VDD)
+
+
+def test_missing_slice():
+    waves = bench(1.0e-9, [0.1e9] * 4)
+    del waves[f"v({CORE}.xslice3.inb)"]
+    with pytest.raises(readback.WaveError):
+        trimmed.sensed(waves, [{"cycle": 1, "edge": 0.0, "expected": 0}], VDD)
+
+
+# ------------------------------------------------------------------------------
+# Trim conditions
+# ------------------------------------------------------------------------------
+
+HEADER = "* ss_cold\n.lib models mos_ss\n.temp -40\n.param vdd=1.08\n"
+
+
+def test_conditions_replace_supply_and_temperature():
+    changed = trimmed.conditions(HEADER, 1.2, 27)
+    assert ".temp 27\n" in changed and ".param vdd=1.2\n" in changed
+    assert "-40" not in changed and "1.08" not in changed
+    assert ".lib models mos_ss" in changed
+
+
+def test_conditions_need_both_lines():
+    with pytest.raises(ngspice.SimulationError):
+        trimmed.conditions(HEADER.replace(".temp -40\n", ""), 1.2, 27)
+    with pytest.raises(ngspice.SimulationError):
+        trimmed.conditions(HEADER.replace(".param vdd=1.08\n", ""), 1.2, 27)
+
+
+# ------------------------------------------------------------------------------
+# Kit
+# ------------------------------------------------------------------------------
+
+def test_kit_cells_need_pdk_root(monkeypatch):
+    monkeypatch.delenv("PDK_ROOT", raising=False)
+    with pytest.raises(ngspice.SimulationError, match="PDK_ROOT"):
+        trimmed.kit_cells()
+
+
+def test_kit_cells_need_the_netlist(monkeypatch, tmp_path):
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path))
+    with pytest.raises(ngspice.SimulationError, match="no standard cell netlist"):
+        trimmed.kit_cells()
