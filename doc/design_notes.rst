@@ -283,3 +283,32 @@ Splitting the control block's supply with 0 V sources inside the
 subcircuit slowed the read-energy transient more than eightfold. The
 net-by-net account of read energy is taken from saved node waveforms
 instead.
+
+25 Sense timing on the extracted slice
+--------------------------------------
+
+The sense timing was first centred on the schematic slice, where code 0 gave
+4.1 mV to 14.1 mV on the five processes. The drawn slice carries about
+26 fF of wire on SE and 13 fF to 19 fF on each YSEL, so SE rose in about
+400 ps, code 0 gave about 65 mV, and reads with a column change failed
+until the column decoder was widened (note 17). The trim search was then
+run on the extracted slice with the SE driver PMOS at 3.3 um, 6.6 um,
+9.9 um and 13.2 um, which gave 65.8, 17.9, 9.0 and 8.6 mV at code 0 at tt in
+the lower polarity. Three further attempts moved SE and the replica
+wordline against the ff process, where code 0 read 17.1 mV in its worse
+polarity.
+
+1. A 13.2 um driver and the replica wordline's wire load cut from 9 fF to
+   6 fF gave 15.3 mV at ff, but the trim steps spread by 22.5% at ff_hot.
+2. The wire load cut to 4 fF and trim units of about 11 fF gave 14.2 mV at
+   ff and 93 mV to 121 mV at code 3 at the corners, but the steps spread by
+   20.2% at ss_cold, because the faster replica shortens the first step.
+3. A 5 fF wire load with the same units spread the steps by 20.9% at
+   ss_cold.
+
+The 16.5 um driver, the 9 fF replica load and trim units of about 9 fF were
+kept, so every step stays within 20% (bench delay_codes). Code 0 then reads
+up to 16.0 mV at the ff process and 16.2 mV at sf in the bench trimmed, and
+the row sense_code0 stays open. These attempts ran as trim searches alone
+on scratch decks with the extracted slice, on the sign-off run's stimulus
+and analysis code.

@@ -5,14 +5,21 @@ top four bits of the cos^4 windows that feed the window DAC of a
 cognitive-radio receiver, and three macros make one 11-bit word. It reads
 correctly at 38.4 MHz from 1.08 V to 1.32 V and from -40 C to 125 C with one
 sense-enable delay code, trimmed at wafer test. Its sense amplifier is a latch
-whose feedback passes through series NMOS gated by the bitlines, so the
-bitline that falls raises the resistance of the path that would latch the
-wrong side.
+whose PMOS gates reach the opposite output through series NMOS gated by the
+bitlines, the adaptive latch resistance of the design. Its benefit is a measured
+figure. On the same 40 mismatch seeds at tt, the extracted
+slice's amplifier has an offset sigma of 6.69 mV, and the same amplifier with
+the series devices' gates at VDD has 6.57 mV (benches sa_offset and
+sa_offset_reference in the run of `.ci/run`), so in this form the latch
+resistance brings no measurable benefit.
 
 Every block is a hand-written SPICE subcircuit on the kit's sg13_lv devices
-and the kit's standard cells. This first cut runs the whole macro at
-transistor level in ngspice at five corners. The drawn slice, the real-number
-model and the test logic are not built yet, and signoff/pending lists them.
+and the kit's standard cells. The slice of precharge, column mux, write
+driver, sense amplifier and output latch is drawn by a short gdstk script,
+checked in KLayout, Magic and Netgen, and simulated from its extraction in
+every bench. The rest of the macro runs as schematic at transistor level in
+ngspice at five corners. The real-number model and the test logic are not
+built yet, and signoff/pending lists them.
 
 ## 1 Block diagram
 
@@ -43,45 +50,50 @@ amplifier and output latch.
 ## 2 Results
 
 The table below gives each row of the specification and of the design with
-the worst figure over its corners. Every figure comes from one run of
-`signoff run signoff/jinsa.toml` on this tree, on the schematic, and names
-its bench. The rows marked as the extracted slice's are met on the schematic
-slice only, because the slice is not drawn yet.
+the worst figure over its corners. Every figure comes from the run of
+`.ci/run` on a clean clone of this tree (`signoff run` on signoff/jinsa.toml
+and signoff/slice.toml), with the drawn slice extracted in every bench, and
+names its bench.
 
 | Row | What | Limit | Worst figure | Where | Bench | Status |
 |---|---|---|---|---|---|---|
 | cos4_readback | cos4 window written to all 64 words and read back | at most 0 errors | 0 | tt | cos4_window | met |
 | checkerboard_trimmed | checkerboard and inverse on 16 words after trim | at most 0 errors | 0 | every corner | trimmed | met |
-| access_time | access time at ss_cold, code 7 (extracted slice) | at most 5 ns | 2.87 ns | ss_cold, -40 C | access_time | met on the schematic slice |
-| bitline_differential | differential at SE after trim (extracted slice) | at least 80 mV | 325 mV | ss_cold | trimmed | met on the schematic slice |
-| sa_offset_sigma | amplifier offset sigma, 40 samples (extracted slice) | at most 10 mV | 8.97 mV | tt | sa_offset | met on the schematic slice |
+| access_time | access time at ss_cold, code 7 (extracted slice) | at most 5 ns | 3.41 ns | ss_cold, -40 C | access_time | met |
+| bitline_differential | differential at SE after trim (extracted slice) | at least 80 mV | 92 mV | ss_cold | trimmed | met |
+| sa_offset_sigma | amplifier offset sigma, 40 samples (extracted slice) | at most 10 mV | 6.69 mV | tt | sa_offset | met |
 | read_snm | read static noise margin | at least 120 mV | 164 mV | fs_hot | read_snm | met |
-| read_energy | energy of one read | at most 2 pJ | 2.04 pJ | tt | read_energy | missed |
+| read_energy | energy of one read | at most 2 pJ | 3.04 pJ | tt | read_energy | missed |
 | model_access_agreement | model against transistors, access time | at most 15% |  |  |  | not built |
 | logic_bench, logic_reset | logic bench and reset test | 0 failures, 0 unknown |  |  |  | not built |
 | flow rows | slack and route violations of the logic | 0 ns, 0 violations |  |  |  | not built |
-| standby_leakage (stretch) | standby current at ff_hot | at most 0.5 uA | 4.98 uA | ff_hot | standby | missed |
+| standby_leakage (stretch) | standby current at ff_hot | at most 0.5 uA | 5.53 uA | ff_hot | standby | missed |
 | model_yield (stretch) | trim yield over 200 dice | at least 99% |  |  |  | not built |
+| sense_code0 | differential at SE at code 0 in the trim search | 0 to 15 mV | 16.2 mV | sf process | trimmed | missed |
+| trimmed_dice_errors | two mismatch dice, each after its own trim | at most 0 errors | 0 | tt | trimmed_dice | met |
+| sa_offset_reference_sigma | offset sigma with the series gates at VDD | at most 10 mV | 6.57 mV | tt | sa_offset_reference | met |
 | sa_wrong_decisions | amplifier decisions after the opposite one | at most 0 | 0 | every corner | sa_decision | met |
-| sa_full_levels | amplifier outputs 250 ps after SE | at most 10% from the rails | 59% | fs_hot | sa_decision | missed |
+| sa_full_levels | amplifier outputs 250 ps after SE | at most 10% from the rails | 57.9% | fs_hot | sa_decision | missed |
 | cell_write_time | bitcell write | at most 1 ns | 0.46 ns | ss_cold | cell_write | met |
 | cell_read_current | bitcell read current | at least 20 uA | 29.0 uA | ss_cold | cell_write | met |
-| slice_write_time | write driver to 100 mV | at most 0.5 ns | 0.34 ns | ss_cold | slice_write | met |
-| delay_step_spread | trim step spread | at most 20% | 17.7% | ss_cold | delay_codes | met |
+| slice_write_time | write driver to 100 mV (extracted slice) | at most 0.5 ns | 0.475 ns | ss_cold | slice_write | met |
+| delay_step_spread | trim step spread | at most 20% | 18.4% | ss_cold | delay_codes | met |
 | delay_monotonic | delay rises with the code | 1 | 1 | every corner | delay_codes | met |
 | ctrl_register_errors | control block alone, registered inputs | at most 0 | 0 | tt, ss_cold, ff_hot | ctrl_sequence | met |
 | ctrl_low_phase_errors | control block alone, pulses while CLK is low | at most 0 | 0 | tt, ss_cold, ff_hot | ctrl_sequence | met |
 | cos4_pulses | wordline and SE pulses other than one a read | at most 0 | 0 | tt | cos4_window | met |
 | cos4_near_trip | cells near their trip point at the first edge | at most 0 | 0 | tt | cos4_window | met |
 | trimmed_pulses | the same after trim | at most 0 | 0 | every corner | trimmed | met |
-| wordline_after_se | wordline low after SE | at most 300 ps | 243 ps | ss_cold | trimmed | met |
-| bitline_differential_high | differential at SE after trim | at most 250 mV | 410 mV | tt | trimmed | missed |
-| hold_capture | inputs launched by kit flops on the same edge | at most 0 errors | 0 | every corner | hold | met |
+| wordline_after_se | wordline low after SE | at most 300 ps | 291 ps | ss_cold | trimmed | met |
+| bitline_differential_high | differential at SE after trim | at most 250 mV | 136 mV | tt | trimmed | met |
+| hold_capture | inputs launched by kit flops on the same edge | at most 0 errors | 5 | every corner | hold | missed at tt |
 
-The first twelve lines hold the specification's rows, the rest the design's. The
-run ends SIGNOFF OPEN, because every row it misses stands in signoff/pending
-with its reason. The sense amplifier departs from the form of JINSA architecture, section 3,
-as the first design note explains, and it misses its full-level target.
+The first twelve lines hold the specification's rows, the rest the design's.
+The run ends SIGNOFF OPEN, because every row it misses stands in
+signoff/pending with its reason. The binding row read_energy is missed since
+the slice was drawn, the new row sense_code0 misses its 15 mV by 1.2 mV at
+two processes, hold_capture makes 5 bit errors at tt, and the sense amplifier
+misses its full-level target.
 
 ## 3 Set-up
 
