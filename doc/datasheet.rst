@@ -310,16 +310,16 @@ limit 0.5 ns). The extraction carries 351 fF of wiring.
 The table below estimates the macro's area from the drawn slice and rough
 densities for the parts that are not drawn.
 
-============  ==================================================  ===========
-Part          Basis                                               Area (um2)
-============  ==================================================  ===========
-4 slices      drawn, 43.2 um by 74.4 um                           3210
-16 x 16 cells a logic-rule cell of 2.7 um by 1.8 um               1240
-row decoder   about 160 transistors at 1.5 um2 each, 60% used     400
-control       13 kit flops, about 10 kit gates and 32 devices     1300
-delay line    about 50 devices and 7 trim capacitors              250
-total         with 10% to 15% for rails and edges                 about 7000
-============  ==================================================  ===========
+==============  ==================================================  ===========
+Part            Basis                                               Area (um2)
+==============  ==================================================  ===========
+4 slices        drawn, 43.2 um by 74.4 um                           3210
+16 x 16 cells   a logic-rule cell of 2.7 um by 1.8 um               1240
+row decoder     about 160 transistors at 1.5 um2 each, 60% used     400
+control         13 kit flops, about 10 kit gates and 32 devices     1300
+delay line      about 50 devices and 7 trim capacitors              250
+total           with 10% to 15% for rails and edges                 about 7000
+==============  ==================================================  ===========
 
 A layout with local Metal1 wiring in place of channels would make the slice
 two to three times denser.
@@ -328,13 +328,18 @@ two to three times denser.
 -------------------------------
 
 The rows that the specification judges on the extracted slice were also run
-with the slice as schematic (``signoff sim --schematic``), without its wire
-loads. The table below gives both.
+with the slice as schematic (``signoff sim signoff/jinsa.toml BENCH
+--schematic`` on this tree), without its wire loads. The table below gives
+both. The differential is that of the code-3 reads in the trim search of
+bench trimmed at tt, the worst of four slices and both polarities, which is
+the same read in both runs.
 
 =======================  ==========  ===================  ===================
 Row                      Corner      Schematic slice      Extracted slice
 =======================  ==========  ===================  ===================
-@@D5@@
+access_time              ss_cold     2.51 ns              3.41 ns
+bitline_differential     tt          140 to 149 mV        111 to 121 mV
+sa_offset_sigma          tt          9.04 mV              6.69 mV
 =======================  ==========  ===================  ===================
 
 10 Crossings

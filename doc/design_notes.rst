@@ -312,3 +312,15 @@ up to 16.0 mV at the ff process and 16.2 mV at sf in the bench trimmed, and
 the row sense_code0 stays open. These attempts ran as trim searches alone
 on scratch decks with the extracted slice, on the sign-off run's stimulus
 and analysis code.
+
+26 Writes lost at tt in bench hold
+----------------------------------
+
+With the drawn slice and the new sense timing, bench hold made 5 bit errors
+at tt and none at the other four corners. In the run of .ci/run, the writes
+of addresses 42 and 12 drove the selected bitlines below 0.1 V about 0.4 ns
+after their wordlines rose, and the wordlines stayed high for 12.4 ns, yet
+the reads of those words returned the cells' state from before the write in
+three and two bits. The same writes succeed at ss_cold, ff_hot, sf_cold and
+fs_hot, and bench cos4_window writes all 64 words at tt without error. The
+cause is not found yet, and the row hold_capture stands in signoff/pending.
