@@ -121,7 +121,7 @@ def trim_die(header, folder, root):
     search = stimulus.trim_search()
     _, waves = simulate(conditions(header, TRIM_VDD, TRIM_TEMP), search, folder / "trim", root)
     _, _, worst = worst_reads(waves, search, TRIM_VDD)
-    passed = {(code, tag): True for code in range(8) for tag in ("zero", "one")}
+    passed = {}
     sensed_mv = {}
     for row in worst:
         key = (row["trim"], row["tag"])
