@@ -6,7 +6,7 @@ PYTHON   ?= python3
 CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BUILT    := build/generated
 
-.PHONY: all netlists stimulus generated layout test signoff check crossings plots clean
+.PHONY: all netlists stimulus generated layout test signoff check crossings account plots clean
 
 all: check
 
@@ -44,6 +44,10 @@ check: test signoff
 # Block benches at the crossings of the ranges, outside CI
 crossings: generated layout
 	signoff run crossings/jinsa_crossings.toml
+
+# Net-by-net account of the read energy, after signoff sim of read_energy at tt, outside CI
+account:
+	$(PYTHON) -m jinsa.account build/signoff/jinsa.sim.read_energy/spec/read_energy/tt
 
 # Datasheet figures, from the last sign-off run
 plots:

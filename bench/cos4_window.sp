@@ -8,11 +8,13 @@
 .include bench/cos4_window.stim
 .csparam tstop={tstop}
 
+* 0.1 ns steps at most. At 0.5 ns the solver flipped idle cells at the
+* precharge edge with every wordline low (design notes, section 26).
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-tran 20p $&tstop 0 0.5n
+tran 20p $&tstop 0 0.1n
 wrdata waves.txt all
 meas tran near_trip_cells find v(near_trip) at=3n
 .endc

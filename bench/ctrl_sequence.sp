@@ -59,8 +59,8 @@ XBTRIM2 trim2 trim2_source vdd_bench 0 sg13g2_buf_1
 * ------------------------------------------------------------------------------
 
 XCTRL clk en we addr0 addr1 addr2 addr3 addr4 addr5 din0 din1 din2 din3 dly
-+ ra0 ra1 ra2 ra3 ran0 ran1 ran2 ran3 ysel0 ysel1 ysel2 ysel3 d0 d1 d2 d3
-+ launch wlen pre_n se write vdd 0 jinsa_ctrl
++ ra0 ra1 ra2 ra3 ran0 ran1 ran2 ran3 yselb0 yselb1 yselb2 yselb3 wsel0 wsel1 wsel2 wsel3
++ d0 d1 d2 d3 launch wlen pre_n se vdd 0 jinsa_ctrl
 XDELAY launch trim0 trim1 trim2 dly vdd 0 jinsa_delay
 
 * output loads
@@ -68,12 +68,15 @@ XCWLEN  wlen  0 cparasitic c=43f   $ 16 NAND3 inputs (37 fF) and 30 um (6 fF)
 XCLNCH  launch 0 cparasitic c=2f   $ 10 um to the delay line
 XCPRE   pre_n 0 cparasitic c=25f   $ 50 um and four slices' precharge gates
 XCSE    se    0 cparasitic c=45f   $ 50 um and four slices' SE gates
-XCWRITE write 0 cparasitic c=14f   $ 50 um and four write drivers
 XCDLY   dly   0 cparasitic c=2f    $ 10 um
-XCYSEL0 ysel0 0 cparasitic c=14f   $ 50 um and four mux gates
-XCYSEL1 ysel1 0 cparasitic c=14f   $ 50 um and four mux gates
-XCYSEL2 ysel2 0 cparasitic c=14f   $ 50 um and four mux gates
-XCYSEL3 ysel3 0 cparasitic c=14f   $ 50 um and four mux gates
+XCYSEL0 yselb0 0 cparasitic c=24f  $ 50 um and eight read mux gates
+XCYSEL1 yselb1 0 cparasitic c=24f  $ 50 um and eight read mux gates
+XCYSEL2 yselb2 0 cparasitic c=24f  $ 50 um and eight read mux gates
+XCYSEL3 yselb3 0 cparasitic c=24f  $ 50 um and eight read mux gates
+XCWSEL0 wsel0  0 cparasitic c=24f  $ 50 um and eight write mux gates
+XCWSEL1 wsel1  0 cparasitic c=24f  $ 50 um and eight write mux gates
+XCWSEL2 wsel2  0 cparasitic c=24f  $ 50 um and eight write mux gates
+XCWSEL3 wsel3  0 cparasitic c=24f  $ 50 um and eight write mux gates
 XCRA0   ra0   0 cparasitic c=8f    $ 20 um and two predecoder inputs
 XCRA1   ra1   0 cparasitic c=8f    $ 20 um and two predecoder inputs
 XCRA2   ra2   0 cparasitic c=8f    $ 20 um and two predecoder inputs
@@ -116,8 +119,8 @@ XFLAUNCH5 held_addr5 held_addr5_b clk launch5_d vdd_bench vdd_bench 0 sg13g2_dfr
 XHOLD clk en we held_addr0 held_addr1 held_addr2 held_addr3 held_addr4 held_addr5
 + din0 din1 din2 din3 0
 + held_ra0 held_ra1 held_ra2 held_ra3 held_ran0 held_ran1 held_ran2 held_ran3
-+ held_ysel0 held_ysel1 held_ysel2 held_ysel3 held_d0 held_d1 held_d2 held_d3
-+ held_launch held_wlen held_pre_n held_se held_write vdd 0 jinsa_ctrl
++ held_yselb0 held_yselb1 held_yselb2 held_yselb3 held_wsel0 held_wsel1 held_wsel2 held_wsel3
++ held_d0 held_d1 held_d2 held_d3 held_launch held_wlen held_pre_n held_se vdd 0 jinsa_ctrl
 XCHELD0 held_ra0 0 cparasitic c=8f
 XCHELD1 held_ra1 0 cparasitic c=8f
 XCHELD2 held_ra2 0 cparasitic c=8f
@@ -129,8 +132,8 @@ XCHELD3 held_ra3 0 cparasitic c=8f
 
 .control
 set num_threads=1
-save v(clk) v(wlen) v(pre_n) v(se) v(write) v(dly) v(vdd) v(xdelay.replica_wl)
-+ v(ysel0) v(ysel1) v(ysel2) v(ysel3) v(ra0) v(ra1) v(ra2) v(ra3) v(ran0) v(ran1) v(ran2) v(ran3)
+save v(clk) v(wlen) v(pre_n) v(se) v(dly) v(vdd) v(xdelay.replica_wl)
++ v(wsel0) v(wsel1) v(wsel2) v(wsel3) v(yselb0) v(yselb1) v(yselb2) v(yselb3) v(ra0) v(ra1) v(ra2) v(ra3) v(ran0) v(ran1) v(ran2) v(ran3)
 + v(d0) v(d1) v(d2) v(d3) v(held_addr0)
 + v(xhold.column0) v(xhold.column1) v(held_ra0) v(held_ra1) v(held_ra2) v(held_ra3)
 tran 20p 106.16n 0 40p
@@ -146,7 +149,8 @@ let above = v(wlen) gt half
 let wlen_edges = above[1,n-1] gt above[0,n-2]
 let above = v(se) gt half
 let se_edges = above[1,n-1] gt above[0,n-2]
-let above = v(write) gt half
+* a pulse on the write select of any column counts
+let above = (v(wsel0) + v(wsel1) + v(wsel2) + v(wsel3)) gt half
 let write_edges = above[1,n-1] gt above[0,n-2]
 let above = v(pre_n) gt half
 let pre_edges = above[1,n-1] gt above[0,n-2]
@@ -254,128 +258,128 @@ echo "wordline_to_pre_gap_ps = $&value"
 
 * registered outputs, 3 ns after each edge
 let errors = 0
-meas tran level find v(ysel0) at=5.00n
-let errors = errors + ((level gt half) ne 0)
+meas tran level find v(yselb0) at=5.00n
+let errors = errors + ((level gt half) ne 1)
 meas tran level find v(ra0) at=5.00n
 let errors = errors + ((level gt half) ne 1)
 meas tran level find v(ran0) at=5.00n
 let errors = errors + ((level gt half) ne 0)
 meas tran level find v(d0) at=5.00n
 let errors = errors + ((level gt half) ne 0)
-meas tran level find v(ysel1) at=5.00n
-let errors = errors + ((level gt half) ne 0)
+meas tran level find v(yselb1) at=5.00n
+let errors = errors + ((level gt half) ne 1)
 meas tran level find v(ra1) at=5.00n
 let errors = errors + ((level gt half) ne 0)
 meas tran level find v(ran1) at=5.00n
 let errors = errors + ((level gt half) ne 1)
 meas tran level find v(d1) at=5.00n
 let errors = errors + ((level gt half) ne 0)
-meas tran level find v(ysel2) at=5.00n
-let errors = errors + ((level gt half) ne 1)
+meas tran level find v(yselb2) at=5.00n
+let errors = errors + ((level gt half) ne 0)
 meas tran level find v(ra2) at=5.00n
 let errors = errors + ((level gt half) ne 1)
 meas tran level find v(ran2) at=5.00n
 let errors = errors + ((level gt half) ne 0)
 meas tran level find v(d2) at=5.00n
 let errors = errors + ((level gt half) ne 0)
-meas tran level find v(ysel3) at=5.00n
-let errors = errors + ((level gt half) ne 0)
+meas tran level find v(yselb3) at=5.00n
+let errors = errors + ((level gt half) ne 1)
 meas tran level find v(ra3) at=5.00n
 let errors = errors + ((level gt half) ne 0)
 meas tran level find v(ran3) at=5.00n
 let errors = errors + ((level gt half) ne 1)
 meas tran level find v(d3) at=5.00n
 let errors = errors + ((level gt half) ne 0)
-meas tran level find v(ysel0) at=31.04n
-let errors = errors + ((level gt half) ne 0)
+meas tran level find v(yselb0) at=31.04n
+let errors = errors + ((level gt half) ne 1)
 meas tran level find v(ra0) at=31.04n
 let errors = errors + ((level gt half) ne 0)
 meas tran level find v(ran0) at=31.04n
 let errors = errors + ((level gt half) ne 1)
 meas tran level find v(d0) at=31.04n
 let errors = errors + ((level gt half) ne 0)
-meas tran level find v(ysel1) at=31.04n
-let errors = errors + ((level gt half) ne 1)
+meas tran level find v(yselb1) at=31.04n
+let errors = errors + ((level gt half) ne 0)
 meas tran level find v(ra1) at=31.04n
 let errors = errors + ((level gt half) ne 1)
 meas tran level find v(ran1) at=31.04n
 let errors = errors + ((level gt half) ne 0)
 meas tran level find v(d1) at=31.04n
 let errors = errors + ((level gt half) ne 1)
-meas tran level find v(ysel2) at=31.04n
-let errors = errors + ((level gt half) ne 0)
+meas tran level find v(yselb2) at=31.04n
+let errors = errors + ((level gt half) ne 1)
 meas tran level find v(ra2) at=31.04n
 let errors = errors + ((level gt half) ne 0)
 meas tran level find v(ran2) at=31.04n
 let errors = errors + ((level gt half) ne 1)
 meas tran level find v(d2) at=31.04n
 let errors = errors + ((level gt half) ne 0)
-meas tran level find v(ysel3) at=31.04n
-let errors = errors + ((level gt half) ne 0)
+meas tran level find v(yselb3) at=31.04n
+let errors = errors + ((level gt half) ne 1)
 meas tran level find v(ra3) at=31.04n
 let errors = errors + ((level gt half) ne 1)
 meas tran level find v(ran3) at=31.04n
 let errors = errors + ((level gt half) ne 0)
 meas tran level find v(d3) at=31.04n
 let errors = errors + ((level gt half) ne 1)
-meas tran level find v(ysel0) at=57.08n
-let errors = errors + ((level gt half) ne 0)
+meas tran level find v(yselb0) at=57.08n
+let errors = errors + ((level gt half) ne 1)
 meas tran level find v(ra0) at=57.08n
 let errors = errors + ((level gt half) ne 1)
 meas tran level find v(ran0) at=57.08n
 let errors = errors + ((level gt half) ne 0)
 meas tran level find v(d0) at=57.08n
 let errors = errors + ((level gt half) ne 1)
-meas tran level find v(ysel1) at=57.08n
-let errors = errors + ((level gt half) ne 0)
+meas tran level find v(yselb1) at=57.08n
+let errors = errors + ((level gt half) ne 1)
 meas tran level find v(ra1) at=57.08n
 let errors = errors + ((level gt half) ne 1)
 meas tran level find v(ran1) at=57.08n
 let errors = errors + ((level gt half) ne 0)
 meas tran level find v(d1) at=57.08n
 let errors = errors + ((level gt half) ne 0)
-meas tran level find v(ysel2) at=57.08n
-let errors = errors + ((level gt half) ne 0)
+meas tran level find v(yselb2) at=57.08n
+let errors = errors + ((level gt half) ne 1)
 meas tran level find v(ra2) at=57.08n
 let errors = errors + ((level gt half) ne 1)
 meas tran level find v(ran2) at=57.08n
 let errors = errors + ((level gt half) ne 0)
 meas tran level find v(d2) at=57.08n
 let errors = errors + ((level gt half) ne 1)
-meas tran level find v(ysel3) at=57.08n
-let errors = errors + ((level gt half) ne 1)
+meas tran level find v(yselb3) at=57.08n
+let errors = errors + ((level gt half) ne 0)
 meas tran level find v(ra3) at=57.08n
 let errors = errors + ((level gt half) ne 1)
 meas tran level find v(ran3) at=57.08n
 let errors = errors + ((level gt half) ne 0)
 meas tran level find v(d3) at=57.08n
 let errors = errors + ((level gt half) ne 0)
-meas tran level find v(ysel0) at=83.12n
-let errors = errors + ((level gt half) ne 0)
+meas tran level find v(yselb0) at=83.12n
+let errors = errors + ((level gt half) ne 1)
 meas tran level find v(ra0) at=83.12n
 let errors = errors + ((level gt half) ne 1)
 meas tran level find v(ran0) at=83.12n
 let errors = errors + ((level gt half) ne 0)
 meas tran level find v(d0) at=83.12n
 let errors = errors + ((level gt half) ne 0)
-meas tran level find v(ysel1) at=83.12n
-let errors = errors + ((level gt half) ne 0)
+meas tran level find v(yselb1) at=83.12n
+let errors = errors + ((level gt half) ne 1)
 meas tran level find v(ra1) at=83.12n
 let errors = errors + ((level gt half) ne 1)
 meas tran level find v(ran1) at=83.12n
 let errors = errors + ((level gt half) ne 0)
 meas tran level find v(d1) at=83.12n
 let errors = errors + ((level gt half) ne 0)
-meas tran level find v(ysel2) at=83.12n
-let errors = errors + ((level gt half) ne 0)
+meas tran level find v(yselb2) at=83.12n
+let errors = errors + ((level gt half) ne 1)
 meas tran level find v(ra2) at=83.12n
 let errors = errors + ((level gt half) ne 0)
 meas tran level find v(ran2) at=83.12n
 let errors = errors + ((level gt half) ne 1)
 meas tran level find v(d2) at=83.12n
 let errors = errors + ((level gt half) ne 0)
-meas tran level find v(ysel3) at=83.12n
-let errors = errors + ((level gt half) ne 1)
+meas tran level find v(yselb3) at=83.12n
+let errors = errors + ((level gt half) ne 0)
 meas tran level find v(ra3) at=83.12n
 let errors = errors + ((level gt half) ne 0)
 meas tran level find v(ran3) at=83.12n
@@ -390,7 +394,13 @@ meas tran level find v(wlen) at=27.04n
 let errors = errors + (level gt half)
 meas tran level find v(se) at=27.04n
 let errors = errors + (level gt half)
-meas tran level find v(write) at=27.04n
+meas tran level find v(wsel0) at=27.04n
+let errors = errors + (level gt half)
+meas tran level find v(wsel1) at=27.04n
+let errors = errors + (level gt half)
+meas tran level find v(wsel2) at=27.04n
+let errors = errors + (level gt half)
+meas tran level find v(wsel3) at=27.04n
 let errors = errors + (level gt half)
 meas tran level find v(pre_n) at=27.04n
 let errors = errors + (level gt half)
@@ -398,7 +408,13 @@ meas tran level find v(wlen) at=53.08n
 let errors = errors + (level gt half)
 meas tran level find v(se) at=53.08n
 let errors = errors + (level gt half)
-meas tran level find v(write) at=53.08n
+meas tran level find v(wsel0) at=53.08n
+let errors = errors + (level gt half)
+meas tran level find v(wsel1) at=53.08n
+let errors = errors + (level gt half)
+meas tran level find v(wsel2) at=53.08n
+let errors = errors + (level gt half)
+meas tran level find v(wsel3) at=53.08n
 let errors = errors + (level gt half)
 meas tran level find v(pre_n) at=53.08n
 let errors = errors + (level gt half)
@@ -406,7 +422,13 @@ meas tran level find v(wlen) at=79.12n
 let errors = errors + (level gt half)
 meas tran level find v(se) at=79.12n
 let errors = errors + (level gt half)
-meas tran level find v(write) at=79.12n
+meas tran level find v(wsel0) at=79.12n
+let errors = errors + (level gt half)
+meas tran level find v(wsel1) at=79.12n
+let errors = errors + (level gt half)
+meas tran level find v(wsel2) at=79.12n
+let errors = errors + (level gt half)
+meas tran level find v(wsel3) at=79.12n
 let errors = errors + (level gt half)
 meas tran level find v(pre_n) at=79.12n
 let errors = errors + (level gt half)
@@ -414,7 +436,13 @@ meas tran level find v(wlen) at=105.16n
 let errors = errors + (level gt half)
 meas tran level find v(se) at=105.16n
 let errors = errors + (level gt half)
-meas tran level find v(write) at=105.16n
+meas tran level find v(wsel0) at=105.16n
+let errors = errors + (level gt half)
+meas tran level find v(wsel1) at=105.16n
+let errors = errors + (level gt half)
+meas tran level find v(wsel2) at=105.16n
+let errors = errors + (level gt half)
+meas tran level find v(wsel3) at=105.16n
 let errors = errors + (level gt half)
 meas tran level find v(pre_n) at=105.16n
 let errors = errors + (level gt half)

@@ -5,9 +5,9 @@
 * Columns 0 and 1 carry four cells each, the pass-gate junctions of twelve
 * more and their wire. Two 6 ns cycles write 1 and then 0 into the cell of
 * column 0 on WL0, while the cell of column 1 on the same wordline reads onto
-* its bitline, which is not selected. Each write is timed from WRITE at VDD/2
-* at the slice to its bitline below 100 mV, and each restore from PRE_N at
-* VDD/2 to the low bitline back within 50 mV of VDD.
+* its bitline, which is not selected. Each write is timed from WSEL0 at
+* VDD/2 at the slice to its bitline below 100 mV, and each restore from PRE_N
+* at VDD/2 to the low bitline back within 50 mV of VDD.
 
 .include spice/jinsa_bitcell.spice
 .include spice/jinsa_slice.spice
@@ -19,32 +19,35 @@ VSS vss 0 0
 * Controls
 * ------------------------------------------------------------------------------
 * Each control comes through a kit buffer and carries its wire across four
-* slices. YSEL0 stays selected, the data flop changes D at each rising edge.
+* slices. YSELB0 stays low, the data flop changes D at each rising edge.
 
 VPRE  pre_in  0 PWL(0 0 1n 0 1.05n {vdd} 4.1n {vdd} 4.15n 0 7n 0 7.05n {vdd} 10.1n {vdd} 10.15n 0)
 VWR   wr_in   0 PWL(0 0 1.3n 0 1.35n {vdd} 4n {vdd} 4.05n 0 7.3n 0 7.35n {vdd} 10n {vdd} 10.05n 0)
 VWL   wl_in   0 PWL(0 0 1.3n 0 1.35n {vdd} 4n {vdd} 4.05n 0 7.3n 0 7.35n {vdd} 10n {vdd} 10.05n 0)
 VD    d_in    0 PWL(0 0 1n 0 1.05n {vdd} 7n {vdd} 7.05n 0)
-VYS0  ys0_in  0 {vdd}
+VON   on_in   0 {vdd}
 VOFF  off_in  0 0
 
 XBPRE pre_n pre_in  vdd vss sg13g2_buf_4
-XBWR  write wr_in   vdd vss sg13g2_buf_4
+XBWR  wsel0 wr_in   vdd vss sg13g2_buf_2
 XBWL  wl0   wl_in   vdd vss sg13g2_buf_4
 XBD   d     d_in    vdd vss sg13g2_buf_1
-XBYS0 ysel0 ys0_in  vdd vss sg13g2_buf_2
+XBYS0 yselb0 off_in vdd vss sg13g2_buf_2
 XBSE  se    off_in  vdd vss sg13g2_buf_4
-XBYS1 ysel1 off_in  vdd vss sg13g2_buf_2
-XBYS2 ysel2 off_in  vdd vss sg13g2_buf_2
-XBYS3 ysel3 off_in  vdd vss sg13g2_buf_2
+XBYS1 yselb1 on_in  vdd vss sg13g2_buf_2
+XBYS2 yselb2 on_in  vdd vss sg13g2_buf_2
+XBYS3 yselb3 on_in  vdd vss sg13g2_buf_2
+XBWS1 wsel1 off_in  vdd vss sg13g2_buf_2
+XBWS2 wsel2 off_in  vdd vss sg13g2_buf_2
+XBWS3 wsel3 off_in  vdd vss sg13g2_buf_2
 
 XCPRE pre_n vss cparasitic c=10f   $ across four slices, 50 um
-XCWR  write vss cparasitic c=10f   $ across four slices, 50 um
+XCWR  wsel0 vss cparasitic c=24f   $ across four slices, 50 um, and three more slices' mux gates
 XCSE  se    vss cparasitic c=10f   $ across four slices, 50 um
-XCYS0 ysel0 vss cparasitic c=10f   $ across four slices, 50 um
-XCYS1 ysel1 vss cparasitic c=10f   $ across four slices, 50 um
-XCYS2 ysel2 vss cparasitic c=10f   $ across four slices, 50 um
-XCYS3 ysel3 vss cparasitic c=10f   $ across four slices, 50 um
+XCYS0 yselb0 vss cparasitic c=10f  $ across four slices, 50 um
+XCYS1 yselb1 vss cparasitic c=10f  $ across four slices, 50 um
+XCYS2 yselb2 vss cparasitic c=10f  $ across four slices, 50 um
+XCYS3 yselb3 vss cparasitic c=10f  $ across four slices, 50 um
 XCD   d     vss cparasitic c=4f    $ data flop to the slice, 20 um
 XCWL  wl0   vss cparasitic c=20f   $ wordline wire and the other 15 cells' gates
 
@@ -75,8 +78,8 @@ XCBLB2 blb2 vss cparasitic c=13f
 XCBL3  bl3  vss cparasitic c=13f
 XCBLB3 blb3 vss cparasitic c=13f
 
-XSLICE bl0 bl1 bl2 bl3 blb0 blb1 blb2 blb3 pre_n ysel0 ysel1 ysel2 ysel3 write d se dout
-+ vdd vss jinsa_slice
+XSLICE bl0 bl1 bl2 bl3 blb0 blb1 blb2 blb3 pre_n yselb0 yselb1 yselb2 yselb3
++ wsel0 wsel1 wsel2 wsel3 d se dout vdd vss jinsa_slice
 XCDOUT dout vss cparasitic c=20f   $ kit flop and 15 fF of wire
 
 * ------------------------------------------------------------------------------
@@ -94,7 +97,7 @@ XCDOUT dout vss cparasitic c=20f   $ kit flop and 15 fF of wire
 
 .control
 set num_threads=1
-save v(vdd) v(write) v(pre_n) v(bl0) v(blb0) v(bl1) v(xhalf0.q) v(dout) v(xcell0.q) v(xslice.in) v(xslice.inb)
+save v(vdd) v(wsel0) v(pre_n) v(bl0) v(blb0) v(bl1) v(xhalf0.q) v(dout) v(xcell0.q) v(xslice.in) v(xslice.inb)
 tran 5p 13.1n 0 20p
 
 * ------------------------------------------------------------------------------
@@ -104,12 +107,12 @@ tran 5p 13.1n 0 20p
 let vsup = v(vdd)[0]
 let half = vsup/2
 let vtop = vsup - 0.05
-meas tran t_write1  when v(write)=$&half rise=1
+meas tran t_write1  when v(wsel0)=$&half rise=1
 meas tran t_low1    when v(blb0)=0.1 fall=1
 meas tran q_after1  find v(xcell0.q) at=4n
 meas tran t_pre1    when v(pre_n)=$&half fall=1
 meas tran t_back1   when v(blb0)=$&vtop rise=1 from=4.1n
-meas tran t_write0  when v(write)=$&half rise=2
+meas tran t_write0  when v(wsel0)=$&half rise=2
 meas tran t_low0    when v(bl0)=0.1 fall=1
 meas tran q_after0  find v(xcell0.q) at=10n
 meas tran t_pre0    when v(pre_n)=$&half fall=2

@@ -35,8 +35,10 @@ VDD, VSS      supply     1.08 V to 1.32 V
 ============  =========  ======================================================
 
 Inputs must be stable 1.0 ns before the rising edge of CLK. The input flops
-take CLK straight from the pin, so the inputs need no hold time beyond the
-kit flop's own, and a counter clocked by the same edge drives them directly.
+sample on a clock phase that two inverters make from the pin, about 170 ps
+after CLK at tt. A kit flop clocked by the same edge changes its output
+later than that, so a counter on the same clock drives the inputs directly
+(bench hold at the five corners).
 
 2 Operation
 -----------
@@ -46,13 +48,16 @@ sense amplifiers and the SE latch are reset. A rising edge with EN high
 registers the inputs and raises PRE_N. The control block then raises LAUNCH,
 which starts the delay line's replica wordline one predecode allowance
 ahead of WLEN, so the SE path's fixed delay runs while the address is
-decoded. WLEN follows and opens the selected wordline. In a read the delay
-line raises DLY after the time that TRIM sets, DLY sets the SE latch, and SE
-fires the four sense amplifiers, opens the read mux and closes the
-wordline. The output latch holds the decision until the next read. In a
-write the wordline stays open until CLK falls and the write driver of the
-selected column pulls one bitline low. PRE_N falls only after the wordline
-is low.
+decoded. WLEN follows and opens the selected wordline. The control block
+also decodes the column, so YSELB joins the selected column of every slice
+to its sense amplifier in every cycle. In a read the delay line raises DLY
+after the time that TRIM sets, DLY sets the SE latch, which fires the four
+sense amplifiers, and DLY closes the wordline through WLEN at about the same
+time. The selected column stays joined to the amplifier through its
+decision. The output latch holds the decision until the next read. In a
+write WSEL joins the selected column to the write driver, the wordline
+stays open until CLK falls, and the driver pulls one bitline low. PRE_N
+falls only after the wordline is low.
 
 3 Timing
 --------
@@ -65,16 +70,15 @@ bench access_time at ss_cold and 1.08 V. The specification's limit is 5 ns.
 =========  ======================  ==================================
 Corner     Access at code 3 (ns)   Access at code 7 (ns)
 =========  ======================  ==================================
-tt         1.93
-ss_cold    3.22                    3.41 at -40 C, 3.37 at 125 C
-ff_hot     1.36
-sf_cold    2.46
-fs_hot     2.49
+tt         1.85
+ss_cold    3.07                    3.28 at -40 C, 3.24 at 125 C
+ff_hot     1.31
+sf_cold    2.36
+fs_hot     2.39
 =========  ======================  ==================================
 
-The column decoder, the SE driver and the read mux drive the drawn slice's
-wiring, which is why the access time grew from 2.87 ns at code 7 in the
-first cut, whose slice was schematic.
+The access time at code 7 was 2.87 ns in the first cut, whose slice was
+schematic, and 3.41 ns on the first drawn slice.
 
 4 Trim
 ------
@@ -115,20 +119,22 @@ process.
 =======  =====  =====  =====  =====  =====  =====  =====  =====
 Process  0      1      2      3      4      5      6      7
 =======  =====  =====  =====  =====  =====  =====  =====  =====
-tt       8.0    22.7   63.5   111.3  150.1  194.6  226.0  267.2
-ss       5.9    17.1   54.2   103.1  143.9  181.1  222.5  254.7
-ff       10.8   36.5   72.7   115.6  161.5  200.5  243.7  273.5
-sf       7.7    32.1   75.0   120.9  157.1  198.0  238.9  271.8
-fs       6.5    24.4   59.4   99.3   146.0  193.0  231.5  269.7
+tt       0.6    16.1   53.8   101.0  149.3  197.6  244.2  283.6
+ss       -1.0   14.3   51.0   95.7   137.8  181.3  230.6  270.1
+ff       1.6    20.6   60.0   113.7  156.6  209.0  253.2  292.6
+sf       0.6    20.0   58.4   103.8  152.1  201.6  240.5  279.6
+fs       0.4    19.3   59.1   108.1  149.2  202.6  251.1  295.9
 =======  =====  =====  =====  =====  =====  =====  =====  =====
 
 Every code passed on every process without mismatch, so each trim set code
-3. The largest code-0 differential is 12.4 mV at tt, 11.5 mV at ss, 16.0 mV
-at ff, 16.2 mV at sf and 11.2 mV at fs, against the 15 mV of the project
-row sense_code0, which the ff and sf processes miss (design note 25). A
-step of the trim is worth 36 mV to 42 mV at tt, under the 40 mV to 50 mV
+3. The table gives the lower polarity, and the higher one at code 0 is the
+figure of the project row sense_code0, which is 14.3 mV at tt, 14.2 mV at
+ss, 13.7 mV at ff, 13.6 mV at sf and 15.0 mV at fs, within its 15 mV. A
+step of the trim is worth 38 mV to 43 mV at tt, under the 40 mV to 50 mV
 that JINSA architecture, section 4, aims at, because the drawn slice adds
-about 10 fF to each amplifier input.
+about 10 fF to each amplifier input. On the redrawn slice, PRE_N first ran
+beside one bitline of a column and put about 35 mV of offset into that
+column's reads before its riser was moved clear of the bitlines.
 
 4.3 Proof at the corners
 ^^^^^^^^^^^^^^^^^^^^^^^^
@@ -145,11 +151,11 @@ Corner     Code  Bit errors  Differential  Step (mV)  SE to        Lowest
                              at SE (mV)               wordline     bitline (V)
                                                       low (ps)
 =========  ====  ==========  ============  =========  ===========  ==============
-tt         3     0           113 to 136    36.5       183          0.49
-ss_cold    3     0           92 to 103     29.3       291          0.50
-ff_hot     3     0           112 to 124    33.8       134          0.53
-sf_cold    3     0           113 to 135    33.0       234          0.50
-fs_hot     3     0           95 to 102     30.8       232          0.43
+tt         3     0           105 to 113    38.5       168          0.54
+ss_cold    3     0           85 to 96      30.9       273          0.53
+ff_hot     3     0           109 to 119    36.0       123          0.55
+sf_cold    3     0           100 to 116    34.4       218          0.52
+fs_hot     3     0           97 to 103     34.1       211          0.46
 =========  ====  ==========  ============  =========  ===========  ==============
 
 A die whose amplifier offset fails code 0 is set to code 4, which adds one
@@ -184,7 +190,8 @@ the trim moves to code 4, which the model's 200 dice are planned to give.
 
 The amplifier is a latch whose NMOS pair is cross-coupled directly and whose
 PMOS gates reach the opposite output through series NMOS gated by the
-bitlines. Its outputs and gate nodes are held at VDD while SE is low, and a
+bitlines. The selected column stays joined to its inputs through the
+decision. Its outputs and gate nodes are held at VDD while SE is low, and a
 PMOS across each series NMOS completes the latch about 100 ps after SE. The
 table below gives the block runs of bench sa_decision, where each decision
 follows the opposite one with 10, 80 and 250 mV on the inputs (schematic
@@ -194,11 +201,11 @@ amplifier alone).
 Corner     Wrong decisions  Worst rail error at  Slowest time to full
                             250 ps (%)           levels (ps)
 =========  ===============  ===================  ==========================
-tt         0                48.9                 357
-ss_cold    0                53.0                 638
-ff_hot     0                24.8                 281
-sf_cold    0                54.3                 465
-fs_hot     0                57.9                 465
+tt         0                46.9                 338
+ss_cold    0                51.6                 599
+ff_hot     0                19.6                 261
+sf_cold    0                52.9                 466
+fs_hot     0                56.6                 446
 =========  ===============  ===================  ==========================
 
 The project's row sa_full_levels asks for 10% and is not met, and three
@@ -251,56 +258,67 @@ it appears in the slices' column.
 ============  =====================  ============================
 Block         Read at tt (uA)        Standby at ff_hot (nA)
 ============  =====================  ============================
-jinsa_ctrl    47.4                   1797
-jinsa_delay   5.8                    209
-jinsa_rowdec  2.6                    539
+jinsa_ctrl    31.5                   1108
+jinsa_delay   6.1                    209
+jinsa_rowdec  2.7                    539
 jinsa_array   0.0                    1271
-jinsa_slice   41.4                   1710
-total         97.3, 3.04 pJ          5526
+jinsa_slice   26.4                   1093
+total         66.7, 2.08 pJ          4220
 ============  =====================  ============================
 
-The read energy of 3.04 pJ misses the specification's 2 pJ, and the standby
-current of 5.53 uA misses the stretch limit of 0.5 uA. Before the slice was
-drawn, the same read took 1.955 pJ with the schematic slice, from a scratch
-deck with the sign-off run's stimulus. The table below gives that run's
-account of each block's energy, the C V squared of every switched net from
-the devices' sizes and the wire loads, against the charge measured at the
-block's supply.
+The read energy of 2.08 pJ misses the specification's 2 pJ, and the standby
+current of 4.22 uA misses the stretch limit of 0.5 uA. The read took
+3.04 pJ on the first drawn slice. Flops on shared clock phases in place of
+the kit flops, the column selects decoded in the control block, the row
+closed from DLY and an SE driver sized for the redrawn slice brought it
+down (design notes 27 to 31).
+
+The table below gives the account of ``make account`` (jinsa/account.py)
+for the same read. It reruns the deck with every net of the five blocks
+saved, gives each net the wire capacitance of the netlist and the gate and
+junction capacitance of its devices, from a characterisation of the kit's
+models at tt, and sums VDD C dV over each net's rises in the cycle. The
+measured figure is VDD times the charge of the block's supply.
 
 ============  =============  ===============  ===============
 Block         Measured (fJ)  C V squared      Left over (fJ)
                              account (fJ)
 ============  =============  ===============  ===============
-jinsa_ctrl    1034           988              46
-jinsa_delay   172            150              22
-jinsa_rowdec  84             88               -4
-jinsa_slice   665            939              -275
+jinsa_ctrl    986            1009             -23
+jinsa_delay   189            171              18
+jinsa_rowdec  83             107              -23
+jinsa_array   0              5                -5
+jinsa_slice   826            1450             -624
 ============  =============  ===============  ===============
 
-The control block is explained to within 4%, so no crowbar path was found
-there. Its 13 flops take 401 fJ, and SE, WLEN, YSEL, PRE_N and CLOCK take most
-of the rest. The slices' account is too high because it counts charge that
-the equalizers and the amplifier's reset move between nodes as if it came
-from the supply. The drawn slice then added about 26 fF of wire to SE and
-13 fF to 19 fF to each YSEL in each slice, and the wider SE driver that this
-needs, which took the read to 3.04 pJ. The account was not repeated on the
-extracted slice.
+The control block and the delay line are explained to within 3% and 10%,
+so no crowbar path was found in them. The largest nets of the control block
+are SE, PRE_N, the selected YSELB and WLEN, and its two clock phases take
+about 0.1 pJ together. The account of the slices, the row decoder and the
+array is larger than the measured charge, because charge that moves between
+two nets without passing a supply, as in the equalizers, the amplifier's
+drains and the cells' read disturbance, counts on both nets. So the slices'
+account cannot show a crowbar current, and none is claimed for them. The
+largest nets of a slice are the amplifier output that falls, its input node
+with the selected bitline, and the input pair's drains.
 
 8 Layout and area
 -----------------
 
 The slice is drawn by layout/jinsa_slice.py at an assumed bitcell pitch of
-2.70 um, so it is 10.80 um wide and 74.36 um tall, 803 um2. Its devices sit
+2.70 um, so it is 10.80 um wide and 52.82 um tall, 570 um2. Its devices sit
 in rows of one polarity with a Metal2 channel for gates below each row and
 one for sources and drains above it, reached by vertical Metal1, and nets
 that join channels run on vertical Metal3 and Metal4. The bitlines enter at
 the top on Metal3, and the controls that serve all four slices run across
-the full width, so slices abut. The sense amplifier's rows are mirrored
-about the slice's centre line, with shorted dummies at the ends of the
-input-pair and latch rows. Configuration slice finds no DRC error in the
-kit's KLayout deck, an LVS match of 118 devices in Magic and Netgen, and a
-write within 0.475 ns at ss_cold on the extracted slice (bench slice_write,
-limit 0.5 ns). The extraction carries 351 fF of wiring.
+the full width, so slices abut. The column selects YSELB and WSEL run in the
+gate channels of the mux rows that they drive. The sense amplifier's rows
+are mirrored about the slice's centre line, with shorted dummies at the
+ends of the input-pair and latch rows. Configuration slice finds no DRC
+error in the kit's KLayout deck, an LVS match of 76 devices in Magic and
+Netgen, and a write within 0.25 ns at ss_cold on the extracted slice, timed
+from WSEL at the slice (bench slice_write, limit 0.5 ns). The extraction
+carries 180 fF of wiring.
 
 .. figure:: slice_layout.png
 
@@ -313,12 +331,12 @@ densities for the parts that are not drawn.
 ==============  ==================================================  ===========
 Part            Basis                                               Area (um2)
 ==============  ==================================================  ===========
-4 slices        drawn, 43.2 um by 74.4 um                           3210
+4 slices        drawn, 43.2 um by 52.8 um                           2280
 16 x 16 cells   a logic-rule cell of 2.7 um by 1.8 um               1240
 row decoder     about 160 transistors at 1.5 um2 each, 60% used     400
-control         13 kit flops, about 10 kit gates and 32 devices     1300
+control         13 flops of 20 devices, 14 kit gates, 40 devices    1000
 delay line      about 50 devices and 7 trim capacitors              250
-total           with 10% to 15% for rails and edges                 about 7000
+total           with 10% to 15% for rails and edges                 about 5800
 ==============  ==================================================  ===========
 
 A layout with local Metal1 wiring in place of channels would make the slice
@@ -327,8 +345,11 @@ two to three times denser.
 9 Extracted and schematic slice
 -------------------------------
 
-The rows that the specification judges on the extracted slice were also run
-with the slice as schematic (``signoff sim signoff/jinsa.toml BENCH
+The figures of this section come from the tree of the first drawn slice,
+before the slice was redrawn without its select logic (design note 30), and
+were not repeated on the present slice. The rows that the specification
+judges on the extracted slice were then also run with the slice as
+schematic (``signoff sim signoff/jinsa.toml BENCH
 --schematic`` on this tree), without its wire loads. The table below gives
 both. The differential is that of the code-3 reads in the trim search of
 bench trimmed at tt, the worst of four slices and both polarities, which is
@@ -345,8 +366,10 @@ sa_offset_sigma          tt          9.04 mV              6.69 mV
 10 Crossings
 ------------
 
-Each block's shortest bench was run once with ``make crossings`` (signoff
-run on crossings/jinsa_crossings.toml, outside CI) at four crossings of the
+The crossings were run on the tree of the first drawn slice, before the
+changes of design notes 27 to 31, and were not repeated on the present
+design. Each block's shortest bench was run once with ``make crossings``
+(signoff run on crossings/jinsa_crossings.toml, outside CI) at four crossings of the
 specification's ranges, with the drawn slice extracted. The corners are ss at
 1.08 V and -40 C with the best-case passives, ff at 1.08 V and 125 C, ff at
 1.32 V and 125 C with the worst-case passives, and ss at 1.08 V and 125 C.

@@ -321,6 +321,119 @@ at tt and none at the other four corners. In the run of .ci/run, the writes
 of addresses 42 and 12 drove the selected bitlines below 0.1 V about 0.4 ns
 after their wordlines rose, and the wordlines stayed high for 12.4 ns, yet
 the reads of those words returned the cells' state from before the write in
-three and two bits. The same writes succeed at ss_cold, ff_hot, sf_cold and
-fs_hot, and bench cos4_window writes all 64 words at tt without error. The
-cause is not found yet, and the row hold_capture stands in signoff/pending.
+three and two bits.
+
+The writes did not fail. With the states of rows 3, 5 and 10 saved, the
+written cells held their new data until the precharge edge that follows
+the first read, 148.1 ns into the run, where about twenty cells of those
+rows changed state within one time step of the solver while every wordline
+was low, and several of them swung across mid-rail at each following step.
+The transient's largest step was 0.5 ns, and the solver took steps of 150
+to 240 ps across the fall of PRE_N. No circuit can flip a cell whose pass
+devices are off within 110 ps, so the flips are the solver's, not the
+macro's. The same deck with steps held to 0.1 ns, to 50 ps, or at 0.5 ns
+with reltol=1e-4 reads every word back without error, and the 0.1 ns run
+was the fastest of the three (222 s against about 255 s for the original).
+
+Fix: every whole-macro deck and the bench trimmed hold the transient's
+step to 0.1 ns.
+
+27 Read select toggled in every read
+------------------------------------
+
+The read mux opened at SE, so the select gate of the selected column in
+each slice rose at SE and fell again with it, through a NAND of YSEL and an
+inverted SE in every slice. With the slice drawn, those select nets carried
+15 fF to 23 fF of wire each, and with SE and its four inverters they were a
+large part of the 3.04 pJ read at tt (bench read_energy, extracted slice).
+
+The amplifier's inputs are gates, so nothing requires the column to be cut
+off at SE. The kickback of the input pair then pulls both bitlines of the
+selected column down by about 0.4 V after SE, in common mode, which adds
+to the column's restore charge but not to the decision.
+
+Fix: the read select is an inverter of YSEL, and the selected column stays
+joined to the amplifier through the decision. RSELB moves only when the
+column changes. With the rows of the slice redrawn for the smaller mux, the
+read took 2.66 pJ at tt (bench read_energy, extracted slice). The reads of
+every corner's checkerboard after the kickback are covered by bench
+trimmed and bench hold at the five corners.
+
+28 Kit flops took a third of the control block
+----------------------------------------------
+
+The control block took 1.34 pJ of the 2.66 pJ read, of which its thirteen
+kit flops took about 0.48 pJ. The kit's own timing library gives
+sg13g2_dfrbp_1 11 fJ at the rising clock edge and 21 fJ at the falling edge
+with its data at rest, at 1.2 V and 25 C, because every flop buffers its
+own clock.
+
+Fix: jinsa_flop, a static master-slave flop with minimum keepers, is
+clocked by two phases that two inverters in the control block make once
+for all thirteen flops. The toggle flop of the cycle timing is the same
+flop, so the timing still starts one flop delay after the edge. The read
+took 2.42 pJ at tt, and the access time at ss_cold rose by about 70 ps
+(bench read_energy and bench access_time, extracted slice).
+
+29 Wordline closed 160 ps to 200 ps after SE
+--------------------------------------------
+
+The rows closed from the output of the SE latch, which also drives the
+16.5 um SE driver, so the close reached the wordline about 200 ps after SE
+at tt and the half-selected bitlines fell to about 0.46 V.
+
+Fix: the row closes from DLY through a NAND2 with READING, which carries
+only the gates of the WLEN gate. DLY stays high until the replica wordline
+has fallen after CLK, so the row cannot reopen in the cycle. The wordline
+now falls 162 ps after SE at tt and the read took 2.40 pJ (bench
+read_energy, extracted slice). A further 60 ps, from a tapered SE driver
+with the predecode allowance lengthened by two inverters, saved only
+0.03 pJ on a scratch deck of the same stimulus and was not kept, because
+the remaining discharge of the half-selected bitlines costs only about
+0.7 fJ a picosecond.
+
+30 Select logic in every slice
+------------------------------
+
+Each slice decoded its own selects, an inverter of YSEL for each read mux
+gate and a NAND of YSEL and WRITE with an inverter for each write mux gate.
+Their outputs sat two rows of devices away from the mux that they drive, so
+the four read select nets of a slice carried 15 fF to 23 fF of wire each,
+and two of them moved at every column change.
+
+Fix: the control block decodes YSELB, low on the selected column, which
+drives the read mux gates of all four slices directly, and WSEL, the NOR of
+YSELB and WRITE_B, which drives the write mux gates. The slice keeps no
+select logic, its select lines run in the gate channels of the mux rows,
+and it shrank from 767 um2 to 576 um2. The read took 2.20 pJ at tt against
+2.40 pJ before (bench read_energy, extracted slice). The write mux now
+opens one gate after WRITE_B instead of three, and bench slice_write times
+the write from WSEL at the slice.
+
+31 SE driver sized for the old wiring
+-------------------------------------
+
+The 16.5 um SE driver was sized for the first drawn slice. On the redrawn
+slice a 6 um driver gives SE within 5 ps of the same time at tt, because the
+SE latch then drives a smaller gate, and it saves 0.08 pJ a read. The reset
+devices of the amplifier's outputs and drains went from 0.5 um to 0.3 um,
+which still restores about 25 fF within 2 ns at ss_cold against a 13 ns low
+half of the clock, and the cross-coupled NMOS from 4 um to 3 um. The read
+took 2.08 pJ at tt (bench read_energy, extracted slice), and bench
+sa_decision still makes no wrong decision at the five corners.
+
+32 PRE_N beside one bitline of a pair
+-------------------------------------
+
+On the redrawn slice the trim search read every code about 20 mV lower in
+one polarity than in the other, and the proof gave 50 mV to 76 mV at the
+corners against the 80 mV of the row bitline_differential. The extraction
+put 1.49 fF between PRE_N and BLB1 against 0.09 fF to BL1, and 0.59 fF on
+BL2 alone, because the PRE_N riser took the slot beside those bitlines. PRE_N
+rises while the bitlines float, so the coupling left about 35 mV of offset
+in column 1 and 15 mV in column 2.
+
+Fix: PRE_N and SE keep their risers at least one slot clear of every
+bitline. The largest remaining PRE_N coupling is 0.57 fF, and both
+polarities of the trim search now agree within about 14 mV at code 0 and
+4 mV at code 3 (bench trimmed at the five corners, extracted slice).

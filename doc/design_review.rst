@@ -64,8 +64,11 @@ and a reading of the first cut with its measured figures added D1 to D6.
        bitline capacitance, so the trim step and the guarded differential
        were too small.
      - serious
-     - The budget counts 35 fF, the read mux opens at SE, and the wordline
-       falls within 0.3 ns of SE.
+     - The budget counts 35 fF, and the wordline falls within 0.3 ns of SE.
+       The read mux first opened at SE, and now stays joined through the
+       decision to save its select toggles (design note 27), so the trimmed
+       differential is measured with the kickback of the amplifier on the
+       bitlines.
      - Bench trimmed prints the lowest bitline voltage of each read and the
        delay from SE to the wordline's fall.
    * - R6
@@ -132,11 +135,15 @@ and a reading of the first cut with its measured figures added D1 to D6.
        discharged the twelve half-selected columns, and 0.72 pJ of the
        control block was not explained by its flops.
      - serious
-     - The short wordline pulse of D1. The control block's energy was
-       accounted net by net, and its switched nets explain all but 4% of
-       it, so no crowbar path was found.
-     - Row read_energy, with each block's current printed beside the total
-       and the account in the datasheet.
+     - The short wordline pulse of D1. The kit flops gave way to flops on
+       shared clock phases, the column selects moved into the control
+       block, the row closes from DLY, and the SE driver was sized for the
+       redrawn slice (design notes 27 to 31). The row is still missed, and
+       stands in signoff/pending with its figure. The control block's
+       switched nets explain its measured energy to within a few percent,
+       so no crowbar path was found there.
+     - Row read_energy, with each block's current printed beside the total,
+       and the net-by-net account of ``make account`` in the datasheet.
    * - D3
      - sa_offset at tt on 40 seeds. The same amplifier with its series
        devices' gates at VDD gave the same sigma, so the latch resistance

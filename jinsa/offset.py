@@ -195,19 +195,20 @@ def body(differential_mv, stdcells):
 VDD vdd 0 {{vdd}}
 VSS vss 0 0
 
-* Controls through kit buffers, YSEL0 selected
+* Controls through kit buffers, YSELB0 selected
 VPRE  pre_in 0 PWL(0 0 1n 0 1.05n {{vdd}})
 VSE   se_in  0 PWL(0 0 2.5n 0 2.55n {{vdd}})
-VYS0  ys_in  0 {{vdd}}
+VON   on_in  0 {{vdd}}
 VOFF  off_in 0 0
-XBPRE pre_n pre_in vdd vss sg13g2_buf_4
-XBSE  se    se_in  vdd vss sg13g2_buf_4
-XBYS0 ysel0 ys_in  vdd vss sg13g2_buf_2
-XBOFF off   off_in vdd vss sg13g2_buf_2
-XCPRE pre_n vss cparasitic c=10f
-XCSE  se    vss cparasitic c=10f
-XCSEL se    vss cparasitic c=30f
-XCYS  ysel0 vss cparasitic c=10f
+XBPRE pre_n  pre_in vdd vss sg13g2_buf_4
+XBSE  se     se_in  vdd vss sg13g2_buf_4
+XBYS0 yselb0 off_in vdd vss sg13g2_buf_2
+XBON  on     on_in  vdd vss sg13g2_buf_2
+XBOFF off    off_in vdd vss sg13g2_buf_2
+XCPRE pre_n  vss cparasitic c=10f
+XCSE  se     vss cparasitic c=10f
+XCSEL se     vss cparasitic c=30f
+XCYS  yselb0 vss cparasitic c=10f
 
 * Bitlines of column 0: the cell side pulled down through 5 kohm from 1.2 ns
 VBL   bls  0 PWL(0 {{vdd}} 1.2n {{vdd}} 1.5n {{vdd-{drop_bl:.7f}}})
@@ -223,7 +224,8 @@ XCU2B blb2 vss cparasitic c=13f
 XCU3  bl3  vss cparasitic c=13f
 XCU3B blb3 vss cparasitic c=13f
 
-XSLICE bl0 bl1 bl2 bl3 blb0 blb1 blb2 blb3 pre_n ysel0 off off off off off se dout vdd vss jinsa_slice
+XSLICE bl0 bl1 bl2 bl3 blb0 blb1 blb2 blb3 pre_n yselb0 on on on off off off off off se dout vdd vss
++ jinsa_slice
 XCDOUT dout vss cparasitic c=20f
 
 .ic v(xslice.latch)=0 v(xslice.latch_b)={{vdd}} v(dout)=0

@@ -18,9 +18,9 @@ SAMPLE_LEAD = 0.2e-9
 TAIL        = 1e-9
 NOMINAL     = 3       # trimmed code of a die without mismatch
 
-FLOPS  = ([f"xdut.xctrl.xf{name}" for name in ["addr0", "addr1", "addr2", "addr3", "addr4", "addr5",
-                                               "din0", "din1", "din2", "din3", "we", "en", "toggle"]]
-          + [f"xfout{bit}" for bit in range(4)])
+FLOPS  = [f"xdut.xctrl.xf{name}" for name in ["addr0", "addr1", "addr2", "addr3", "addr4", "addr5",
+                                              "din0", "din1", "din2", "din3", "we", "en", "toggle"]]
+CAPTURE = [f"xfout{bit}" for bit in range(4)]
 RULE   = "* " + "=" * 78
 INPUTS = ["en", "we"] + [f"addr{i}" for i in range(6)] + [f"din{i}" for i in range(4)]
 TRIMS  = [f"trim{i}" for i in range(3)]
@@ -158,6 +158,8 @@ class Stimulus:
         first = reads[0]["data"] if reads else 0
         lines = []
         for flop in FLOPS:
+            lines.append(f".ic v({flop}.master)=0 v({flop}.slave)={{vdd}}")
+        for flop in CAPTURE:
             lines.append(f".ic v({flop}.net5)=0 v({flop}.net2)={{vdd}}")
         for bit in range(4):
             q = 1 - ((first >> bit) & 1)

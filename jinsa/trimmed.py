@@ -60,7 +60,7 @@ def deck(header, pattern, root):
         "set num_threads=1",
         "set wr_singlescale",
         "set wr_vecnames",
-        f"tran 20p {(pattern.stop() + stimulus.TAIL) * 1e9:.4f}n 0 0.5n",
+        f"tran 20p {(pattern.stop() + stimulus.TAIL) * 1e9:.4f}n 0 0.1n",
         "wrdata waves.txt all",
         "meas tran near_trip_cells find v(near_trip) at=3n",
         ".endc",

@@ -92,10 +92,10 @@ ROWS = [
         mos(1.5, 0.13, "BLB2 WDB BLB3", "WSEL2 WSEL3"),
         tap()], None),
     ("p", "read mux", [
-        mos(1.5, 0.13, "BL0 IN BL1", "RSELB0 RSELB1"),
-        mos(1.5, 0.13, "BLB0 INB BLB1", "RSELB0 RSELB1"),
-        mos(1.5, 0.13, "BL2 IN BL3", "RSELB2 RSELB3"),
-        mos(1.5, 0.13, "BLB2 INB BLB3", "RSELB2 RSELB3"),
+        mos(1.5, 0.13, "BL0 IN BL1", "YSELB0 YSELB1"),
+        mos(1.5, 0.13, "BLB0 INB BLB1", "YSELB0 YSELB1"),
+        mos(1.5, 0.13, "BL2 IN BL3", "YSELB2 YSELB3"),
+        mos(1.5, 0.13, "BLB2 INB BLB3", "YSELB2 YSELB3"),
         mos(0.30, 0.13, "VDD IN INB VDD", "PRE_N PRE_N PRE_N"),
         tap()], None),
     ("n", "amplifier input pair", [
@@ -109,19 +109,19 @@ ROWS = [
     ("n", "amplifier latch", [
         tap(),
         mos(1.0, 0.13, "PG OUTB", "IN"),
-        dummy(2.0, 0.26, "VSS"),
-        mos(2.0, 0.26, "DA OUTB DA", "OUT OUT"),
-        mos(2.0, 0.26, "DB OUT DB", "OUTB OUTB"),
-        dummy(2.0, 0.26, "VSS"),
+        dummy(1.5, 0.26, "VSS"),
+        mos(1.5, 0.26, "DA OUTB DA", "OUT OUT"),
+        mos(1.5, 0.26, "DB OUT DB", "OUTB OUTB"),
+        dummy(1.5, 0.26, "VSS"),
         mos(1.0, 0.13, "OUT PGB", "INB"),
         tap()], "mirror"),
     ("p", "amplifier load and reset", [
         mos(0.30, 0.13, "PG OUTB", "SE"),
         mos(0.50, 0.13, "OUTB PG", "DONEB"),
-        mos(0.50, 0.13, "DA VDD OUTB", "SE SE"),
+        mos(0.30, 0.13, "DA VDD OUTB", "SE SE"),
         mos(2.0, 0.13, "VDD OUTB", "PGB"),
         mos(2.0, 0.13, "OUT VDD", "PG"),
-        mos(0.50, 0.13, "OUT VDD DB", "SE SE"),
+        mos(0.30, 0.13, "OUT VDD DB", "SE SE"),
         mos(0.50, 0.13, "PGB OUT", "DONEB"),
         mos(0.30, 0.13, "OUT PGB", "SE")], "mirror"),
     ("p", "completion delay and output latch", [
@@ -140,39 +140,27 @@ ROWS = [
         mos(0.30, 0.13, "QB VSS Q", "Q QB"),
         mos(1.0, 0.13, "DOUT VSS", "QB"),
         tap()], 3),
-    ("n", "write driver and read select", [
+    ("n", "write driver", [
         mos(1.0, 0.13, "VSS WD VSS WDB VSS", "DB1 DB1 D2 D2"),
         mos(0.60, 0.13, "DB1 VSS D2", "D DB1"),
-        mos(0.60, 0.13, "RSELB0 RSM0 VSS RSM1 RSELB1", "YSEL0 SEB SEB YSEL1"),
-        mos(0.60, 0.13, "RSELB2 RSM2 VSS RSM3 RSELB3", "YSEL2 SEB SEB YSEL3"),
         tap()], None),
-    ("p", "read select and write driver", [
-        mos(0.60, 0.13, "VDD RSELB0 VDD RSELB1 VDD RSELB2 VDD RSELB3 VDD SEB",
-            "YSEL0 SEB SEB YSEL1 YSEL2 SEB SEB YSEL3 SE"),
+    ("p", "write driver", [
         mos(1.20, 0.13, "DB1 VDD D2", "D DB1"),
         mos(1.0, 0.13, "WD VDD WDB", "DB1 D2"),
-        tap()], None),
-    ("p", "write select", [
-        mos(0.80, 0.13, "VDD WSB0 VDD WSB1 VDD WSB2 VDD WSB3 VDD",
-            "YSEL0 WRITE WRITE YSEL1 YSEL2 WRITE WRITE YSEL3"),
-        mos(2.0, 0.13, "WSEL0 VDD WSEL1", "WSB0 WSB1"),
-        mos(2.0, 0.13, "WSEL2 VDD WSEL3", "WSB2 WSB3"),
-        tap()], None),
-    ("n", "write select", [
-        mos(0.80, 0.13, "WSB0 WSM0 VSS WSM1 WSB1", "YSEL0 WRITE WRITE YSEL1"),
-        mos(0.80, 0.13, "WSB2 WSM2 VSS WSM3 WSB3", "YSEL2 WRITE WRITE YSEL3"),
-        mos(0.80, 0.13, "WSEL0 VSS WSEL1", "WSB0 WSB1"),
-        mos(0.80, 0.13, "WSEL2 VSS WSEL3", "WSB2 WSB3"),
-        mos(0.30, 0.13, "SEB VSS", "SE"),
         tap()], None),
 ]
 
 RAILS     = {"VDD", "VSS"}
-CONTROLS  = ["PRE_N", "YSEL0", "YSEL1", "YSEL2", "YSEL3", "WRITE", "SE"]
+CONTROLS  = ["PRE_N", "YSELB0", "YSELB1", "YSELB2", "YSELB3", "WSEL0", "WSEL1", "WSEL2", "WSEL3", "SE"]
 SLOTS     = [RISER / 2 + RISER * k for k in range(1, round(WIDTH / RISER) - 1)]
 BITLINES  = {f"{side}{c}": RISER * (6 * c + (2.5 if side == "BL" else 3.5)) for c in range(4) for side in ("BL", "BLB")}
 BOTTOM    = ["D", "DOUT"]
 MIRRORED  = [("IN", "INB"), ("DA", "DB"), ("OUTB", "OUT"), ("PG", "PGB")]
+
+# A control that moves while the bitlines float keeps its riser one slot
+# clear of every bitline. PRE_N beside one bitline of a pair put 1.5 fF on
+# it alone and about 35 mV of offset into that column's reads.
+SWITCHING = {"PRE_N", "SE"}
 
 
 # ------------------------------------------------------------------------------
@@ -353,6 +341,8 @@ def plan(rows):
             low, high = span(net)
             order = sorted(SLOTS, key=lambda x: abs(x - wanted(net)) + COUPLING * crowd(x, low, high)
                            + weight * fit(x, low, high))
+            if net in SWITCHING and high >= bitline_low:
+                order = [x for x in order if min(abs(x - b) for b in BITLINES.values()) > RISER + 1e-6]
             x, layer = next(((x, layer) for x in order
                             if (layer := fits(net, x, low, high))), (None, None))
             if x is None:

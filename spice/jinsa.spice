@@ -20,8 +20,8 @@ XCORE CLK EN WE ADDR0 ADDR1 ADDR2 ADDR3 ADDR4 ADDR5 DIN0 DIN1 DIN2 DIN3 DOUT0 DO
 * ------------------------------------------------------------------------------
 
 XCTRL CLK EN WE ADDR0 ADDR1 ADDR2 ADDR3 ADDR4 ADDR5 DIN0 DIN1 DIN2 DIN3 DLY
-+ RA0 RA1 RA2 RA3 RAN0 RAN1 RAN2 RAN3 YSEL0 YSEL1 YSEL2 YSEL3 D0 D1 D2 D3
-+ LAUNCH WLEN PRE_N SE WRITE VDD_CTRL VSS jinsa_ctrl
++ RA0 RA1 RA2 RA3 RAN0 RAN1 RAN2 RAN3 YSELB0 YSELB1 YSELB2 YSELB3 WSEL0 WSEL1 WSEL2 WSEL3
++ D0 D1 D2 D3 LAUNCH WLEN PRE_N SE VDD_CTRL VSS jinsa_ctrl
 
 XDELAY LAUNCH TRIM0 TRIM1 TRIM2 DLY VDD_DELAY VSS jinsa_delay
 
@@ -41,13 +41,13 @@ XARRAY BL0 BL1 BL2 BL3 BL4 BL5 BL6 BL7 BL8 BL9 BL10 BL11 BL12 BL13 BL14 BL15
 * Slice b holds columns 4b to 4b+3 and data bit b.
 
 XSLICE0 BL0 BL1 BL2 BL3 BLB0 BLB1 BLB2 BLB3
-+ PRE_N YSEL0 YSEL1 YSEL2 YSEL3 WRITE D0 SE DOUT0 VDD_SLICE VSS jinsa_slice
++ PRE_N YSELB0 YSELB1 YSELB2 YSELB3 WSEL0 WSEL1 WSEL2 WSEL3 D0 SE DOUT0 VDD_SLICE VSS jinsa_slice
 XSLICE1 BL4 BL5 BL6 BL7 BLB4 BLB5 BLB6 BLB7
-+ PRE_N YSEL0 YSEL1 YSEL2 YSEL3 WRITE D1 SE DOUT1 VDD_SLICE VSS jinsa_slice
++ PRE_N YSELB0 YSELB1 YSELB2 YSELB3 WSEL0 WSEL1 WSEL2 WSEL3 D1 SE DOUT1 VDD_SLICE VSS jinsa_slice
 XSLICE2 BL8 BL9 BL10 BL11 BLB8 BLB9 BLB10 BLB11
-+ PRE_N YSEL0 YSEL1 YSEL2 YSEL3 WRITE D2 SE DOUT2 VDD_SLICE VSS jinsa_slice
++ PRE_N YSELB0 YSELB1 YSELB2 YSELB3 WSEL0 WSEL1 WSEL2 WSEL3 D2 SE DOUT2 VDD_SLICE VSS jinsa_slice
 XSLICE3 BL12 BL13 BL14 BL15 BLB12 BLB13 BLB14 BLB15
-+ PRE_N YSEL0 YSEL1 YSEL2 YSEL3 WRITE D3 SE DOUT3 VDD_SLICE VSS jinsa_slice
++ PRE_N YSELB0 YSELB1 YSELB2 YSELB3 WSEL0 WSEL1 WSEL2 WSEL3 D3 SE DOUT3 VDD_SLICE VSS jinsa_slice
 
 * ------------------------------------------------------------------------------
 * Wire loads between blocks
@@ -56,12 +56,15 @@ XSLICE3 BL12 BL13 BL14 BL15 BLB12 BLB13 BLB14 BLB15
 
 XCPRE    PRE_N  VSS cparasitic c=10f  $ across four slices, 50 um
 XCSE     SE     VSS cparasitic c=10f  $ across four slices, 50 um
-XCWR     WRITE  VSS cparasitic c=10f  $ across four slices, 50 um
 XCWLEN   WLEN   VSS cparasitic c=6f   $ to the row decoder, 30 um
-XCYS0    YSEL0  VSS cparasitic c=10f  $ across four slices, 50 um
-XCYS1    YSEL1  VSS cparasitic c=10f  $ across four slices, 50 um
-XCYS2    YSEL2  VSS cparasitic c=10f  $ across four slices, 50 um
-XCYS3    YSEL3  VSS cparasitic c=10f  $ across four slices, 50 um
+XCYS0    YSELB0 VSS cparasitic c=10f  $ across four slices, 50 um
+XCWS0    WSEL0  VSS cparasitic c=10f  $ across four slices, 50 um
+XCYS1    YSELB1 VSS cparasitic c=10f  $ across four slices, 50 um
+XCWS1    WSEL1  VSS cparasitic c=10f  $ across four slices, 50 um
+XCYS2    YSELB2 VSS cparasitic c=10f  $ across four slices, 50 um
+XCWS2    WSEL2  VSS cparasitic c=10f  $ across four slices, 50 um
+XCYS3    YSELB3 VSS cparasitic c=10f  $ across four slices, 50 um
+XCWS3    WSEL3  VSS cparasitic c=10f  $ across four slices, 50 um
 XCRA0    RA0    VSS cparasitic c=4f   $ to the predecoders, 20 um
 XCRAN0   RAN0   VSS cparasitic c=4f   $ to the predecoders, 20 um
 XCRA1    RA1    VSS cparasitic c=4f   $ to the predecoders, 20 um

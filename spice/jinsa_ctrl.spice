@@ -2,34 +2,48 @@
 * jinsa_ctrl.spice : input flops, cycle timing and sense latch
 * ==============================================================================
 
+.include spice/jinsa_flop.spice
+
 .subckt jinsa_ctrl CLK EN WE ADDR0 ADDR1 ADDR2 ADDR3 ADDR4 ADDR5 DIN0 DIN1 DIN2 DIN3 DLY
-+ RA0 RA1 RA2 RA3 RAN0 RAN1 RAN2 RAN3 YSEL0 YSEL1 YSEL2 YSEL3 D0 D1 D2 D3
-+ LAUNCH WLEN PRE_N SE WRITE VDD VSS
++ RA0 RA1 RA2 RA3 RAN0 RAN1 RAN2 RAN3 YSELB0 YSELB1 YSELB2 YSELB3 WSEL0 WSEL1 WSEL2 WSEL3
++ D0 D1 D2 D3 LAUNCH WLEN PRE_N SE VDD VSS
 
 * ------------------------------------------------------------------------------
 * Input flops
 * ------------------------------------------------------------------------------
-* Clocked straight from the pin. A buffer here would delay the sampling edge
-* and put a hold time on the pins.
+* Two inverters from the pin give the clock phases of every flop. CLKP rises
+* about 170 ps after CLK at tt, which still precedes an input launched by a
+* kit flop on the same edge (bench hold). Wider phase drivers cut this to
+* 110 ps but cost 19 fJ a read.
 
-XFADDR0 COLUMN0  COLUMN0_B CLK ADDR0 VDD VDD VSS sg13g2_dfrbp_1
-XFADDR1 COLUMN1  COLUMN1_B CLK ADDR1 VDD VDD VSS sg13g2_dfrbp_1
-XFADDR2 RA0      RAN0      CLK ADDR2 VDD VDD VSS sg13g2_dfrbp_1
-XFADDR3 RA1      RAN1      CLK ADDR3 VDD VDD VSS sg13g2_dfrbp_1
-XFADDR4 RA2      RAN2      CLK ADDR4 VDD VDD VSS sg13g2_dfrbp_1
-XFADDR5 RA3      RAN3      CLK ADDR5 VDD VDD VSS sg13g2_dfrbp_1
-XFDIN0  D0       DATA0_B   CLK DIN0  VDD VDD VSS sg13g2_dfrbp_1
-XFDIN1  D1       DATA1_B   CLK DIN1  VDD VDD VSS sg13g2_dfrbp_1
-XFDIN2  D2       DATA2_B   CLK DIN2  VDD VDD VSS sg13g2_dfrbp_1
-XFDIN3  D3       DATA3_B   CLK DIN3  VDD VDD VSS sg13g2_dfrbp_1
-XFWE    WRITING  READING   CLK WE    VDD VDD VSS sg13g2_dfrbp_1
-XFEN    ENABLED  ENABLED_B CLK EN    VDD VDD VSS sg13g2_dfrbp_1
+XCLKBN  CLKB  CLK  VSS VSS sg13_lv_nmos w=1.00u l=0.13u ng=1   $ 13 flops, 12 fF of gate and 10 fF of wire
+XCLKBP  CLKB  CLK  VDD VDD sg13_lv_pmos w=2.00u l=0.13u ng=2
+XCLKPN  CLKP  CLKB VSS VSS sg13_lv_nmos w=1.00u l=0.13u ng=1
+XCLKPP  CLKP  CLKB VDD VDD sg13_lv_pmos w=2.00u l=0.13u ng=2
+XCCLKB  CLKB  VSS  cparasitic c=10f   $ along the flop row, 60 um
+XCCLKP  CLKP  VSS  cparasitic c=10f
+
+XFADDR0 ADDR0 CLKP CLKB COLUMN0 COLUMN0_B VDD VSS jinsa_flop
+XFADDR1 ADDR1 CLKP CLKB COLUMN1 COLUMN1_B VDD VSS jinsa_flop
+XFADDR2 ADDR2 CLKP CLKB RA0     RAN0      VDD VSS jinsa_flop
+XFADDR3 ADDR3 CLKP CLKB RA1     RAN1      VDD VSS jinsa_flop
+XFADDR4 ADDR4 CLKP CLKB RA2     RAN2      VDD VSS jinsa_flop
+XFADDR5 ADDR5 CLKP CLKB RA3     RAN3      VDD VSS jinsa_flop
+XFDIN0  DIN0  CLKP CLKB D0      DATA0_B   VDD VSS jinsa_flop
+XFDIN1  DIN1  CLKP CLKB D1      DATA1_B   VDD VSS jinsa_flop
+XFDIN2  DIN2  CLKP CLKB D2      DATA2_B   VDD VSS jinsa_flop
+XFDIN3  DIN3  CLKP CLKB D3      DATA3_B   VDD VSS jinsa_flop
+XFWE    WE    CLKP CLKB WRITING READING   VDD VSS jinsa_flop
+XFEN    EN    CLKP CLKB ENABLED ENABLED_B VDD VSS jinsa_flop
 
 * column decoder
-XYSEL0 YSEL0 COLUMN1   COLUMN0   VDD VSS sg13g2_nor2_2   $ about 80 fF of drawn wire and mux gates over four slices
-XYSEL1 YSEL1 COLUMN1   COLUMN0_B VDD VSS sg13g2_nor2_2
-XYSEL2 YSEL2 COLUMN1_B COLUMN0   VDD VSS sg13g2_nor2_2
-XYSEL3 YSEL3 COLUMN1_B COLUMN0_B VDD VSS sg13g2_nor2_2
+* YSELB drives the read mux gates of the four slices directly, low on the
+* selected column, so no slice holds a select inverter whose output would
+* toggle at every column change.
+XYSELB0 YSELB0 COLUMN1_B COLUMN0_B VDD VSS sg13g2_nand2_2   $ eight 1.5 um mux gates and 50 um
+XYSELB1 YSELB1 COLUMN1_B COLUMN0   VDD VSS sg13g2_nand2_2
+XYSELB2 YSELB2 COLUMN1   COLUMN0_B VDD VSS sg13g2_nand2_2
+XYSELB3 YSELB3 COLUMN1   COLUMN0   VDD VSS sg13g2_nand2_2
 
 * ------------------------------------------------------------------------------
 * Clock and flop replica
@@ -41,7 +55,7 @@ XYSEL3 YSEL3 COLUMN1_B COLUMN0_B VDD VSS sg13g2_nor2_2
 
 XBCLOCK  CLOCK   CLK VDD VSS sg13g2_buf_2
 
-XFTOGGLE TOGGLE  TOGGLE_B CLK TOGGLE_B VDD VDD VSS sg13g2_dfrbp_1
+XFTOGGLE TOGGLE_B CLKP CLKB TOGGLE TOGGLE_B VDD VSS jinsa_flop
 XLHELD   HELD    TOGGLE   CLK   VDD VDD VSS sg13g2_dllrq_1   $ closes from the pin, well before TOGGLE moves
 XCTOGGLE TOGGLE  VSS cparasitic c=4f   $ loaded like a row address line
 XMOVED   MOVED   TOGGLE HELD VDD VSS sg13g2_xor2_1
@@ -88,19 +102,34 @@ XILAUNCH  LAUNCH        LAUNCH_B VDD VSS sg13g2_inv_2   $ a sharp edge, SE at co
 * Wordline and write enables
 * ------------------------------------------------------------------------------
 
-* WLEN_B = not (DECODED and CLOCK and ENABLED and SENSE_B)
+* The row closes from DLY itself, through a light NAND2, instead of from
+* the SE latch, whose output carries the SE driver. SE and the falling
+* wordline then come about together, and the half-selected columns swing
+* less. DLY stays high until the replica wordline falls after CLK, so the
+* row cannot reopen in the cycle.
+XCLOSEP1 CLOSE_B DLY     VDD         VDD sg13_lv_pmos w=0.60u l=0.13u ng=1
+XCLOSEP2 CLOSE_B READING VDD         VDD sg13_lv_pmos w=0.60u l=0.13u ng=1
+XCLOSEN1 CLOSE_B DLY     CLOSE_STACK VSS sg13_lv_nmos w=1.00u l=0.13u ng=1   $ DLY nearest the output, it arrives last
+XCLOSEN2 CLOSE_STACK READING VSS     VSS sg13_lv_nmos w=1.00u l=0.13u ng=1
+
+* WLEN_B = not (DECODED and CLOCK and ENABLED and CLOSE_B)
 XWLENP1 WLEN_B DECODED VDD   VDD sg13_lv_pmos w=1.00u l=0.13u ng=1
 XWLENP2 WLEN_B CLOCK   VDD   VDD sg13_lv_pmos w=1.50u l=0.13u ng=1   $ closes the row at once when CLK falls
 XWLENP3 WLEN_B ENABLED VDD   VDD sg13_lv_pmos w=1.00u l=0.13u ng=1
-XWLENP4 WLEN_B SENSE_B VDD   VDD sg13_lv_pmos w=2.00u l=0.13u ng=2   $ closes the row 70 ps after SE at tt
+XWLENP4 WLEN_B CLOSE_B VDD   VDD sg13_lv_pmos w=2.00u l=0.13u ng=2   $ closes the row in a read
 XWLENN1 WLEN_B DECODED GATE1 VSS sg13_lv_nmos w=1.50u l=0.13u ng=1
 XWLENN2 GATE1  CLOCK   GATE2 VSS sg13_lv_nmos w=1.50u l=0.13u ng=1
 XWLENN3 GATE2  ENABLED GATE3 VSS sg13_lv_nmos w=1.50u l=0.13u ng=1
-XWLENN4 GATE3  SENSE_B VSS   VSS sg13_lv_nmos w=1.50u l=0.13u ng=1
+XWLENN4 GATE3  CLOSE_B VSS   VSS sg13_lv_nmos w=1.50u l=0.13u ng=1
 XIWLEN  WLEN   WLEN_B  VDD VSS sg13g2_inv_4   $ 16 NAND3 inputs and 6 fF of wire
 
 XNWRITE  WRITE_B  DECODED CLOCK ENABLED WRITING VDD VSS sg13g2_nand4_1
-XIWRITE  WRITE    WRITE_B                       VDD VSS sg13g2_inv_2   $ 10 fF of wire and 4 fF of driver gates
+
+* write select, WSEL = YSEL and WRITE
+XWSEL0   WSEL0    YSELB0 WRITE_B                VDD VSS sg13g2_nor2_2   $ eight 1.5 um write mux gates and 50 um
+XWSEL1   WSEL1    YSELB1 WRITE_B                VDD VSS sg13g2_nor2_2
+XWSEL2   WSEL2    YSELB2 WRITE_B                VDD VSS sg13g2_nor2_2
+XWSEL3   WSEL3    YSELB3 WRITE_B                VDD VSS sg13g2_nor2_2
 
 XNACTIVE ACTIVE_B DECODED CLOCK ENABLED         VDD VSS sg13g2_nand3_1
 XIACTIVE ACTIVE   ACTIVE_B                      VDD VSS sg13g2_inv_1
@@ -109,9 +138,7 @@ XIACTIVE ACTIVE   ACTIVE_B                      VDD VSS sg13g2_inv_1
 * Sense latch
 * ------------------------------------------------------------------------------
 * SENSE_B = not (DLY and READING, or SE and ACTIVE). DLY sets it in a read,
-* and it holds until ACTIVE falls with CLK. WLEN takes SENSE_B, so the
-* wordline closes at SE and cannot reopen in the same cycle. CLOCK takes WLEN
-* down before ACTIVE can release the latch, so the release makes no glitch.
+* and it holds SE until ACTIVE falls with CLK.
 
 XLN1 SENSE_B DLY     SET   VSS sg13_lv_nmos w=2.00u l=0.13u ng=2   $ DLY nearest the output, it arrives last
 XLN2 SET     READING VSS   VSS sg13_lv_nmos w=3.00u l=0.13u ng=2   $ static in the cycle, so wide
@@ -123,8 +150,8 @@ XLP3 SENSE_B SE      RESET VDD sg13_lv_pmos w=0.50u l=0.13u ng=1
 XLP4 SENSE_B ACTIVE  RESET VDD sg13_lv_pmos w=0.50u l=0.13u ng=1
 
 * sense enable driver
-XSEP SE   SENSE_B VDD VDD sg13_lv_pmos w=16.5u l=0.13u ng=10  $ 160 fF of drawn slice wire and gates, sets SE at code 0
-XSEN SE   SENSE_B VSS VSS sg13_lv_nmos w=4.00u l=0.13u ng=2
+XSEP SE   SENSE_B VDD VDD sg13_lv_pmos w=6.00u l=0.13u ng=4   $ 100 fF of drawn slice wire and gates, sets SE at code 0
+XSEN SE   SENSE_B VSS VSS sg13_lv_nmos w=1.50u l=0.13u ng=1
 XISE SE_B SE      VDD VSS sg13g2_inv_1
 
 .ends jinsa_ctrl

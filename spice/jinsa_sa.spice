@@ -29,9 +29,9 @@ XINB    DB   INB  TAIL VSS sg13_lv_nmos w=8.0u l=0.20u ng=2   $ mirror of XINA
 * latch then stalls. The PMOS gates PG and PGB reach the opposite output only
 * through the latch resistance below.
 
-XNOUTB  OUTB OUT  DA   VSS sg13_lv_nmos w=4.0u l=0.26u ng=2   $ 1 um2 for match, its offset seen through the pair's gain
+XNOUTB  OUTB OUT  DA   VSS sg13_lv_nmos w=3.0u l=0.26u ng=2   $ 1 um2 for match, its offset seen through the pair's gain
 XPOUTB  OUTB PGB  VDD  VDD sg13_lv_pmos w=2.0u l=0.13u ng=1   $ lifts the winning output to VDD
-XNOUT   OUT  OUTB DB   VSS sg13_lv_nmos w=4.0u l=0.26u ng=2   $ mirror of XNOUTB
+XNOUT   OUT  OUTB DB   VSS sg13_lv_nmos w=3.0u l=0.26u ng=2   $ mirror of XNOUTB
 XPOUT   OUT  PG   VDD  VDD sg13_lv_pmos w=2.0u l=0.13u ng=1   $ mirror of XPOUTB
 
 * ------------------------------------------------------------------------------
@@ -64,10 +64,10 @@ XBCPGB  PGB  DONEB OUT  VDD sg13_lv_pmos w=0.50u l=0.13u ng=1 $ mirror of XBCPG
 * reset to VDD too, so the pair first integrates its differential on them
 * before the NMOS pair turns on, which divides the NMOS pair's offset.
 
-XSOUT   OUT  SE   VDD  VDD sg13_lv_pmos w=0.50u l=0.13u ng=1  $ restores 10 fF within 1 ns at ss_cold
-XSOUTB  OUTB SE   VDD  VDD sg13_lv_pmos w=0.50u l=0.13u ng=1  $ mirror of XSOUT
-XSDA    DA   SE   VDD  VDD sg13_lv_pmos w=0.50u l=0.13u ng=1  $ mirror of XSOUT
-XSDB    DB   SE   VDD  VDD sg13_lv_pmos w=0.50u l=0.13u ng=1  $ mirror of XSOUT
+XSOUT   OUT  SE   VDD  VDD sg13_lv_pmos w=0.30u l=0.13u ng=1  $ restores 25 fF within 2 ns at ss_cold, a small SE load
+XSOUTB  OUTB SE   VDD  VDD sg13_lv_pmos w=0.30u l=0.13u ng=1  $ mirror of XSOUT
+XSDA    DA   SE   VDD  VDD sg13_lv_pmos w=0.30u l=0.13u ng=1  $ mirror of XSOUT
+XSDB    DB   SE   VDD  VDD sg13_lv_pmos w=0.30u l=0.13u ng=1  $ mirror of XSOUT
 
 * ------------------------------------------------------------------------------
 * Completion delay

@@ -7,8 +7,8 @@
 .include spice/jinsa_sa.spice
 .include spice/jinsa_dout.spice
 
-.subckt jinsa_slice BL0 BL1 BL2 BL3 BLB0 BLB1 BLB2 BLB3 PRE_N YSEL0 YSEL1 YSEL2 YSEL3 WRITE D SE DOUT
-+ VDD VSS
+.subckt jinsa_slice BL0 BL1 BL2 BL3 BLB0 BLB1 BLB2 BLB3 PRE_N YSELB0 YSELB1 YSELB2 YSELB3
++ WSEL0 WSEL1 WSEL2 WSEL3 D SE DOUT VDD VSS
 
 * ------------------------------------------------------------------------------
 * Precharge
@@ -23,8 +23,8 @@ XPRE3 BL3 BLB3 PRE_N VDD jinsa_precharge
 * Mux, amplifier and output latch
 * ------------------------------------------------------------------------------
 
-XMUX  BL0 BL1 BL2 BL3 BLB0 BLB1 BLB2 BLB3 PRE_N YSEL0 YSEL1 YSEL2 YSEL3 WRITE D SE IN INB
-+ VDD VSS jinsa_colmux
+XMUX  BL0 BL1 BL2 BL3 BLB0 BLB1 BLB2 BLB3 PRE_N YSELB0 YSELB1 YSELB2 YSELB3
++ WSEL0 WSEL1 WSEL2 WSEL3 D IN INB VDD VSS jinsa_colmux
 XSA   IN INB SE OUT OUTB VDD VSS jinsa_sa
 XDOUT OUT OUTB DOUT LATCH LATCH_B VDD VSS jinsa_dout
 

@@ -30,12 +30,12 @@ amplifier and output latch.
 ```
  ADDR[5:0] DIN[3:0] WE EN             TRIM[2:0]
      |        |      |  |                 |
- +---v--------v------v--v---+   WLEN  +---v----------+
+ +---v--------v------v--v---+ LAUNCH  +---v----------+
  | jinsa_ctrl               |-------->| jinsa_delay  |--- DLY ---+
  | input flops, SE latch,   |<----------------------------- SE --+
- | PRE_N, WLEN, WRITE, YSEL |                                    |
+ | PRE_N, WLEN, YSELB, WSEL |                                    |
  +---+------------------+---+                                    |
-     | RA, RAN          | PRE_N YSEL[3:0] WRITE D[3:0] SE        |
+     | RA, RAN          | PRE_N YSELB[3:0] WSEL[3:0] D[3:0] SE   |
  +---v---------+  WL  +-v-------------------------------------+  |
  | jinsa_rowdec|----->| jinsa_array  16 x 16 jinsa_bitcell    |  |
  +-------------+      +---+---------+---------+---------+-----+  |
@@ -59,24 +59,24 @@ names its bench.
 |---|---|---|---|---|---|---|
 | cos4_readback | cos4 window written to all 64 words and read back | at most 0 errors | 0 | tt | cos4_window | met |
 | checkerboard_trimmed | checkerboard and inverse on 16 words after trim | at most 0 errors | 0 | every corner | trimmed | met |
-| access_time | access time at ss_cold, code 7 (extracted slice) | at most 5 ns | 3.41 ns | ss_cold, -40 C | access_time | met |
-| bitline_differential | differential at SE after trim (extracted slice) | at least 80 mV | 92 mV | ss_cold | trimmed | met |
+| access_time | access time at ss_cold, code 7 (extracted slice) | at most 5 ns | 3.28 ns | ss_cold, -40 C | access_time | met |
+| bitline_differential | differential at SE after trim (extracted slice) | at least 80 mV | 85 mV | ss_cold | trimmed | met |
 | sa_offset_sigma | amplifier offset sigma, 40 samples (extracted slice) | at most 10 mV | 6.69 mV | tt | sa_offset | met |
 | read_snm | read static noise margin | at least 120 mV | 164 mV | fs_hot | read_snm | met |
-| read_energy | energy of one read | at most 2 pJ | 3.04 pJ | tt | read_energy | missed |
+| read_energy | energy of one read | at most 2 pJ | 2.08 pJ | tt | read_energy | missed |
 | model_access_agreement | model against transistors, access time | at most 15% |  |  |  | not built |
 | logic_bench, logic_reset | logic bench and reset test | 0 failures, 0 unknown |  |  |  | not built |
 | flow rows | slack and route violations of the logic | 0 ns, 0 violations |  |  |  | not built |
-| standby_leakage (stretch) | standby current at ff_hot | at most 0.5 uA | 5.53 uA | ff_hot | standby | missed |
+| standby_leakage (stretch) | standby current at ff_hot | at most 0.5 uA | 4.22 uA | ff_hot | standby | missed |
 | model_yield (stretch) | trim yield over 200 dice | at least 99% |  |  |  | not built |
-| sense_code0 | differential at SE at code 0 in the trim search | 0 to 15 mV | 16.2 mV | sf process | trimmed | missed |
+| sense_code0 | differential at SE at code 0 in the trim search | 0 to 15 mV | 15.0 mV | fs process | trimmed | met |
 | trimmed_dice_errors | two mismatch dice, each after its own trim | at most 0 errors | 0 | tt | trimmed_dice | met |
 | sa_offset_reference_sigma | offset sigma with the series gates at VDD | at most 10 mV | 6.57 mV | tt | sa_offset_reference | met |
 | sa_wrong_decisions | amplifier decisions after the opposite one | at most 0 | 0 | every corner | sa_decision | met |
-| sa_full_levels | amplifier outputs 250 ps after SE | at most 10% from the rails | 57.9% | fs_hot | sa_decision | missed |
+| sa_full_levels | amplifier outputs 250 ps after SE | at most 10% from the rails | 56.6% | fs_hot | sa_decision | missed |
 | cell_write_time | bitcell write | at most 1 ns | 0.46 ns | ss_cold | cell_write | met |
 | cell_read_current | bitcell read current | at least 20 uA | 29.0 uA | ss_cold | cell_write | met |
-| slice_write_time | write driver to 100 mV (extracted slice) | at most 0.5 ns | 0.475 ns | ss_cold | slice_write | met |
+| slice_write_time | write driver to 100 mV from WSEL (extracted slice) | at most 0.5 ns | 0.25 ns | ss_cold | slice_write | met |
 | delay_step_spread | trim step spread | at most 20% | 18.4% | ss_cold | delay_codes | met |
 | delay_monotonic | delay rises with the code | 1 | 1 | every corner | delay_codes | met |
 | ctrl_register_errors | control block alone, registered inputs | at most 0 | 0 | tt, ss_cold, ff_hot | ctrl_sequence | met |
@@ -84,16 +84,14 @@ names its bench.
 | cos4_pulses | wordline and SE pulses other than one a read | at most 0 | 0 | tt | cos4_window | met |
 | cos4_near_trip | cells near their trip point at the first edge | at most 0 | 0 | tt | cos4_window | met |
 | trimmed_pulses | the same after trim | at most 0 | 0 | every corner | trimmed | met |
-| wordline_after_se | wordline low after SE | at most 300 ps | 291 ps | ss_cold | trimmed | met |
-| bitline_differential_high | differential at SE after trim | at most 250 mV | 136 mV | tt | trimmed | met |
-| hold_capture | inputs launched by kit flops on the same edge | at most 0 errors | 5 | every corner | hold | missed at tt |
+| wordline_after_se | wordline low after SE | at most 300 ps | 273 ps | ss_cold | trimmed | met |
+| bitline_differential_high | differential at SE after trim | at most 250 mV | 119 mV | ff_hot | trimmed | met |
+| hold_capture | inputs launched by kit flops on the same edge | at most 0 errors | 0 | every corner | hold | met |
 
 The first twelve lines hold the specification's rows, the rest the design's.
 The run ends SIGNOFF OPEN, because every row it misses stands in
-signoff/pending with its reason. The binding row read_energy is missed since
-the slice was drawn, the new row sense_code0 misses its 15 mV by 1.2 mV at
-two processes, hold_capture makes 5 bit errors at tt, and the sense amplifier
-misses its full-level target.
+signoff/pending with its reason. The binding row read_energy misses its
+2 pJ at 2.08 pJ, and the sense amplifier misses its full-level target.
 
 ## 3 Set-up
 
