@@ -173,14 +173,17 @@ The table below gives each die's trim and proof.
 Die     Trim code   Code 0     Bit errors  Code-0 range    Differential
         set         passes                 (mV)            at SE (mV)
 ======  ==========  =========  ==========  ==============  ============
-seed 1  3           yes        0           7.5 to 13.3     110 to 144
-seed 2  3           yes        0           5.1 to 14.0     103 to 129
+seed 1  3           yes        0           -1.5 to 13.6    88 to 114
+seed 2  3           yes        0           -1.1 to 14.2    87 to 108
 ======  ==========  =========  ==========  ==============  ============
 
 Neither die failed code 0, and no corner's process did, so no trim in this
 run set a code other than 3. A die fails code 0 when one of its four
 amplifiers is offset against its read by more than the code-0 differential,
-which was at least 7.5 mV on the first die and 5.1 mV on the second. The
+which was as low as -1.5 mV on the first die and -1.1 mV on the second in
+one polarity, and the amplifier still read it, because the selected column
+stays joined to the amplifier and keeps adding to the differential after SE
+crosses VDD/2. The
 amplifier offsets of these two dice were not measured, so the run does not
 show why both passed. Two dice are too few to check the share of dice that
 the trim moves to code 4, which the model's 200 dice are planned to give.
@@ -218,11 +221,14 @@ same 40 seeds as bench sa_offset. The table below gives both.
 Amplifier                                      Sigma, 40       Largest paired
                                                samples (mV)    difference (mV)
 =============================================  ==============  ==============
-As built, series NMOS gated by the bitlines    6.69
-Series NMOS gates at VDD                       6.57            1.41
+As built, series NMOS gated by the bitlines    7.65
+Series NMOS gates at VDD                       7.79            not repeated
 =============================================  ==============  ==============
 
-In this form the latch resistance brings no measurable benefit, because the
+The sigmas come from the run of ``.ci/run`` on this tree, after the
+cross-coupled NMOS went from 4 um to 3 um (design note 31), and the largest
+paired difference was not worked out again. In this form the latch
+resistance brings no measurable benefit, 0.14 mV on 7.79 mV, because the
 series NMOS conduct only after the decision (design note 10). A form that
 holds the gate nodes a threshold below VDD was tried and gave 9.76 mV against
 9.43 mV for its own comparison on the schematic, so it was not kept (design
@@ -401,8 +407,12 @@ and 125 C with 2 ps to spare.
 11 Simulation cost
 ------------------
 
-Each run below took one thread. The times are the wall times of each run of
-the CI run on 8 cores, from the files of its run folder.
+Each run below took one thread. The times per run are the wall times of the
+CI run of the tree before design notes 27 to 32, on 8 cores, from the files
+of its run folder, and were not worked out again for this tree. The run of
+``.ci/run`` on a clean clone of this tree took 40 min 48 s of wall time and
+269 min of CPU on 8 cores, of which the check of the rows of
+signoff/jinsa.toml took 2429 s.
 
 ====================  ==========  ========  ==============================
 Bench                 Corners     Cycles    Seconds a run
@@ -431,5 +441,5 @@ two cores the same run would take about two hours.
 
 The real-number model, the test logic jinsa_bist with its flow, and the
 planted faults of the model and the logic are not built. The rows
-read_energy, sense_code0 and sa_full_levels are not met, and
-signoff/pending lists every open item with its reason and best figure.
+read_energy and sa_full_levels are not met, and signoff/pending lists every
+open item with its reason and best figure.

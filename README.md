@@ -8,8 +8,8 @@ sense-enable delay code, trimmed at wafer test. Its sense amplifier is a latch
 whose PMOS gates reach the opposite output through series NMOS gated by the
 bitlines, the adaptive latch resistance of the design. Its benefit is a measured
 figure. On the same 40 mismatch seeds at tt, the extracted
-slice's amplifier has an offset sigma of 6.69 mV, and the same amplifier with
-the series devices' gates at VDD has 6.57 mV (benches sa_offset and
+slice's amplifier has an offset sigma of 7.65 mV, and the same amplifier with
+the series devices' gates at VDD has 7.79 mV (benches sa_offset and
 sa_offset_reference in the run of `.ci/run`), so in this form the latch
 resistance brings no measurable benefit.
 
@@ -61,7 +61,7 @@ names its bench.
 | checkerboard_trimmed | checkerboard and inverse on 16 words after trim | at most 0 errors | 0 | every corner | trimmed | met |
 | access_time | access time at ss_cold, code 7 (extracted slice) | at most 5 ns | 3.28 ns | ss_cold, -40 C | access_time | met |
 | bitline_differential | differential at SE after trim (extracted slice) | at least 80 mV | 85 mV | ss_cold | trimmed | met |
-| sa_offset_sigma | amplifier offset sigma, 40 samples (extracted slice) | at most 10 mV | 6.69 mV | tt | sa_offset | met |
+| sa_offset_sigma | amplifier offset sigma, 40 samples (extracted slice) | at most 10 mV | 7.65 mV | tt | sa_offset | met |
 | read_snm | read static noise margin | at least 120 mV | 164 mV | fs_hot | read_snm | met |
 | read_energy | energy of one read | at most 2 pJ | 2.08 pJ | tt | read_energy | missed |
 | model_access_agreement | model against transistors, access time | at most 15% |  |  |  | not built |
@@ -71,7 +71,7 @@ names its bench.
 | model_yield (stretch) | trim yield over 200 dice | at least 99% |  |  |  | not built |
 | sense_code0 | differential at SE at code 0 in the trim search | 0 to 15 mV | 15.0 mV | fs process | trimmed | met |
 | trimmed_dice_errors | two mismatch dice, each after its own trim | at most 0 errors | 0 | tt | trimmed_dice | met |
-| sa_offset_reference_sigma | offset sigma with the series gates at VDD | at most 10 mV | 6.57 mV | tt | sa_offset_reference | met |
+| sa_offset_reference_sigma | offset sigma with the series gates at VDD | at most 10 mV | 7.79 mV | tt | sa_offset_reference | met |
 | sa_wrong_decisions | amplifier decisions after the opposite one | at most 0 | 0 | every corner | sa_decision | met |
 | sa_full_levels | amplifier outputs 250 ps after SE | at most 10% from the rails | 56.6% | fs_hot | sa_decision | missed |
 | cell_write_time | bitcell write | at most 1 ns | 0.46 ns | ss_cold | cell_write | met |
