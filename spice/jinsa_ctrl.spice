@@ -103,10 +103,9 @@ XILAUNCH  LAUNCH        LAUNCH_B VDD VSS sg13g2_inv_2   $ a sharp edge, SE at co
 * ------------------------------------------------------------------------------
 
 * The row closes from DLY itself, through a light NAND2, instead of from
-* the SE latch, whose output carries the SE driver. SE and the falling
-* wordline then come about together, and the half-selected columns swing
-* less. DLY stays high until the replica wordline falls after CLK, so the
-* row cannot reopen in the cycle.
+* the SE latch, whose output carries the SE driver. The wordline then falls
+* about 165 ps after SE at tt instead of 200 ps. DLY stays high until the
+* replica wordline falls after CLK, so the row cannot reopen in the cycle.
 XCLOSEP1 CLOSE_B DLY     VDD         VDD sg13_lv_pmos w=0.60u l=0.13u ng=1
 XCLOSEP2 CLOSE_B READING VDD         VDD sg13_lv_pmos w=0.60u l=0.13u ng=1
 XCLOSEN1 CLOSE_B DLY     CLOSE_STACK VSS sg13_lv_nmos w=1.00u l=0.13u ng=1   $ DLY nearest the output, it arrives last
