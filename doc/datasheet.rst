@@ -70,11 +70,11 @@ bench access_time at ss_cold and 1.08 V. The specification's limit is 5 ns.
 =========  ======================  ==================================
 Corner     Access at code 3 (ns)   Access at code 7 (ns)
 =========  ======================  ==================================
-tt         1.85
-ss_cold    3.07                    3.28 at -40 C, 3.24 at 125 C
+tt         1.86
+ss_cold    3.10                    3.31 at -40 C, 3.26 at 125 C
 ff_hot     1.31
-sf_cold    2.36
-fs_hot     2.39
+sf_cold    2.38
+fs_hot     2.40
 =========  ======================  ==================================
 
 The access time at code 7 was 2.87 ns in the first cut, whose slice was
@@ -119,22 +119,24 @@ process.
 =======  =====  =====  =====  =====  =====  =====  =====  =====
 Process  0      1      2      3      4      5      6      7
 =======  =====  =====  =====  =====  =====  =====  =====  =====
-tt       0.6    16.1   53.8   101.0  149.3  197.6  244.2  283.6
-ss       -1.0   14.3   51.0   95.7   137.8  181.3  230.6  270.1
-ff       1.6    20.6   60.0   113.7  156.6  209.0  253.2  292.6
-sf       0.6    20.0   58.4   103.8  152.1  201.6  240.5  279.6
-fs       0.4    19.3   59.1   108.1  149.2  202.6  251.1  295.9
+tt       1.0    13.7   51.3   98.8   146.5  196.2  246.1  289.9
+ss       0.0    14.0   45.7   89.9   136.5  186.7  231.0  272.7
+ff       1.4    20.9   59.5   110.5  158.5  209.3  260.0  298.2
+sf       0.5    18.7   56.3   101.0  149.2  200.6  246.4  285.9
+fs       1.2    18.6   54.2   99.6   149.9  198.9  249.7  297.2
 =======  =====  =====  =====  =====  =====  =====  =====  =====
 
 Every code passed on every process without mismatch, so each trim set code
 3. The table gives the lower polarity, and the higher one at code 0 is the
-figure of the project row sense_code0, which is 14.3 mV at tt, 14.2 mV at
-ss, 13.7 mV at ff, 13.6 mV at sf and 15.0 mV at fs, within its 15 mV. A
-step of the trim is worth 38 mV to 43 mV at tt, under the 40 mV to 50 mV
-that JINSA architecture, section 4, aims at, because the drawn slice adds
-about 10 fF to each amplifier input. On the redrawn slice, PRE_N first ran
-beside one bitline of a column and put about 35 mV of offset into that
-column's reads before its riser was moved clear of the bitlines.
+figure of the project row sense_code0, which is 3.1 mV at tt, 2.0 mV at
+ss, 3.6 mV at ff, 2.6 mV at sf and 2.1 mV at fs, within its 15 mV. A step
+of the trim is worth 38 mV to 50 mV at tt, about the 40 mV to 50 mV that
+JINSA architecture, section 4, aims at. On the redrawn slice, PRE_N first
+ran beside one bitline of a column and put about 35 mV of offset into that
+column's reads before its riser was moved clear of the bitlines (design
+note 32). A later drawing loaded one amplifier output more than the other
+and made every process fail code 0 in its reads of 0 until the outputs were
+balanced (design note 34).
 
 4.3 Proof at the corners
 ^^^^^^^^^^^^^^^^^^^^^^^^
@@ -151,11 +153,11 @@ Corner     Code  Bit errors  Differential  Step (mV)  SE to        Lowest
                              at SE (mV)               wordline     bitline (V)
                                                       low (ps)
 =========  ====  ==========  ============  =========  ===========  ==============
-tt         3     0           105 to 113    38.5       168          0.54
-ss_cold    3     0           85 to 96      30.9       273          0.53
-ff_hot     3     0           109 to 119    36.0       123          0.55
-sf_cold    3     0           100 to 116    34.4       218          0.52
-fs_hot     3     0           97 to 103     34.1       211          0.46
+tt         3     0           107 to 113    41.1       173          0.53
+ss_cold    3     0           83 to 94      31.8       280          0.53
+ff_hot     3     0           103 to 113    37.5       126          0.54
+sf_cold    3     0           99 to 107     36.6       223          0.52
+fs_hot     3     0           93 to 98      35.7       219          0.45
 =========  ====  ==========  ============  =========  ===========  ==============
 
 A die whose amplifier offset fails code 0 is set to code 4, which adds one
@@ -173,20 +175,22 @@ The table below gives each die's trim and proof.
 Die     Trim code   Code 0     Bit errors  Code-0 range    Differential
         set         passes                 (mV)            at SE (mV)
 ======  ==========  =========  ==========  ==============  ============
-seed 1  3           yes        0           -1.5 to 13.6    88 to 114
-seed 2  3           yes        0           -1.1 to 14.2    87 to 108
+seed 1  3           yes        0           0.1 to 1.8      87 to 115
+seed 2  3           yes        0           0.2 to 2.0      88 to 107
 ======  ==========  =========  ==========  ==============  ============
 
 Neither die failed code 0, and no corner's process did, so no trim in this
 run set a code other than 3. A die fails code 0 when one of its four
 amplifiers is offset against its read by more than the code-0 differential,
-which was as low as -1.5 mV on the first die and -1.1 mV on the second in
-one polarity, and the amplifier still read it, because the selected column
+which was as low as 0.1 mV on the first die and 0.2 mV on the second in one
+polarity, and the amplifier still read it, because the selected column
 stays joined to the amplifier and keeps adding to the differential after SE
-crosses VDD/2. The
-amplifier offsets of these two dice were not measured, so the run does not
-show why both passed. Two dice are too few to check the share of dice that
-the trim moves to code 4, which the model's 200 dice are planned to give.
+crosses VDD/2. The amplifier offsets of these two dice in the macro were
+not measured, so the run does not show why both passed. Bench sa_offset
+gives 6.6 mV and 22.5 mV for its first two seeds, but it simulates one
+slice on its own, so its draws are not those of the dice. Two dice are too
+few to check the share of dice that the trim moves to code 4, which the
+model's 200 dice are planned to give.
 
 5 Sense amplifier
 -----------------
@@ -221,15 +225,18 @@ same 40 seeds as bench sa_offset. The table below gives both.
 Amplifier                                      Sigma, 40       Largest paired
                                                samples (mV)    difference (mV)
 =============================================  ==============  ==============
-As built, series NMOS gated by the bitlines    7.65
-Series NMOS gates at VDD                       7.79            not repeated
+As built, series NMOS gated by the bitlines    8.41
+Series NMOS gates at VDD                       8.58            4.04
 =============================================  ==============  ==============
 
-The sigmas come from the run of ``.ci/run`` on this tree, after the
-cross-coupled NMOS went from 4 um to 3 um (design note 31), and the largest
-paired difference was not worked out again. In this form the latch
-resistance brings no measurable benefit, 0.14 mV on 7.79 mV, because the
-series NMOS conduct only after the decision (design note 10). A form that
+The sigmas come from bench sa_offset and bench sa_offset_reference on this
+tree, and the paired difference is the largest difference between the two
+offsets of one seed. The 40 samples of bench sa_offset have a mean of
+4.28 mV, held by the project's row sa_offset_mean to 5 mV, because a
+difference in the wiring of the two outputs shifts every die alike (design
+note 34). In this form the latch resistance brings no measurable benefit,
+0.17 mV on 8.58 mV, because the series NMOS conduct only after the
+decision (design note 10). A form that
 holds the gate nodes a threshold below VDD was tried and gave 9.76 mV against
 9.43 mV for its own comparison on the schematic, so it was not kept (design
 note 11).
@@ -264,20 +271,23 @@ it appears in the slices' column.
 ============  =====================  ============================
 Block         Read at tt (uA)        Standby at ff_hot (nA)
 ============  =====================  ============================
-jinsa_ctrl    31.5                   1108
+jinsa_ctrl    29.3                   1108
 jinsa_delay   6.1                    209
 jinsa_rowdec  2.7                    539
 jinsa_array   0.0                    1271
-jinsa_slice   26.4                   1093
-total         66.7, 2.08 pJ          4220
+jinsa_slice   25.3                   1093
+total         63.3, 1.98 pJ          4220
 ============  =====================  ============================
 
-The read energy of 2.08 pJ misses the specification's 2 pJ, and the standby
+The read energy of 1.98 pJ meets the specification's 2 pJ, and the standby
 current of 4.22 uA misses the stretch limit of 0.5 uA. The read took
 3.04 pJ on the first drawn slice. Flops on shared clock phases in place of
 the kit flops, the column selects decoded in the control block, the row
-closed from DLY and an SE driver sized for the redrawn slice brought it
-down (design notes 27 to 31).
+closed from DLY, an SE driver sized for the redrawn slice and the slice's
+rows faced and joined to shorten its wiring brought it down (design notes
+27 to 31, 33 and 34). The same read from cells given no initial state
+takes 1.92 pJ (bench read_energy_free), which meets the 2 pJ of the stretch
+row read_energy_free_state.
 
 The table below gives the account of ``make account`` (jinsa/account.py)
 for the same read. It reruns the deck with every net of the five blocks
@@ -290,16 +300,16 @@ measured figure is VDD times the charge of the block's supply.
 Block         Measured (fJ)  C V squared      Left over (fJ)
                              account (fJ)
 ============  =============  ===============  ===============
-jinsa_ctrl    986            1009             -23
-jinsa_delay   189            171              18
-jinsa_rowdec  83             107              -23
+jinsa_ctrl    915            953              -39
+jinsa_delay   190            171              20
+jinsa_rowdec  83             107              -24
 jinsa_array   0              5                -5
-jinsa_slice   826            1450             -624
+jinsa_slice   789            1346             -557
 ============  =============  ===============  ===============
 
-The control block and the delay line are explained to within 3% and 10%,
+The control block and the delay line are explained to within 5% and 11%,
 so no crowbar path was found in them. The largest nets of the control block
-are SE, PRE_N, the selected YSELB and WLEN, and its two clock phases take
+are SE, WLEN, the selected YSELB and PRE_N, and its two clock phases take
 about 0.1 pJ together. The account of the slices, the row decoder and the
 array is larger than the measured charge, because charge that moves between
 two nets without passing a supply, as in the equalizers, the amplifier's
@@ -312,19 +322,26 @@ with the selected bitline, and the input pair's drains.
 -----------------
 
 The slice is drawn by layout/jinsa_slice.py at an assumed bitcell pitch of
-2.70 um, so it is 10.80 um wide and 52.82 um tall, 570 um2. Its devices sit
-in rows of one polarity with a Metal2 channel for gates below each row and
-one for sources and drains above it, reached by vertical Metal1, and nets
-that join channels run on vertical Metal3 and Metal4. The bitlines enter at
-the top on Metal3, and the controls that serve all four slices run across
-the full width, so slices abut. The column selects YSELB and WSEL run in the
-gate channels of the mux rows that they drive. The sense amplifier's rows
-are mirrored about the slice's centre line, with shorted dummies at the
-ends of the input-pair and latch rows. Configuration slice finds no DRC
-error in the kit's KLayout deck, an LVS match of 76 devices in Magic and
-Netgen, and a write within 0.25 ns at ss_cold on the extracted slice, timed
-from WSEL at the slice (bench slice_write, limit 0.5 ns). The extraction
-carries 180 fF of wiring.
+2.70 um, so it is 10.80 um wide and 52.84 um tall, 571 um2. Its devices sit
+in rows of one polarity. Each row has a Metal2 channel for its gates on one
+side and one for its sources and drains on the other, reached by vertical
+Metal1, and most neighbouring rows share the channel between them, so that
+a net of both rows takes one track. Nets that join channels run on vertical
+Metal3 and Metal4. The bitlines enter at the top on Metal3, and the
+controls that serve all four slices run across the full width, so slices
+abut. The read mux shares one channel with the precharge row, where the
+bitlines meet its gates YSELB and PRE_N, and its drains face the gates of
+the input pair. The sense amplifier's rows are mirrored about the slice's
+centre line, with shorted dummies at the ends of the input-pair and latch
+rows. Each net of the amplifier and its mirror image take the same lane of
+a channel, and no other riser runs beside the risers of the outputs OUT and
+OUTB, because about 1 fF more on one output moves the amplifier's offset by
+about 20 mV (design note 34). Configuration slice finds no DRC error in
+the kit's KLayout deck, an LVS match of 76 devices in Magic and Netgen, and
+a write within 0.23 ns at ss_cold on the extracted slice, timed from WSEL
+at the slice (bench slice_write, limit 0.5 ns). The extraction carries
+150 fF of wiring, against 180 fF before the rows were faced and joined
+(design note 33).
 
 .. figure:: slice_layout.png
 
@@ -351,35 +368,31 @@ two to three times denser.
 9 Extracted and schematic slice
 -------------------------------
 
-The figures of this section come from the tree of the first drawn slice,
-before the slice was redrawn without its select logic (design note 30), and
-were not repeated on the present slice. The rows that the specification
-judges on the extracted slice were then also run with the slice as
-schematic (``signoff sim signoff/jinsa.toml BENCH
---schematic`` on this tree), without its wire loads. The table below gives
-both. The differential is that of the code-3 reads in the trim search of
-bench trimmed at tt, the worst of four slices and both polarities, which is
-the same read in both runs.
+The rows that the specification judges on the extracted slice were also
+run on this tree with the slice as schematic (``signoff sim
+signoff/jinsa.toml BENCH --schematic``), without its wire loads. The table
+below gives both. The differential is that of the code-3 reads in the trim
+search of bench trimmed at tt, the worst of four slices and both
+polarities, which is the same read in both runs.
 
 =======================  ==========  ===================  ===================
 Row                      Corner      Schematic slice      Extracted slice
 =======================  ==========  ===================  ===================
-access_time              ss_cold     2.51 ns              3.41 ns
-bitline_differential     tt          140 to 149 mV        111 to 121 mV
-sa_offset_sigma          tt          9.04 mV              6.69 mV
+access_time              ss_cold     2.64 ns              3.31 ns
+bitline_differential     tt          116 to 125 mV        99 to 112 mV
+sa_offset_sigma          tt          8.75 mV              8.41 mV
 =======================  ==========  ===================  ===================
 
 10 Crossings
 ------------
 
-The crossings were run on the tree of the first drawn slice, before the
-changes of design notes 27 to 31, and were not repeated on the present
-design. Each block's shortest bench was run once with ``make crossings``
-(signoff run on crossings/jinsa_crossings.toml, outside CI) at four crossings of the
-specification's ranges, with the drawn slice extracted. The corners are ss at
-1.08 V and -40 C with the best-case passives, ff at 1.08 V and 125 C, ff at
-1.32 V and 125 C with the worst-case passives, and ss at 1.08 V and 125 C.
-The table below gives the worst figure of each row over the four.
+Each block's shortest bench was run once with ``make crossings`` (signoff
+run on crossings/jinsa_crossings.toml, outside CI) at four crossings of the
+specification's ranges, on this tree with the drawn slice extracted. The
+corners are ss at 1.08 V and -40 C with the best-case passives, ff at
+1.08 V and 125 C, ff at 1.32 V and 125 C with the worst-case passives, and
+ss at 1.08 V and 125 C. The table below gives the worst figure of each row
+over the four.
 
 ======================  ================  ==========  ===============================
 Row                     Limit             Worst       Where
@@ -388,21 +401,21 @@ read_snm                at least 120 mV   173.8 mV    ff, 1.08 V, 125 C
 cell_write_time         at most 1 ns      0.45 ns     ss, 1.08 V, 125 C
 cell_read_current       at least 20 uA    27.9 uA     ss, 1.08 V, 125 C
 sa_wrong_decisions      0                 0           every crossing
-sa_full_levels          at most 10%       58.8%       ss, 1.08 V, 125 C
-slice_write_time        at most 0.5 ns    0.498 ns    ss, 1.08 V, 125 C
+sa_full_levels          at most 10%       57.6%       ss, 1.08 V, 125 C
+slice_write_time        at most 0.5 ns    0.25 ns     ss, 1.08 V, 125 C
 delay_step_spread       at most 20%       20.6%       ff, 1.32 V, 125 C, slow passives
 delay_monotonic         1                 1           every crossing
 ctrl_register_errors    0                 0           every crossing
 ctrl_low_phase_errors   0                 0           every crossing
-access_time             at most 5 ns      3.37 ns     ss, 1.08 V, 125 C
+access_time             at most 5 ns      3.26 ns     ss, 1.08 V, 125 C
 access bit errors       0                 0           every crossing
 ======================  ================  ==========  ===============================
 
 Every block works at every crossing. The trim steps spread by 20.6% at the
 fast process with slow passives, just past the project's 20%, and the
 amplifier misses full levels there as at the sign-off corners. Both stand in
-signoff/pending. The write of the extracted slice meets 0.5 ns at ss, 1.08 V
-and 125 C with 2 ps to spare.
+signoff/pending. The write of the extracted slice, now timed from WSEL at
+the slice, meets 0.5 ns at ss, 1.08 V and 125 C with 0.25 ns to spare.
 
 11 Simulation cost
 ------------------
@@ -410,9 +423,9 @@ and 125 C with 2 ps to spare.
 Each run below took one thread. The times per run are the wall times of the
 CI run of the tree before design notes 27 to 32, on 8 cores, from the files
 of its run folder, and were not worked out again for this tree. The run of
-``.ci/run`` on a clean clone of this tree took 40 min 48 s of wall time and
-269 min of CPU on 8 cores, of which the check of the rows of
-signoff/jinsa.toml took 2429 s.
+``.ci/run`` on a clean clone of the tree before design notes 33 and 34 took
+40 min 48 s of wall time and 269 min of CPU on 8 cores, of which the check
+of the rows of signoff/jinsa.toml took 2429 s.
 
 ====================  ==========  ========  ==============================
 Bench                 Corners     Cycles    Seconds a run
@@ -440,6 +453,7 @@ two cores the same run would take about two hours.
 -------------
 
 The real-number model, the test logic jinsa_bist with its flow, and the
-planted faults of the model and the logic are not built. The rows
-read_energy and sa_full_levels are not met, and signoff/pending lists every
-open item with its reason and best figure.
+planted faults of the model and the logic are not built. The design's row
+sa_full_levels, the stretch row standby_leakage and the spread of the trim
+steps at one crossing are not met, and signoff/pending lists every open
+item with its reason and best figure.

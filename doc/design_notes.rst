@@ -437,3 +437,55 @@ Fix: PRE_N and SE keep their risers at least one slot clear of every
 bitline. The largest remaining PRE_N coupling is 0.57 fF, and both
 polarities of the trim search now agree within about 14 mV at code 0 and
 4 mV at code 3 (bench trimmed at the five corners, extracted slice).
+
+33 Slice wiring charged at every read
+-------------------------------------
+
+After design note 31 the read took 2.08 pJ at tt against the specification's
+2 pJ (bench read_energy, extracted slice). The net-by-net account of ``make
+account`` gave the amplifier's outputs about 13 fF of extracted wire and
+coupling each in every slice, beside about 10 fF of gates, and SE and PRE_N
+carried 13 fF and 9 fF of wire in each slice. Every row had its gates below
+it and its sources and drains above it, in two channels of its own, so a net
+used by two neighbouring rows took two tracks and a riser between them. The
+write mux sat between the precharge row and the read mux, which both take
+PRE_N, so PRE_N had a track in each and a riser past the write mux.
+
+Fix: each row of layout/jinsa_slice.py faces up or down, and a row may share
+the channel between it and the next row, where a net of both rows takes one
+track. The read mux sits under the precharge row and faces up, so its
+drains face the gates of the input pair. The Metal2 track pitch went from
+0.42 um to 0.52 um, which lowers the coupling between neighbouring tracks
+and lets a stub from one side end one lane above a stub of the other. The
+latch and load rows, and the two rows of the completion delay, keep a
+channel each, because their stubs would cross in a shared one. The facings
+were chosen by extracting the slice for each of the 1024 facings of the
+rows in this order and summing each net's extracted capacitance, weighted by
+how often it switches in a read, and then keeping the amplifier balanced
+(design note 34). The slice's extracted wiring went from 180 fF to 150 fF
+(configuration slice, check pex), its area from 570 um2 to 571 um2, and the
+read took 1.98 pJ at tt (bench read_energy, extracted slice).
+
+34 Amplifier outputs with unequal neighbours
+--------------------------------------------
+
+The first slice drawn with faced and joined rows read 1.98 pJ, but bench
+sa_offset gave offsets of -59 mV to -33 mV over its 40 samples, against a
+spread about zero before, while its sigma stayed at 7.2 mV. In the trim
+search every process then failed code 0 in the reads of 0, so every die
+would trim to code 4. The extraction put 4.6 fF between OUT and VSS
+against 1.2 fF on OUTB, because a VSS riser ran beside the OUT riser and
+the full-width VSS track of the shared channel under the input pair sat
+next to the OUT track alone. A bisection with the deck of bench sa_offset
+on the kit's models without mismatch gave -48 mV, and -1 mV with 2.4 fF
+added from OUTB to ground in the extracted netlist. That is about 20 mV for
+each femtofarad of difference, so the latch's outputs must match in their
+wiring far better than its devices do.
+
+Fix: a net and its mirror image now take the same lane of a channel where
+both are drawn, and the slots beside the risers of OUT and OUTB stay empty
+along their spans. The facings were then taken in order of weighted wiring
+from the least, and the first whose amplifier is offset by less than 3 mV
+without mismatch was kept, at 2.7 mV in the same bisection against -16 mV
+for the one before it. The chosen slice leaves 0.5 fF between the totals of
+OUT and OUTB and reads 1.98 pJ at tt (bench read_energy, extracted slice).

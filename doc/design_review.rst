@@ -13,7 +13,8 @@ specification and the plan, and who worked concrete cases through it. Each
 finding below is a fault they could show. The plan was fixed before the
 circuits were drawn, and each fix is covered by the test or run named in the
 last column. A second reading of the fixed plan added the cases S1 and S2,
-and a reading of the first cut with its measured figures added D1 to D6.
+a reading of the first cut with its measured figures added D1 to D6, and
+the redrawing of the slice added L1.
 
 .. list-table::
    :header-rows: 1
@@ -138,8 +139,10 @@ and a reading of the first cut with its measured figures added D1 to D6.
      - The short wordline pulse of D1. The kit flops gave way to flops on
        shared clock phases, the column selects moved into the control
        block, the row closes from DLY, and the SE driver was sized for the
-       redrawn slice (design notes 27 to 31). The row is still missed, and
-       stands in signoff/pending with its figure. The control block's
+       redrawn slice (design notes 27 to 31). The slice's rows were then
+       faced and joined to shorten its wiring, with the amplifier's outputs
+       kept balanced (design notes 33 and 34), and the read takes 1.98 pJ
+       at tt on the extracted slice. The control block's
        switched nets explain its measured energy to within a few percent,
        so no crowbar path was found there.
      - Row read_energy, with each block's current printed beside the total,
@@ -181,4 +184,15 @@ and a reading of the first cut with its measured figures added D1 to D6.
      - The measured split is given in the datasheet, and the stretch row
        stays unmet.
      - Bench standby, which prints each block's current.
+   * - L1
+     - Bench sa_offset on the slice with faced and joined rows. Its 40
+       samples lay between -59 mV and -33 mV, and every process failed
+       code 0 in the trim search, because OUT carried about 2.4 fF more
+       wiring than OUTB.
+     - serious
+     - A net and its mirror image share a lane, no riser runs beside the
+       outputs' risers, and the facings were chosen again for balance
+       (design note 34).
+     - Row sa_offset_mean beside sa_offset_sigma, and row sense_code0 with
+       the trim search of bench trimmed at every corner.
 

@@ -5,12 +5,14 @@
 """Draws jinsa_slice on IHP SG13G2 layers and writes it as GDS.
 
 Devices sit in rows of one polarity. Each row has a channel of Metal2
-tracks below it for the gates and one above it for sources and drains,
-reached by vertical Metal1. Nets that join channels run on vertical Metal3,
-or on Metal4 where Metal3 is taken.
+tracks on one side for its gates and one on the other for its sources and
+drains, reached by vertical Metal1, and two neighbouring rows may share the
+channel between them. Nets that join channels run on vertical Metal3, or
+on Metal4 where Metal3 is taken.
 """
 
 import argparse
+import math
 import pathlib
 
 import gdstk
@@ -48,7 +50,7 @@ CUT_SPACE    = 0.18
 CUT_TO_GATE  = 0.11
 NARROW_GATE  = 0.14    # keeps a widened contact landing 0.07 from the poly
 NARROW       = 0.30    # narrower diffusion is widened under its contacts
-TRACK        = 0.42    # Metal2 track pitch
+TRACK        = 0.52    # Metal2 track pitch
 RISER        = 0.45    # riser pitch, six to a column
 WIRE         = 0.20
 VIA          = 0.19
@@ -59,6 +61,8 @@ SHORTEST     = 0.75    # Metal2 segment length that meets the minimum area
 CHANNEL_GAP  = 0.50
 TAP_HEIGHT   = 0.80
 COUPLING     = 0.10    # um of detour worth one channel less beside another riser
+STUB_REACH   = 0.40    # Metal1 stubs closer than this must not overlap in height
+SEPARATION   = math.ceil((2 * LANDING + 0.18) / TRACK - 1e-9)   # lanes between such stubs
 
 # ------------------------------------------------------------------------------
 # Devices
@@ -80,24 +84,31 @@ def dummy(w, l, rail):
 
 
 # Rows from the top of the slice. Pins, bitlines and controls are named as
-# the ports of jinsa_slice, inner nets after the schematic's own.
+# the ports of jinsa_slice, inner nets after the schematic's own. A row
+# facing down has its gates below it, one facing up has them above. A row
+# joined to the next one shares the channel between them, so a net used by
+# both needs no riser there. The read mux drains face the input pair's
+# gates. The latch and the load, and the two rows of the completion delay,
+# keep a channel each, as their stubs would cross in a shared one. The
+# facings give the least read-weighted extracted wiring found that leaves
+# the amplifier of a die without mismatch within 3 mV of balance.
 ROWS = [
     ("p", "precharge", [
         mos(0.15, 0.13, "VDD BL0 BLB0 VDD BL1 BLB1 VDD BL2 BLB2 VDD BL3 BLB3 VDD", " ".join(["PRE_N"] * 12)),
-        tap()], None),
-    ("n", "write mux", [
-        mos(1.5, 0.13, "BL0 WD BL1", "WSEL0 WSEL1"),
-        mos(1.5, 0.13, "BLB0 WDB BLB1", "WSEL0 WSEL1"),
-        mos(1.5, 0.13, "BL2 WD BL3", "WSEL2 WSEL3"),
-        mos(1.5, 0.13, "BLB2 WDB BLB3", "WSEL2 WSEL3"),
-        tap()], None),
+        tap()], None, "up", True),
     ("p", "read mux", [
         mos(1.5, 0.13, "BL0 IN BL1", "YSELB0 YSELB1"),
         mos(1.5, 0.13, "BLB0 INB BLB1", "YSELB0 YSELB1"),
         mos(1.5, 0.13, "BL2 IN BL3", "YSELB2 YSELB3"),
         mos(1.5, 0.13, "BLB2 INB BLB3", "YSELB2 YSELB3"),
         mos(0.30, 0.13, "VDD IN INB VDD", "PRE_N PRE_N PRE_N"),
-        tap()], None),
+        tap()], None, "up", True),
+    ("n", "write mux", [
+        mos(1.5, 0.13, "BL0 WD BL1", "WSEL0 WSEL1"),
+        mos(1.5, 0.13, "BLB0 WDB BLB1", "WSEL0 WSEL1"),
+        mos(1.5, 0.13, "BL2 WD BL3", "WSEL2 WSEL3"),
+        mos(1.5, 0.13, "BLB2 WDB BLB3", "WSEL2 WSEL3"),
+        tap()], None, "down", True),
     ("n", "amplifier input pair", [
         tap(),
         dummy(4.0, 0.20, "VSS"),
@@ -105,7 +116,7 @@ ROWS = [
         mos(1.5, 0.13, "VSS TAIL VSS", "SE SE"),
         mos(4.0, 0.20, "DB TAIL DB", "INB INB"),
         dummy(4.0, 0.20, "VSS"),
-        tap()], "mirror"),
+        tap()], "mirror", "up", True),
     ("n", "amplifier latch", [
         tap(),
         mos(1.0, 0.13, "PG OUTB", "IN"),
@@ -114,7 +125,7 @@ ROWS = [
         mos(1.5, 0.26, "DB OUT DB", "OUTB OUTB"),
         dummy(1.5, 0.26, "VSS"),
         mos(1.0, 0.13, "OUT PGB", "INB"),
-        tap()], "mirror"),
+        tap()], "mirror", "up", False),
     ("p", "amplifier load and reset", [
         mos(0.30, 0.13, "PG OUTB", "SE"),
         mos(0.50, 0.13, "OUTB PG", "DONEB"),
@@ -123,7 +134,7 @@ ROWS = [
         mos(2.0, 0.13, "OUT VDD", "PG"),
         mos(0.30, 0.13, "OUT VDD DB", "SE SE"),
         mos(0.50, 0.13, "PGB OUT", "DONEB"),
-        mos(0.30, 0.13, "OUT PGB", "SE")], "mirror"),
+        mos(0.30, 0.13, "OUT PGB", "SE")], "mirror", "down", True),
     ("p", "completion delay and output latch", [
         mos(0.30, 0.13, "SEB1 VDD SED2", "SE SEB1"),
         mos(0.60, 0.13, "DONEB VDD", "SED2"),
@@ -131,7 +142,7 @@ ROWS = [
         mos(0.30, 0.13, "SET VDD RESET", "OUTB OUT"),
         mos(0.60, 0.13, "Q QM VDD", "QB RESET"),
         mos(1.0, 0.13, "VDD DOUT VDD", "QB QB"),
-        tap()], 3),
+        tap()], 3, "down", False),
     ("n", "completion delay and output latch", [
         mos(0.15, 0.13, "SEB1 VSS SED2", "SE SEB1"),
         mos(0.30, 0.13, "DONEB VSS", "SED2"),
@@ -139,15 +150,15 @@ ROWS = [
         mos(0.60, 0.13, "SET VSS RESET", "OUTB OUT"),
         mos(0.30, 0.13, "QB VSS Q", "Q QB"),
         mos(1.0, 0.13, "DOUT VSS", "QB"),
-        tap()], 3),
+        tap()], 3, "up", True),
     ("n", "write driver", [
         mos(1.0, 0.13, "VSS WD VSS WDB VSS", "DB1 DB1 D2 D2"),
         mos(0.60, 0.13, "DB1 VSS D2", "D DB1"),
-        tap()], None),
+        tap()], None, "down", True),
     ("p", "write driver", [
         mos(1.20, 0.13, "DB1 VDD D2", "D DB1"),
         mos(1.0, 0.13, "WD VDD WDB", "DB1 D2"),
-        tap()], None),
+        tap()], None, "up", False),
 ]
 
 RAILS     = {"VDD", "VSS"}
@@ -156,6 +167,7 @@ SLOTS     = [RISER / 2 + RISER * k for k in range(1, round(WIDTH / RISER) - 1)]
 BITLINES  = {f"{side}{c}": RISER * (6 * c + (2.5 if side == "BL" else 3.5)) for c in range(4) for side in ("BL", "BLB")}
 BOTTOM    = ["D", "DOUT"]
 MIRRORED  = [("IN", "INB"), ("DA", "DB"), ("OUTB", "OUT"), ("PG", "PGB")]
+GUARDED   = ["OUT", "OUTB"]
 
 # A control that moves while the bitlines float keeps its riser one slot
 # clear of every bitline. PRE_N beside one bitline of a pair put 1.5 fF on
@@ -174,8 +186,11 @@ def snap(value):
 class Drawing:
     def __init__(self, name):
         self.cell = gdstk.Cell(name)
+        self.axis = None
 
     def box(self, layer, x0, y0, x1, y1):
+        if self.axis is not None:
+            y0, y1 = 2 * self.axis - y1, 2 * self.axis - y0
         self.cell.add(gdstk.rectangle((snap(x0), snap(y0)), (snap(x1), snap(y1)),
                                       layer=layer[0], datatype=layer[1]))
 
@@ -247,7 +262,7 @@ def place(items, where):
 def terminals_of(rows):
     """Per row: its height, and the (net, x, side) of every terminal."""
     found = []
-    for kind, _, items, where in rows:
+    for kind, _, items, where, *_ in rows:
         height = max(max(item.get("w", 0.0), NARROW) if not item.get("tap") else TAP_HEIGHT for item in items)
         points = []
         for item, x0 in zip(items, place(items, where)):
@@ -264,19 +279,24 @@ def terminals_of(rows):
 # ------------------------------------------------------------------------------
 # Wiring plan
 # ------------------------------------------------------------------------------
-# Channels are numbered from the bottom: row r (counted from the top) has its
-# gate channel below it and its drain channel above it.
+# Channels are numbered from the bottom: row r (counted from the top) has
+# channel 2 (N - 1 - r) below it and the next one above it, and a row joined
+# to the row below takes that row's upper channel as its lower one.
 
 def channel_index(rows, r, side):
-    return 2 * (len(rows) - 1 - r) + (1 if side == "drain" else 0)
+    above = (side == "drain") == (rows[r][4] == "down")
+    index = 2 * (len(rows) - 1 - r) + (1 if above else 0)
+    return index - 1 if not above and rows[r][5] else index
 
 
 def plan(rows):
     terminals = terminals_of(rows)
-    uses = {}
+    uses, stubs = {}, {}
     for r, (_, points) in enumerate(terminals):
         for net, x, side in points:
-            uses.setdefault(net, {}).setdefault(channel_index(rows, r, side), []).append(x)
+            channel = channel_index(rows, r, side)
+            uses.setdefault(net, {}).setdefault(channel, []).append(x)
+            stubs.setdefault(channel, []).append((net, x, r))
     top = 2 * len(rows)
 
     # Vertical risers, on Metal3 where free and else on Metal4. Each net
@@ -335,6 +355,10 @@ def plan(rows):
             above = [b_low - high for other, b_low, _ in taken[METAL3] if abs(other - x) < 1e-6 and b_low > high]
             return min(above, default=4 * len(rows))
 
+        # The slots beside the risers of the amplifier's outputs stay empty
+        # along their spans. A rail riser beside one output alone gave a die
+        # without mismatch about 45 mV of offset.
+        guards = [(risers[net][0], *span(net)) for net in GUARDED if net in risers]
         needing = [net for net in uses if net not in risers and (len(uses[net]) > 1 or net in BOTTOM)]
         bitline_low = min(span(net)[0] for net in BITLINES)
         for net in sorted(needing, key=lambda net: (span(net)[1] < bitline_low, span(net))):
@@ -343,6 +367,9 @@ def plan(rows):
                            + weight * fit(x, low, high))
             if net in SWITCHING and high >= bitline_low:
                 order = [x for x in order if min(abs(x - b) for b in BITLINES.values()) > RISER + 1e-6]
+            order = [x for x in order
+                     if not any(abs(x - guard_x) < RISER + 1e-6 and not (high < guard_low or low > guard_high)
+                                for guard_x, guard_low, guard_high in guards)]
             x, layer = next(((x, layer) for x in order
                             if (layer := fits(net, x, low, high))), (None, None))
             if x is None:
@@ -357,7 +384,7 @@ def plan(rows):
         raise SystemExit("jinsa_slice: the risers do not fit")
 
     # Metal2 tracks, one net a segment, packed from the left
-    tracks = {}
+    tracks, shared = {}, set()
     first = {net: max(uses[net]) for net in CONTROLS if net in uses}
     for channel in range(top):
         segments = []
@@ -373,18 +400,94 @@ def plan(rows):
                 grown = min(max((left + right - SHORTEST) / 2, 0.11), WIDTH - 0.11 - SHORTEST)
                 left, right = min(left, grown), max(right, grown + SHORTEST)
             segments.append((not full, 0.0 if full else snap(left), WIDTH if full else snap(right), net))
-        lanes, placed = [], {}
-        for partial, left, right, net in sorted(segments):
-            for lane, end in enumerate(lanes):
-                if partial and end is not None and left - end >= 0.21 - 1e-6:
-                    lanes[lane] = right
-                    break
-            else:
-                lane = len(lanes)
-                lanes.append(right if partial else None)
-            placed[net] = (lane, left, right)
+        sources = {}
+        for net, x, r in stubs.get(channel, []):
+            sources.setdefault(net, set()).add(r)
+        owners = sorted({r for net, x, r in stubs.get(channel, [])})
+        if len(owners) < 2:
+            tracks[channel] = pack(segments)
+            continue
+
+        # A joined channel numbers its lanes from the top. A stub from the
+        # upper row must end SEPARATION lanes above any stub of another net
+        # that rises from the lower row beside it, or their Metal1 would touch.
+        upper = owners[0]
+        placed = join(segments, stubs[channel], upper, sources)
+        if placed is None:
+            raise SystemExit(f"jinsa_slice: rows {upper} and {upper + 1} cross in their joined channel")
         tracks[channel] = placed
-    return terminals, uses, risers, tracks
+        shared.add(channel)
+    return terminals, uses, risers, tracks, shared
+
+
+def partner_of(net):
+    return next((b if net == a else a for a, b in MIRRORED if net in (a, b)), None)
+
+
+def room(lane, partial, left, right):
+    """True where a segment fits beside the segments already in a lane."""
+    return all(partial and other_partial and (left - other_right >= 0.21 - 1e-6 or other_left - right >= 0.21 - 1e-6)
+               for other_partial, other_left, other_right in lane)
+
+
+def settle(lanes, placed, nets, span, lowest):
+    """Puts nets, a net and its mirror image where both are drawn, in the
+    lowest lane from lowest that holds them all, so that the mirrored nets
+    of the amplifier see the same neighbours."""
+    shapes = [span[net] for net in nets]
+    together = len(nets) < 2 or room([shapes[0]], *shapes[1])
+    lane = lowest
+    while True:
+        while lane >= len(lanes):
+            lanes.append([])
+        if together and all(room(lanes[lane], *shape) for shape in shapes):
+            for net, shape in zip(nets, shapes):
+                lanes[lane].append(shape)
+                placed[net] = (lane,) + shape[1:]
+            return
+        if not together and room(lanes[lane], *shapes[0]):
+            lanes[lane].append(shapes[0])
+            placed[nets[0]] = (lane,) + shapes[0][1:]
+            return settle(lanes, placed, nets[1:], span, lane + 1)
+        lane += 1
+
+
+def pack(segments):
+    """Lanes of a channel's segments, full-width ones first, packed from the left."""
+    span = {net: (partial, left, right) for partial, left, right, net in segments}
+    lanes, placed = [], {}
+    for partial, left, right, net in sorted(segments):
+        if net in placed:
+            continue
+        partner = partner_of(net)
+        settle(lanes, placed, [net] + ([partner] if partner in span else []), span, 0)
+    return placed
+
+
+def join(segments, stubs, upper, sources):
+    """Lanes of a joined channel, or None where the stubs allow no order."""
+    span = {net: (partial, left, right) for partial, left, right, net in segments}
+    after = {net: set() for net in span}
+    for net_a, xa, ra in stubs:
+        for net_b, xb, rb in stubs:
+            if ra == upper and rb != upper and net_a != net_b and net_a in span and net_b in span \
+                    and abs(xa - xb) < STUB_REACH:
+                after[net_b].add(net_a)
+    group = {net: 0 if sources[net] == {upper} else 2 if upper not in sources[net] else 1 for net in span}
+    lanes, placed = [], {}
+    waiting = sorted(span, key=lambda net: (group[net], span[net]))
+    while waiting:
+        ready = [net for net in waiting if after[net] <= set(placed)]
+        if not ready:
+            return None
+        net = ready[0]
+        partner = partner_of(net)
+        nets = [net] + ([partner] if partner in ready and partner != net else [])
+        for each in nets:
+            waiting.remove(each)
+        lowest = max((placed[other][0] + SEPARATION for each in nets for other in after[each]), default=0)
+        settle(lanes, placed, nets, span, lowest)
+    return placed
 
 
 # ------------------------------------------------------------------------------
@@ -392,32 +495,58 @@ def plan(rows):
 # ------------------------------------------------------------------------------
 
 def draw(rows, name="jinsa_slice"):
-    terminals, uses, risers, tracks = plan(rows)
+    terminals, uses, risers, tracks, shared = plan(rows)
     drawing = Drawing(name)
     lanes = {channel: 1 + max((lane for lane, _, _ in placed.values()), default=-1)
              for channel, placed in tracks.items()}
 
-    # Vertical positions, from the bottom
+    # Vertical positions, from the bottom. A joined channel numbers its
+    # lanes from the top, any other from its row outwards.
     track_y, bases, y = {}, [None] * len(rows), 0.40
     for r in reversed(range(len(rows))):
-        height = terminals[r][0]
-        below, above = channel_index(rows, r, "gate"), channel_index(rows, r, "drain")
-        count = max(lanes[below], 1)
-        track_y[below] = [y + TRACK * (count - 1 - k) for k in range(count)]
-        bases[r] = y + TRACK * (count - 1) + GATE_TRACK
-        start = bases[r] + height + DRAIN_TRACK
+        height, down = terminals[r][0], rows[r][4] == "down"
+        below, above = sorted((channel_index(rows, r, "gate"), channel_index(rows, r, "drain")))
+        if below not in track_y:
+            count = max(lanes[below], 1)
+            track_y[below] = [y + TRACK * (count - 1 - k) for k in range(count)]
+        bases[r] = max(track_y[below]) + (GATE_TRACK if down else DRAIN_TRACK)
+        start = bases[r] + height + (DRAIN_TRACK if down else GATE_TRACK)
         count = max(lanes[above], 1)
-        track_y[above] = [start + TRACK * k for k in range(count)]
-        y = start + TRACK * (count - 1) + CHANNEL_GAP
+        if above in shared:
+            track_y[above] = [start + TRACK * (count - 1 - k) for k in range(count)]
+        else:
+            track_y[above] = [start + TRACK * k for k in range(count)]
+        y = max(track_y[above]) + CHANNEL_GAP
     top = y - CHANNEL_GAP + 0.40
 
     def y_of(net, channel):
         return track_y[channel][tracks[channel][net][0]]
 
-    # Devices
-    for r, (kind, _, items, where) in enumerate(rows):
+    landed = {}
+
+    # Devices, drawn gates down and mirrored about the row's middle when
+    # the row faces up
+    for r, (kind, _, items, where, facing, _) in enumerate(rows):
         base, height = bases[r], terminals[r][0]
-        below, above = channel_index(rows, r, "gate"), channel_index(rows, r, "drain")
+        gate, drain = channel_index(rows, r, "gate"), channel_index(rows, r, "drain")
+        middle = base + height / 2
+        drawing.axis = None if facing == "down" else middle
+
+        def reach(net, channel):
+            y = y_of(net, channel)
+            return y if facing == "down" else 2 * middle - y
+
+        # Two stubs of one net that meet a joined lane from both sides
+        # share the first one's via, joined along the lane in Metal1.
+        def land(net, channel, x):
+            y = reach(net, channel)
+            near = [other for other in landed.get((net, channel), []) if 1e-6 < abs(other - x) < STUB_REACH]
+            if near:
+                drawing.box(METAL1, min(x, near[0]) - 0.105, y - LANDING, max(x, near[0]) + 0.105, y + LANDING)
+            elif x not in landed.get((net, channel), []):
+                drawing.via1(x, y)
+            landed.setdefault((net, channel), []).append(x)
+
         for item, x0 in zip(items, place(items, where)):
             if item.get("tap"):
                 net = "VDD" if kind == "p" else "VSS"
@@ -425,8 +554,8 @@ def draw(rows, name="jinsa_slice"):
                 if kind == "n":
                     drawing.box(PSD, x0 - 0.03, base - 0.03, x0 + 0.33, base + height + 0.03)
                 low, _ = drawing.contacts(x0 + 0.15, base + 0.07, base + height - 0.07)
-                drawing.box(METAL1, x0 + 0.07, low - 0.05, x0 + 0.23, y_of(net, above))
-                drawing.via1(x0 + 0.15, y_of(net, above))
+                drawing.box(METAL1, x0 + 0.07, low - 0.05, x0 + 0.23, reach(net, drain))
+                land(net, drain, x0 + 0.15)
                 continue
             w, l = item["w"], item["l"]
             terminal_xs, gate_xs = chain_points(item, x0)
@@ -436,21 +565,22 @@ def draw(rows, name="jinsa_slice"):
                 if w < NARROW:
                     drawing.box(ACTIV, x - 0.15, base, x + 0.15, base + NARROW)
                 low, high = drawing.contacts(x, base + 0.07, base + max(w, NARROW) - 0.07)
-                if net in tracks[above]:
-                    drawing.box(METAL1, x - 0.08, low - 0.05, x + 0.08, y_of(net, above))
-                    drawing.via1(x, y_of(net, above))
+                if net in tracks[drain]:
+                    drawing.box(METAL1, x - 0.08, low - 0.05, x + 0.08, reach(net, drain))
+                    land(net, drain, x)
                 else:
                     drawing.box(METAL1, x - 0.08, low - 0.05, x + 0.08, max(high + 0.05, low + 0.55))
             for net, x in zip(item["gates"], gate_xs):
                 drawing.box(GATPOLY, x - l / 2, base - 0.45, x + l / 2, base + w + 0.18)
                 drawing.box(GATPOLY, x - 0.15, base - 0.45, x + 0.15, base - 0.15)
                 drawing.box(CONT, x - CUT / 2, base - 0.38, x + CUT / 2, base - 0.22)
-                drawing.box(METAL1, x - 0.08, y_of(net, below), x + 0.08, base - 0.17)
-                drawing.via1(x, y_of(net, below))
+                drawing.box(METAL1, x - 0.08, reach(net, gate), x + 0.08, base - 0.17)
+                land(net, gate, x)
+    drawing.axis = None
 
     # PMOS implant, one for each run of chains between taps, taken to the
     # slice edge where an abutted slice's implant would come too close
-    for r, (kind, _, items, where) in enumerate(rows):
+    for r, (kind, _, items, where, *_) in enumerate(rows):
         if kind != "p":
             continue
         runs, edges = [[]], place(items, where)

@@ -8,8 +8,8 @@ sense-enable delay code, trimmed at wafer test. Its sense amplifier is a latch
 whose PMOS gates reach the opposite output through series NMOS gated by the
 bitlines, the adaptive latch resistance of the design. Its benefit is a measured
 figure. On the same 40 mismatch seeds at tt, the extracted
-slice's amplifier has an offset sigma of 7.65 mV, and the same amplifier with
-the series devices' gates at VDD has 7.79 mV (benches sa_offset and
+slice's amplifier has an offset sigma of 8.41 mV, and the same amplifier with
+the series devices' gates at VDD has 8.58 mV (benches sa_offset and
 sa_offset_reference in the run of `.ci/run`), so in this form the latch
 resistance brings no measurable benefit.
 
@@ -59,24 +59,25 @@ names its bench.
 |---|---|---|---|---|---|---|
 | cos4_readback | cos4 window written to all 64 words and read back | at most 0 errors | 0 | tt | cos4_window | met |
 | checkerboard_trimmed | checkerboard and inverse on 16 words after trim | at most 0 errors | 0 | every corner | trimmed | met |
-| access_time | access time at ss_cold, code 7 (extracted slice) | at most 5 ns | 3.28 ns | ss_cold, -40 C | access_time | met |
-| bitline_differential | differential at SE after trim (extracted slice) | at least 80 mV | 85 mV | ss_cold | trimmed | met |
-| sa_offset_sigma | amplifier offset sigma, 40 samples (extracted slice) | at most 10 mV | 7.65 mV | tt | sa_offset | met |
+| access_time | access time at ss_cold, code 7 (extracted slice) | at most 5 ns | 3.31 ns | ss_cold, -40 C | access_time | met |
+| bitline_differential | differential at SE after trim (extracted slice) | at least 80 mV | 82.7 mV | ss_cold | trimmed | met |
+| sa_offset_sigma | amplifier offset sigma, 40 samples (extracted slice) | at most 10 mV | 8.41 mV | tt | sa_offset | met |
 | read_snm | read static noise margin | at least 120 mV | 164 mV | fs_hot | read_snm | met |
-| read_energy | energy of one read | at most 2 pJ | 2.08 pJ | tt | read_energy | missed |
+| read_energy | energy of one read (extracted slice) | at most 2 pJ | 1.98 pJ | tt | read_energy | met |
 | model_access_agreement | model against transistors, access time | at most 15% |  |  |  | not built |
 | logic_bench, logic_reset | logic bench and reset test | 0 failures, 0 unknown |  |  |  | not built |
 | flow rows | slack and route violations of the logic | 0 ns, 0 violations |  |  |  | not built |
 | standby_leakage (stretch) | standby current at ff_hot | at most 0.5 uA | 4.22 uA | ff_hot | standby | missed |
 | model_yield (stretch) | trim yield over 200 dice | at least 99% |  |  |  | not built |
-| sense_code0 | differential at SE at code 0 in the trim search | 0 to 15 mV | 15.0 mV | fs process | trimmed | met |
+| sense_code0 | differential at SE at code 0 in the trim search | 0 to 15 mV | 3.6 mV | ff process | trimmed | met |
 | trimmed_dice_errors | two mismatch dice, each after its own trim | at most 0 errors | 0 | tt | trimmed_dice | met |
-| sa_offset_reference_sigma | offset sigma with the series gates at VDD | at most 10 mV | 7.79 mV | tt | sa_offset_reference | met |
+| sa_offset_mean | mean offset of the same 40 samples | -5 to 5 mV | 4.28 mV | tt | sa_offset | met |
+| sa_offset_reference_sigma | offset sigma with the series gates at VDD | at most 10 mV | 8.58 mV | tt | sa_offset_reference | met |
 | sa_wrong_decisions | amplifier decisions after the opposite one | at most 0 | 0 | every corner | sa_decision | met |
 | sa_full_levels | amplifier outputs 250 ps after SE | at most 10% from the rails | 56.6% | fs_hot | sa_decision | missed |
 | cell_write_time | bitcell write | at most 1 ns | 0.46 ns | ss_cold | cell_write | met |
 | cell_read_current | bitcell read current | at least 20 uA | 29.0 uA | ss_cold | cell_write | met |
-| slice_write_time | write driver to 100 mV from WSEL (extracted slice) | at most 0.5 ns | 0.25 ns | ss_cold | slice_write | met |
+| slice_write_time | write driver to 100 mV from WSEL (extracted slice) | at most 0.5 ns | 0.23 ns | ss_cold | slice_write | met |
 | delay_step_spread | trim step spread | at most 20% | 18.4% | ss_cold | delay_codes | met |
 | delay_monotonic | delay rises with the code | 1 | 1 | every corner | delay_codes | met |
 | ctrl_register_errors | control block alone, registered inputs | at most 0 | 0 | tt, ss_cold, ff_hot | ctrl_sequence | met |
@@ -84,14 +85,15 @@ names its bench.
 | cos4_pulses | wordline and SE pulses other than one a read | at most 0 | 0 | tt | cos4_window | met |
 | cos4_near_trip | cells near their trip point at the first edge | at most 0 | 0 | tt | cos4_window | met |
 | trimmed_pulses | the same after trim | at most 0 | 0 | every corner | trimmed | met |
-| wordline_after_se | wordline low after SE | at most 300 ps | 273 ps | ss_cold | trimmed | met |
-| bitline_differential_high | differential at SE after trim | at most 250 mV | 119 mV | ff_hot | trimmed | met |
+| wordline_after_se | wordline low after SE | at most 300 ps | 280 ps | ss_cold | trimmed | met |
+| bitline_differential_high | differential at SE after trim | at most 250 mV | 113 mV | tt | trimmed | met |
 | hold_capture | inputs launched by kit flops on the same edge | at most 0 errors | 0 | every corner | hold | met |
+| read_energy_free_state (stretch) | read energy with no initial state in the cells | at most 2 pJ | 1.92 pJ | tt | read_energy_free | met |
 
 The first twelve lines hold the specification's rows, the rest the design's.
 The run ends SIGNOFF OPEN, because every row it misses stands in
-signoff/pending with its reason. The binding row read_energy misses its
-2 pJ at 2.08 pJ, and the sense amplifier misses its full-level target.
+signoff/pending with its reason. Every binding row that is built is met, and
+the sense amplifier misses the design's full-level target.
 
 ## 3 Set-up
 
