@@ -329,19 +329,20 @@ Metal1, and most neighbouring rows share the channel between them, so that
 a net of both rows takes one track. Nets that join channels run on vertical
 Metal3 and Metal4. The bitlines enter at the top on Metal3, and the
 controls that serve all four slices run across the full width, so slices
-abut. The read mux shares one channel with the precharge row, where the
-bitlines meet its gates YSELB and PRE_N, and its drains face the gates of
-the input pair. The sense amplifier's rows are mirrored about the slice's
+abut. The bitlines meet the precharge drains and the read mux gates YSELB
+and PRE_N in one channel, and the drains of both muxes in the next, and the
+input pair's gates share the gate channel of the write mux. The sense
+amplifier's rows are mirrored about the slice's
 centre line, with shorted dummies at the ends of the input-pair and latch
 rows. Each net of the amplifier and its mirror image take the same lane of
-a channel, and no other riser runs beside the risers of the outputs OUT and
-OUTB, because about 1 fF more on one output moves the amplifier's offset by
-about 20 mV (design note 34). Configuration slice finds no DRC error in
-the kit's KLayout deck, an LVS match of 76 devices in Magic and Netgen, and
-a write within 0.23 ns at ss_cold on the extracted slice, timed from WSEL
-at the slice (bench slice_write, limit 0.5 ns). The extraction carries
-150 fF of wiring, against 180 fF before the rows were faced and joined
-(design note 33).
+a channel where both fit, and no other riser runs beside the risers of the
+outputs OUT and OUTB, because about 1 fF more on one output moves the
+amplifier's offset by about 20 mV (design note 34). Configuration slice
+finds no DRC error in the kit's KLayout deck, an LVS match of 76 devices in
+Magic and Netgen, and a write within 0.23 ns at ss_cold on the extracted
+slice, timed from WSEL at the slice (bench slice_write, limit 0.5 ns). The
+extraction carries 150 fF of wiring, against 180 fF before the rows were
+faced and joined (design note 33).
 
 .. figure:: slice_layout.png
 
@@ -423,9 +424,9 @@ the slice, meets 0.5 ns at ss, 1.08 V and 125 C with 0.25 ns to spare.
 Each run below took one thread. The times per run are the wall times of the
 CI run of the tree before design notes 27 to 32, on 8 cores, from the files
 of its run folder, and were not worked out again for this tree. The run of
-``.ci/run`` on a clean clone of the tree before design notes 33 and 34 took
-40 min 48 s of wall time and 269 min of CPU on 8 cores, of which the check
-of the rows of signoff/jinsa.toml took 2429 s.
+``.ci/run`` on a clean clone of this design took 51 min 29 s of wall time
+and 329 min of CPU on 8 cores, of which the check of the rows of
+signoff/jinsa.toml took 3064 s.
 
 ====================  ==========  ========  ==============================
 Bench                 Corners     Cycles    Seconds a run
@@ -445,9 +446,10 @@ sa_offset_reference   tt          none      14 to 21 a sample, 40 samples
 block benches         five        none      3 or less
 ====================  ==========  ========  ==============================
 
-The runs add up to about 15,000 s of CPU, and the check of the rows took
-2453 s on 8 cores, set by cos4_window and the trimmed runs. On a machine with
-two cores the same run would take about two hours.
+In that older run the benches added up to about 15,000 s of CPU, and the
+check of the rows took 2453 s on 8 cores, set by cos4_window and the
+trimmed runs. On a machine with two cores the present run would take about
+three hours.
 
 12 Open items
 -------------

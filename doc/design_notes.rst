@@ -453,8 +453,9 @@ PRE_N, so PRE_N had a track in each and a riser past the write mux.
 
 Fix: each row of layout/jinsa_slice.py faces up or down, and a row may share
 the channel between it and the next row, where a net of both rows takes one
-track. The read mux sits under the precharge row and faces up, so its
-drains face the gates of the input pair. The Metal2 track pitch went from
+track. The read mux sits under the precharge row and faces up, so the
+bitlines meet the precharge drains and the read mux gates in one channel
+and the drains of both muxes in the next. The Metal2 track pitch went from
 0.42 um to 0.52 um, which lowers the coupling between neighbouring tracks
 and lets a stub from one side end one lane above a stub of the other. The
 latch and load rows, and the two rows of the completion delay, keep a

@@ -55,8 +55,8 @@ RISER        = 0.45    # riser pitch, six to a column
 WIRE         = 0.20
 VIA          = 0.19
 LANDING      = 0.145   # via centre to the end of the metal around it
-GATE_TRACK   = 0.60    # diffusion bottom to the nearest gate track
-DRAIN_TRACK  = 0.25    # row top to the nearest source and drain track
+GATE_TRACK   = 0.60    # diffusion edge to the nearest gate track
+DRAIN_TRACK  = 0.25    # row edge to the nearest source and drain track
 SHORTEST     = 0.75    # Metal2 segment length that meets the minimum area
 CHANNEL_GAP  = 0.50
 TAP_HEIGHT   = 0.80
@@ -87,11 +87,13 @@ def dummy(w, l, rail):
 # the ports of jinsa_slice, inner nets after the schematic's own. A row
 # facing down has its gates below it, one facing up has them above. A row
 # joined to the next one shares the channel between them, so a net used by
-# both needs no riser there. The read mux drains face the input pair's
-# gates. The latch and the load, and the two rows of the completion delay,
-# keep a channel each, as their stubs would cross in a shared one. The
-# facings give the least read-weighted extracted wiring found that leaves
-# the amplifier of a die without mismatch within 3 mV of balance.
+# both needs no riser there. The bitlines meet the precharge drains and the
+# read mux gates in one channel and the drains of both muxes in the next,
+# and the input pair's gates share the write mux's gate channel, where SE
+# and IN run. The latch and the load, and the two rows of the completion
+# delay, keep a channel each, as their stubs would cross in a shared one.
+# The facings give the least read-weighted extracted wiring found that
+# leaves the amplifier of a die without mismatch within 3 mV of balance.
 ROWS = [
     ("p", "precharge", [
         mos(0.15, 0.13, "VDD BL0 BLB0 VDD BL1 BLB1 VDD BL2 BLB2 VDD BL3 BLB3 VDD", " ".join(["PRE_N"] * 12)),

@@ -69,7 +69,7 @@ names its bench.
 | flow rows | slack and route violations of the logic | 0 ns, 0 violations |  |  |  | not built |
 | standby_leakage (stretch) | standby current at ff_hot | at most 0.5 uA | 4.22 uA | ff_hot | standby | missed |
 | model_yield (stretch) | trim yield over 200 dice | at least 99% |  |  |  | not built |
-| sense_code0 | differential at SE at code 0 in the trim search | 0 to 15 mV | 3.6 mV | ff process | trimmed | met |
+| sense_code0 | differential at SE at code 0 in the trim search | 0 to 15 mV | 1.97 mV | ss process | trimmed | met |
 | trimmed_dice_errors | two mismatch dice, each after its own trim | at most 0 errors | 0 | tt | trimmed_dice | met |
 | sa_offset_mean | mean offset of the same 40 samples | -5 to 5 mV | 4.28 mV | tt | sa_offset | met |
 | sa_offset_reference_sigma | offset sigma with the series gates at VDD | at most 10 mV | 8.58 mV | tt | sa_offset_reference | met |
