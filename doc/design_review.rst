@@ -193,6 +193,7 @@ the redrawing of the slice added L1.
      - A net and its mirror image share a lane, no riser runs beside the
        outputs' risers, and the facings were chosen again for balance
        (design note 34).
-     - Row sa_offset_mean beside sa_offset_sigma, and row sense_code0 with
-       the trim search of bench trimmed at every corner.
+     - Row sa_offset_mean beside sa_offset_sigma. Bench trimmed prints
+       each code's passes at every corner, which showed the failure, but
+       no row gates a failed code 0 of a die without mismatch.
 

@@ -405,7 +405,7 @@ def plan(rows):
         sources = {}
         for net, x, r in stubs.get(channel, []):
             sources.setdefault(net, set()).add(r)
-        owners = sorted({r for net, x, r in stubs.get(channel, [])})
+        owners = sorted(set().union(*sources.values()))
         if len(owners) < 2:
             tracks[channel] = pack(segments)
             continue
@@ -458,7 +458,7 @@ def pack(segments):
     """Lanes of a channel's segments, full-width ones first, packed from the left."""
     span = {net: (partial, left, right) for partial, left, right, net in segments}
     lanes, placed = [], {}
-    for partial, left, right, net in sorted(segments):
+    for *_, net in sorted(segments):
         if net in placed:
             continue
         partner = partner_of(net)
