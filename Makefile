@@ -36,8 +36,9 @@ layout:
 test:
 	$(PYTHON) -m pytest -q tests
 
+# Every configuration runs and prints its verdict before the target fails.
 signoff: generated layout
-	for config in $(CONFIGS); do signoff run $$config || exit 1; done
+	status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
 check: test signoff
 

@@ -490,3 +490,79 @@ from the least, and the first whose amplifier is offset by less than 3 mV
 without mismatch was kept, at 2.7 mV in the same bisection against -16 mV
 for the one before it. The chosen slice leaves 0.5 fF between the totals of
 OUT and OUTB and reads 1.98 pJ at tt (bench read_energy, extracted slice).
+
+35 Sense timing read with long steps and from a cold start
+----------------------------------------------------------
+
+The trim search at tt gave 98.8 mV at code 3 in its worst read of 0, and
+the proof of the same code at the same corner 107 mV on the same column.
+Scratch runs of the whole macro at ss_cold with the extracted slice and the
+same deck as bench trimmed, reading the worst columns at code 3 in the
+order idle, 0, 1, 0, 1, found two causes.
+
+The first was numerical. Bench trimmed let ngspice take steps of up to
+0.1 ns, and the wordline-to-SE delay then came out up to 12 ps wrong, by an
+amount that changed from read to read, so identical reads gave 79.8 mV to
+89.7 mV. With steps of at most 10 ps over the whole run the four reads gave
+91.7, 94.4, 87.3 and 94.4 mV, at about six times the CPU time of the cycle.
+
+The second is in the circuit. The first access after the start finds the
+node between the delay line's starved device XSS and its switch XSN at its
+DC level, 0.86 V at ss_cold, against 0.62 V in steady operation, where each
+precharge leaves it only partly recharged through XSS. The starved node then
+falls later, SE comes 5.5 ps later against the wordline, and the first read
+of 0 gave 4.4 mV more than the second. In silicon this only favours the
+first read after a long idle, so the steady reads are the ones that bound
+row 4, and the proof's first read had been flattering it.
+
+Fix: bench trimmed puts a PWL source with a corner every 10 ps from 0.5 ns
+to 2.1 ns after the edge of each measured read. Each corner is a breakpoint,
+so the timing of those reads is stepped finely while the rest of the run
+keeps its long steps. The same four reads then gave 91.6, 94.2, 87.2 and
+94.3 mV, within 0.2 mV of the fine run. A tighter reltol of 1e-4 gave them
+within 0.7 mV at about twice the CPU time of the whole run, so the grid was
+kept. The trim search, the step sweep and the proof now start with a read
+of column 2, so no measured read is the first access. The proof reads each
+polarity of the worst columns twice, once in an even and once in an odd
+cycle, since the coarse runs had suggested a difference between them. The
+fine runs showed none above 0.5 ps, so the extra reads only cover it.
+
+36 Trim accepted codes over the ceiling
+---------------------------------------
+
+The trim rule set the boundary code plus three, and rejected a die only when
+that passed code 7. A die whose boundary lies at code 3 or 4 was then set to
+code 6 or 7, which read about 260 mV and 300 mV at tt against the 250 mV
+that JINSA architecture, section 5, allows at SE, and which hold the row
+open longer in every read. Such a boundary needs about 60 mV of amplifier
+offset, far beyond random mismatch but within the wiring offsets of design
+notes 32 and 34 before they were found. No row saw such a die, because
+bench trimmed proves only the nominal die's code.
+
+Fix: jinsa/trim.py sets no code above 5 and rejects a die whose boundary
+plus the guard passes 5, with the reason guard_exceeds_5 (pytest cases for
+boundaries of 2 and 3). Bench trimmed reads the worst columns at code 5 at
+each corner's own conditions, and the project row top_code_differential
+holds the larger of those reads to 250 mV.
+
+37 Wall-clock limit inside the command benches
+----------------------------------------------
+
+jinsa/ngspice.py stopped every ngspice run after 1800 s of wall time. A
+proof deck of bench trimmed takes about 1450 s in CI with eight runs on
+eight cores, and a clean-clone run of .ci/run with five more simulations on
+the same cores ended SIGNOFF FAIL, because four of the five proofs were
+stopped at 1800 s with no fault in the design.
+
+Fix: no project code sets a wall-clock limit on a simulation. Each deck is
+bounded by its own stop time and ngspice's step limits, and each bench by
+the sign-off run's own time-out (minutes in signoff/jinsa.toml).
+
+38 Sign-off target stopped at the first failing configuration
+-------------------------------------------------------------
+
+In the same run ``make signoff`` stopped when signoff/jinsa.toml failed, so
+signoff/slice.toml was never run and printed no verdict.
+
+Fix: the target runs ``signoff run`` on every configuration, and fails after
+the last one if any of them failed.

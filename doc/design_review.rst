@@ -13,8 +13,10 @@ specification and the plan, and who worked concrete cases through it. Each
 finding below is a fault they could show. The plan was fixed before the
 circuits were drawn, and each fix is covered by the test or run named in the
 last column. A second reading of the fixed plan added the cases S1 and S2,
-a reading of the first cut with its measured figures added D1 to D6, and
-the redrawing of the slice added L1.
+a reading of the first cut with its measured figures added D1 to D6, the
+redrawing of the slice added L1, and a third reading on the margin of row 4
+over mismatch and on the runs of CI added E2 and E7 to E9. Measuring the
+spread for E2 added T1.
 
 .. list-table::
    :header-rows: 1
@@ -196,4 +198,55 @@ the redrawing of the slice added L1.
      - Row sa_offset_mean beside sa_offset_sigma. Bench trimmed prints
        each code's passes at every corner, which showed the failure, but
        no row gates a failed code 0 of a die without mismatch.
-
+   * - E2
+     - Row 4 over mismatch. The nominal die read 82.7 mV at ss_cold, and the
+       two mismatch dice lost about 20 mV at tt on their worst reads while
+       both passed code 0, so the trim cannot move a die whose cell is
+       weak or whose delay line is fast, and a typical die would fall near
+       67 mV at ss_cold.
+     - serious
+     - The spread of the read path is measured on the extracted slice and
+       split into a term common to a die and a term that differs read by
+       read, and the nominal differential that a die's worst read needs is
+       derived from it at each corner. Recorded attempts at better
+       tracking of the cell by the delay line (design notes 39 to 41).
+     - Bench spread and its row spread_required_differential, the rows
+       die_margin_tt to die_margin_fs_hot on the nominal die's trimmed
+       reads, and bench trimmed_dice at ss_cold.
+   * - E7
+     - A die whose boundary lies at code 3 or 4 was trimmed to code 6 or 7,
+       which read about 260 mV and 300 mV at tt, over the 250 mV ceiling.
+       No row saw such a die.
+     - moderate
+     - The trim sets no code above 5 and rejects such a die as
+       guard_exceeds_5 (design note 36).
+     - tests/test_trim.py with boundaries of 2 and 3, and the row
+       top_code_differential on the reads at code 5 at every corner.
+   * - E8
+     - jinsa/ngspice.py stopped each run after 1800 s of wall time, and a
+       clean-clone CI run beside five other simulations failed when four
+       proofs of bench trimmed were stopped, with no fault in the design.
+     - serious
+     - No project code limits a simulation's wall time. Decks are bounded
+       by their stop time and ngspice's step limits, benches by the
+       sign-off run's own time-out (design note 37).
+     - The clean-clone CI run, whose proof decks ran under the sign-off
+       run's time-out alone.
+   * - E9
+     - The same run. ``make signoff`` stopped at the failing
+       signoff/jinsa.toml, so signoff/slice.toml printed no verdict.
+     - moderate
+     - The target runs every configuration and fails after the last one
+       if any failed (design note 38).
+     - The CI log, which holds a verdict for every configuration.
+   * - T1
+     - The trim search at tt read 98.8 mV at code 3 and the proof 107 mV on
+       the same column. ngspice's steps of up to 0.1 ns put up to 12 ps of
+       error into the wordline-to-SE delay, and the proof's first read
+       found the delay line's nodes at their DC levels, which fires SE
+       about 5 ps late.
+     - serious
+     - Bench trimmed holds the steps to 10 ps through each measured read's
+       timing, and every measured read follows a read (design note 35).
+     - tests/test_trimmed.py and tests/test_stimulus.py, and the rows of
+       bench trimmed at every corner.

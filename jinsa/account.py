@@ -46,7 +46,6 @@ GROUND    = ("0", "gnd")
 LARGEST   = 10
 # share of a period written either side of the cycle
 MARGIN    = 0.01
-TIMEOUT_S = 3600
 WAVES     = "account.txt"
 KIT_WAVES = "kit.txt"
 
@@ -640,7 +639,7 @@ def geometry_of(log, shapes):
 def characterise(header, vdd, devices, folder, environment):
     """Figures of each model, the wire factor of cparasitic, and the geometry of each device shape."""
     shapes = sorted({shape(device) for device in devices if device.kind == "mos"})
-    log = simulate(kit_deck(header, vdd, shapes), folder, "kit", environment, timeout=600)
+    log = simulate(kit_deck(header, vdd, shapes), folder, "kit", environment)
     waves = readback.load(folder / KIT_WAVES)
     wire = drawn(waves, "vwire") / (WIRE_PROBE_F * vdd)
     return figures_of(waves, vdd), wire, geometry_of(log, shapes)
@@ -659,16 +658,14 @@ def environment_of(run):
     raise AccountError(f"no spice/.spiceinit above {run}, so the kit's OSDI models cannot be loaded")
 
 
-def simulate(deck, folder, name, environment, timeout=TIMEOUT_S):
-    """Run one deck in folder on one thread and return its log."""
+def simulate(deck, folder, name, environment):
+    """Run one deck in folder on one thread and return its log, bounded by its own stop time."""
     folder.mkdir(parents=True, exist_ok=True)
     path = folder / f"{name}.sp"
     path.write_text(deck)
     try:
         done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, env=environment,
-                              capture_output=True, text=True, timeout=timeout)
-    except subprocess.TimeoutExpired as expired:
-        raise AccountError(f"{path}: ngspice ran past {timeout} s") from expired
+                              capture_output=True, text=True)
     except FileNotFoundError as absent:
         raise AccountError("ngspice is not on the path") from absent
     log = done.stdout + done.stderr

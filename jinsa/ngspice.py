@@ -40,17 +40,18 @@ def parse(log, wanted=()):
     return found
 
 
-def run(deck, folder, name, wanted=(), timeout=1800):
-    """Write deck to folder/name.sp, run it on one thread and return its figures."""
+def run(deck, folder, name, wanted=()):
+    """Write deck to folder/name.sp, run it on one thread and return its figures.
+
+    No wall-clock limit is set here. A deck is bounded by its own stop time
+    and ngspice's step limits, and the sign-off run's time-out of the bench
+    bounds the whole, so a busy machine cannot fail a sound run.
+    """
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     path = folder / f"{name}.sp"
     path.write_text(deck)
-    try:
-        done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True,
-                              text=True, timeout=timeout)
-    except subprocess.TimeoutExpired as expired:
-        raise SimulationError(f"{name}: ngspice ran past {timeout} s") from expired
+    done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True)
     log = done.stdout + done.stderr
     (folder / f"{name}.log").write_text(log)
     if done.returncode != 0:

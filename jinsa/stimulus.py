@@ -9,6 +9,7 @@ from pathlib import Path
 
 from . import window
 from .array import COLUMNS, ROWS, cell
+from .trim import TOP_CODE
 
 PERIOD      = 1 / 38.4e6
 FIRST_EDGE  = 3e-9
@@ -211,9 +212,19 @@ def worst_columns():
     return state
 
 
+def warm(code):
+    """A read of column 2 ahead of the worst columns.
+
+    The first access after the start finds the delay line's nodes at their
+    DC levels and fires SE about 7 ps later than in steady operation, which
+    flatters its differential, so no measured read comes first.
+    """
+    return Cycle("read", 2, trim=code, tag="warm")
+
+
 def trim_search():
     """Both polarities at each code, alternating, so that every read moves DOUT."""
-    cycles = [Cycle()]
+    cycles = [Cycle(), warm(0)]
     for code in range(8):
         cycles += [Cycle("read", 0, trim=code, tag="zero"), Cycle("read", 1, trim=code, tag="one")]
     cycles += [Cycle()]
@@ -221,17 +232,24 @@ def trim_search():
 
 
 def step_sweep():
-    """Worst-column reads at the fastest and slowest codes, for the step at a corner's own conditions."""
-    cycles = [Cycle()]
-    for code in (0, 7):
+    """Worst-column reads at the fastest code, the top code and the slowest, at a corner's own conditions."""
+    cycles = [Cycle(), warm(0)]
+    for code in (0, TOP_CODE, 7):
         cycles += [Cycle("read", 0, trim=code, tag="zero"), Cycle("read", 1, trim=code, tag="one")]
     cycles += [Cycle()]
     return Stimulus("step_sweep", cycles, worst_columns())
 
 
 def checkerboard(code):
-    """0101 in even rows and 1010 in odd rows, one word a row with the column cycling, then the inverse."""
-    cycles = [Cycle(), Cycle("read", 0, trim=code, tag="zero"), Cycle("read", 1, trim=code, tag="one")]
+    """Worst columns, then 0101 in even rows and 1010 in odd rows with the column cycling, then the inverse.
+
+    Each polarity of the worst columns is read once in an even and once in
+    an odd cycle, because the control block's toggle flop starts the
+    timing through either input of its XOR and moves SE against the
+    wordline by up to 10 ps at ss_cold.
+    """
+    cycles = [Cycle(), warm(code)]
+    cycles += [Cycle("read", address, trim=code, tag=tag) for address, tag in ((0, "zero"), (1, "one"), (1, "one"), (0, "zero"))]
     # The inverse is read from the top row down, so its first read also moves DOUT.
     for inverse in (0, 1):
         pattern = [(0b0101 if r % 2 == 0 else 0b1010) ^ (0b1111 * inverse) for r in range(ROWS)]

@@ -6,14 +6,18 @@ from typing import NamedTuple
 
 import numpy as np
 
-CODES = 8
-GUARD = 3
+CODES      = 8
+GUARD      = 3
 POLARITIES = (0, 1)
 
-PASS = "pass"
-NO_CODE_PASSES = "no_code_passes"
-GUARD_EXCEEDS_7 = "guard_exceeds_7"
-NOT_MONOTONIC = "not_monotonic"
+# Codes 6 and 7 read about 260 mV and 300 mV at tt, over the 250 mV ceiling
+# of the differential at SE, so the trim never sets them.
+TOP_CODE = 5
+
+PASS            = "pass"
+NO_CODE_PASSES  = "no_code_passes"
+GUARD_EXCEEDS_5 = "guard_exceeds_5"
+NOT_MONOTONIC   = "not_monotonic"
 
 
 class Trim(NamedTuple):
@@ -59,8 +63,8 @@ def search(zero, one):
     code = boundary(zero, one)
     if code is None:
         return Trim(None, NO_CODE_PASSES)
-    if code + GUARD > CODES - 1:
-        return Trim(None, GUARD_EXCEEDS_7)
+    if code + GUARD > TOP_CODE:
+        return Trim(None, GUARD_EXCEEDS_5)
     return Trim(code + GUARD, PASS)
 
 

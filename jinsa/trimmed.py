@@ -15,6 +15,12 @@ TRIM_TEMP = 27
 TRIM_VDD  = 1.2
 KIT_CELLS = "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 SENSE     = ("in", "inb")
+MEASURED  = ("zero", "one")
+
+# timing window of each measured read, from its edge
+GRID_START = 0.5e-9
+GRID_STOP  = 2.1e-9
+GRID_STEP  = 10e-12
 
 
 # ------------------------------------------------------------------------------
@@ -45,6 +51,28 @@ def kit_cells():
     return path
 
 
+def grid(pattern):
+    """A source whose corners hold ngspice's steps to 10 ps through each measured read's timing.
+
+    With steps of up to 0.1 ns the wordline-to-SE delay came out up to
+    12 ps wrong at ss_cold, and the differential at SE moved by as much from
+    read to read. Every corner of a PWL is a breakpoint, so the steps stay
+    short from the launch of the timing to SE and long elsewhere. The
+    source drives only its own resistor.
+    """
+    corners = ["0 0"]
+    count = round((GRID_STOP - GRID_START) / GRID_STEP)
+    for read in pattern.expectations():
+        if read["tag"] not in MEASURED:
+            continue
+        for k in range(count + 1):
+            corners.append(f"{(read['edge'] + GRID_START + k * GRID_STEP) * 1e9:.4f}n {k % 2}m")
+    lines = ["VGRID grid 0 PWL("]
+    lines += [f"+ {' '.join(corners[i:i + 8])}" for i in range(0, len(corners), 8)]
+    lines += ["+ )", "RGRID grid 0 1meg"]
+    return "\n".join(lines)
+
+
 def deck(header, pattern, root):
     sense = " ".join(f"{readback.CORE}.xslice{bit}.{node}" for bit in range(4) for node in SENSE)
     return "\n".join([
@@ -55,6 +83,7 @@ def deck(header, pattern, root):
         f".include {root}/bench/macro.sp",
         f".include {root}/bench/drive_buffers.sp",
         f".include {pattern.name}.stim",
+        grid(pattern),
         f".save {sense}",
         ".control",
         "set num_threads=1",
@@ -106,7 +135,7 @@ def worst_reads(waves, pattern, vdd):
     """Rows of the worst-column reads of a run, each with its four differentials."""
     summary = pattern.summary()
     results, rows = readback.analyse(waves, summary, vdd)
-    worst = [dict(row, edge=read["edge"]) for row, read in zip(rows, summary["reads"]) if row["tag"] in ("zero", "one")]
+    worst = [dict(row, edge=read["edge"]) for row, read in zip(rows, summary["reads"]) if row["tag"] in MEASURED]
     for row, differences in zip(worst, sensed(waves, worst, vdd)):
         row["sensed"] = differences
     return results, rows, worst
@@ -143,7 +172,7 @@ def trim_die(header, folder, root):
 
 
 def corner_step(header, folder, root, vdd):
-    """Mean step of one code at the corner's own conditions, from reads at codes 0 and 7."""
+    """Mean step of one code from reads at codes 0 and 7, and the top code's reads, at the corner's own conditions."""
     sweep = stimulus.step_sweep()
     _, waves = simulate(header, sweep, folder / "step", root)
     _, _, worst = worst_reads(waves, sweep, vdd)
@@ -152,8 +181,11 @@ def corner_step(header, folder, root, vdd):
         fastest, slowest = ([row["sensed"] for row in worst if row["tag"] == tag and row["trim"] == code]
                             for code in (0, 7))
         steps += [(slow - fast) / 7 for fast, slow in zip(fastest[0], slowest[0])]
+    top = [value for row in worst if row["trim"] == trim.TOP_CODE for value in row["sensed"]]
     print(f"step_mv = {1e3 * min(steps):.6g}")
     print(f"step_max_mv = {1e3 * max(steps):.6g}")
+    print(f"dv_code{trim.TOP_CODE}_min_mv = {1e3 * min(top):.6g}")
+    print(f"dv_code{trim.TOP_CODE}_max_mv = {1e3 * max(top):.6g}")
 
 
 def main():

@@ -65,9 +65,21 @@ def test_worst_columns_hold_one_cell_against_fifteen():
 
 
 def test_trim_search_alternates_polarity():
-    reads = stimulus.trim_search().expectations()
+    reads = [read for read in stimulus.trim_search().expectations() if read["tag"] != "warm"]
     assert [read["trim"] for read in reads] == [code for code in range(8) for _ in (0, 1)]
     assert [read["data"] for read in reads] == [0, 15] * 8
+
+
+@pytest.mark.parametrize("pattern", [stimulus.trim_search(), stimulus.step_sweep(), stimulus.checkerboard(3)])
+def test_no_worst_column_read_comes_first(pattern):
+    reads = pattern.expectations()
+    assert reads[0]["tag"] == "warm"
+    assert reads[0]["address"] & 3 == 2
+
+
+def test_proof_reads_each_polarity_in_both_parities():
+    reads = [read for read in stimulus.checkerboard(3).expectations() if read["tag"] in ("zero", "one")]
+    assert sorted((read["data"], read["cycle"] % 2) for read in reads) == [(0, 0), (0, 1), (15, 0), (15, 1)]
 
 
 def test_free_state_writes_no_initial_condition():

@@ -21,22 +21,33 @@ ALL = [True] * trim.CODES
 # Trimmed codes
 # ------------------------------------------------------------------------------
 
-@pytest.mark.parametrize("code", range(5))
+@pytest.mark.parametrize("code", range(3))
 def test_boundary_in_polarity_zero(code):
     assert trim.search(passing_from(code), ALL) == (code + 3, "pass")
     assert trim.boundary(passing_from(code), ALL) == code
 
 
-@pytest.mark.parametrize("code", range(5))
+@pytest.mark.parametrize("code", range(3))
 def test_boundary_in_polarity_one(code):
     assert trim.search(ALL, passing_from(code)) == (code + 3, "pass")
     assert trim.boundary(ALL, passing_from(code)) == code
 
 
-@pytest.mark.parametrize("code", [5, 6, 7])
+def test_boundary_two_sets_top_code():
+    assert trim.search(passing_from(2), passing_from(2)) == (5, "pass")
+    assert trim.search(passing_from(2), passing_from(1)) == (5, "pass")
+
+
+def test_boundary_three_over_top_code():
+    assert trim.search(passing_from(3), passing_from(3)) == (None, "guard_exceeds_5")
+    assert trim.search(passing_from(1), passing_from(3)) == (None, "guard_exceeds_5")
+    assert trim.boundary(passing_from(3), passing_from(1)) == 3
+
+
+@pytest.mark.parametrize("code", [3, 4, 5, 6, 7])
 def test_boundary_past_guard(code):
-    assert trim.search(passing_from(code), ALL) == (None, "guard_exceeds_7")
-    assert trim.search(ALL, passing_from(code)) == (None, "guard_exceeds_7")
+    assert trim.search(passing_from(code), ALL) == (None, "guard_exceeds_5")
+    assert trim.search(ALL, passing_from(code)) == (None, "guard_exceeds_5")
     assert trim.boundary(passing_from(code), ALL) == code
 
 
@@ -44,26 +55,26 @@ def test_all_pass():
     assert trim.search(ALL, ALL) == (3, "pass")
 
 
-@pytest.mark.parametrize("zero, one", [(1, 3), (3, 1), (0, 4), (4, 0), (2, 4), (4, 2)])
+@pytest.mark.parametrize("zero, one", [(1, 2), (2, 1), (0, 2), (2, 0), (0, 1), (1, 0)])
 def test_slower_polarity_wins(zero, one):
     worse = max(zero, one)
     assert trim.search(passing_from(zero), passing_from(one)) == (worse + 3, "pass")
 
 
-@pytest.mark.parametrize("zero, one", [(3, 5), (5, 3), (4, 6), (6, 4), (3, 7), (7, 3)])
+@pytest.mark.parametrize("zero, one", [(2, 3), (3, 2), (0, 4), (4, 0), (1, 7), (7, 1)])
 def test_slower_polarity_past_guard(zero, one):
-    assert trim.search(passing_from(zero), passing_from(one)) == (None, "guard_exceeds_7")
+    assert trim.search(passing_from(zero), passing_from(one)) == (None, "guard_exceeds_5")
 
 
 def test_only_slow_end_passes():
-    assert trim.search(passing_from(5), passing_from(5)) == (None, "guard_exceeds_7")
-    assert trim.search(passing_from(6), passing_from(6)) == (None, "guard_exceeds_7")
-    assert trim.search(passing_from(7), passing_from(7)) == (None, "guard_exceeds_7")
+    assert trim.search(passing_from(5), passing_from(5)) == (None, "guard_exceeds_5")
+    assert trim.search(passing_from(6), passing_from(6)) == (None, "guard_exceeds_5")
+    assert trim.search(passing_from(7), passing_from(7)) == (None, "guard_exceeds_5")
 
 
 def test_numpy_booleans():
-    zero = np.array(passing_from(3))
-    assert trim.search(zero, list(np.array(ALL))) == (6, "pass")
+    zero = np.array(passing_from(2))
+    assert trim.search(zero, list(np.array(ALL))) == (5, "pass")
 
 
 # ------------------------------------------------------------------------------
@@ -143,11 +154,11 @@ def records(zero, one):
 
 
 def test_reads_in_any_order():
-    log = records(passing_from(2), passing_from(4))
+    log = records(passing_from(1), passing_from(2))
     log.reverse()
     zero, one = trim.from_reads(log)
-    assert (zero, one) == (passing_from(2), passing_from(4))
-    assert trim.search(zero, one) == (7, "pass")
+    assert (zero, one) == (passing_from(1), passing_from(2))
+    assert trim.search(zero, one) == (5, "pass")
 
 
 def test_read_missing():
@@ -183,8 +194,9 @@ def figures_for(zero, one):
 
 
 def test_figures():
-    assert trim.search(*trim.from_figures(figures_for(1, 3))) == (6, "pass")
-    assert trim.search(*trim.from_figures(figures_for(4, 0))) == (7, "pass")
+    assert trim.search(*trim.from_figures(figures_for(1, 0))) == (4, "pass")
+    assert trim.search(*trim.from_figures(figures_for(0, 2))) == (5, "pass")
+    assert trim.search(*trim.from_figures(figures_for(3, 0))) == (None, "guard_exceeds_5")
 
 
 def test_figure_missing():

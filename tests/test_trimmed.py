@@ -5,7 +5,7 @@
 import numpy as np
 import pytest
 
-from jinsa import ngspice, readback, trimmed
+from jinsa import ngspice, readback, stimulus, trimmed
 from jinsa.readback import CORE
 
 VDD  = 1.2
@@ -99,3 +99,34 @@ def test_kit_cells_need_the_netlist(monkeypatch, tmp_path):
     monkeypatch.setenv("PDK_ROOT", str(tmp_path))
     with pytest.raises(ngspice.SimulationError, match="no standard cell netlist"):
         trimmed.kit_cells()
+
+
+# ------------------------------------------------------------------------------
+# Step grid
+# ------------------------------------------------------------------------------
+
+def grid_times(text):
+    words = " ".join(line.lstrip("+ ") for line in text.splitlines()[1:-2]).split()
+    return [float(word.rstrip("n")) * 1e-9 for word in words[2::2]]
+
+
+def test_grid_covers_each_measured_read():
+    pattern = stimulus.checkerboard(3)
+    times = np.array(grid_times(trimmed.grid(pattern)))
+    measured = [read["edge"] for read in pattern.expectations() if read["tag"] in ("zero", "one")]
+    assert len(measured) == 4
+    assert np.all(np.diff(times) > 0)
+    assert len(times) == 4 * 161
+    for edge in measured:
+        inside = times[(times >= edge) & (times < edge + stimulus.PERIOD)]
+        assert inside[0] == pytest.approx(edge + 0.5e-9, abs=1e-13)
+        assert inside[-1] == pytest.approx(edge + 2.1e-9, abs=1e-13)
+        assert np.diff(inside).max() == pytest.approx(10e-12, abs=1e-13)
+
+
+def test_grid_leaves_other_reads_alone():
+    pattern = stimulus.checkerboard(3)
+    times = np.array(grid_times(trimmed.grid(pattern)))
+    others = [read["edge"] for read in pattern.expectations() if read["tag"] not in ("zero", "one")]
+    for edge in others:
+        assert not np.any((times >= edge) & (times < edge + 2.2e-9))
