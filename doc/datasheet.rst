@@ -110,87 +110,79 @@ The trim reads the worst column of each slice, where the read cell holds the
 opposite of its fifteen neighbours, in both polarities at all eight codes,
 at 27 C and 1.2 V. It sets three codes above the fastest code from which
 every slower code passes, and rejects a die when no code passes, when that
-code plus three exceeds 7, or when a slower code fails after a faster one
-passed. The table below gives the differential at the amplifier inputs when
-SE crosses VDD/2, the lower of the two polarities and the worst of the four
+code plus three exceeds 5, or when a slower code fails after a faster one
+passed. Codes 6 and 7 are never set, because they read over the 250 mV that
+the differential at SE may reach. A read of column 2 comes first, so that
+no measured read is the first access after the start (design note 35), and
+the timing of each measured read is simulated with steps of at most 10 ps.
+The table below gives the differential at the amplifier inputs when SE
+crosses VDD/2, the lower of the two polarities and the worst of the four
 slices, in mV, from the trim search of bench trimmed on each corner's
-process.
+process in the CI run.
 
-=======  =====  =====  =====  =====  =====  =====  =====  =====
-Process  0      1      2      3      4      5      6      7
-=======  =====  =====  =====  =====  =====  =====  =====  =====
-tt       1.0    13.7   51.3   98.8   146.5  196.2  246.1  289.9
-ss       0.0    14.0   45.7   89.9   136.5  186.7  231.0  272.7
-ff       1.4    20.9   59.5   110.5  158.5  209.3  260.0  298.2
-sf       0.5    18.7   56.3   101.0  149.2  200.6  246.4  285.9
-fs       1.2    18.6   54.2   99.6   149.9  198.9  249.7  297.2
-=======  =====  =====  =====  =====  =====  =====  =====  =====
+@TRIMTABLE@
 
 Every code passed on every process without mismatch, so each trim set code
-3. The table gives the lower polarity, and the higher one at code 0 is the
-figure of the project row sense_code0, which is 3.1 mV at tt, 2.0 mV at
-ss, 3.6 mV at ff, 2.6 mV at sf and 2.1 mV at fs, within its 15 mV. A step
-of the trim is worth 38 mV to 50 mV at tt, about the 40 mV to 50 mV that
-JINSA architecture, section 4, aims at. On the redrawn slice, PRE_N first
-ran beside one bitline of a column and put about 35 mV of offset into that
-column's reads before its riser was moved clear of the bitlines (design
-note 32). A later drawing loaded one amplifier output more than the other
-and made every process fail code 0 in its reads of 0 until the outputs were
-balanced (design note 34).
+3. The higher polarity at code 0 is the figure of the project row
+sense_code0, which stays within its 0 mV to 15 mV on every process. With
+the long steps of earlier runs this table read about 10 mV lower at code 3
+(98.8 mV at tt), and the proof's first read about 8 mV higher than the
+search on the same column. On the redrawn slice, PRE_N first ran beside one
+bitline of a column and put about 35 mV of offset into that column's reads
+before its riser was moved clear of the bitlines (design note 32). A later
+drawing loaded one amplifier output more than the other and made every
+process fail code 0 in its reads of 0 until the outputs were balanced
+(design note 34).
 
 4.3 Proof at the corners
 ^^^^^^^^^^^^^^^^^^^^^^^^
 
-The trimmed code is proven at each corner's own supply and temperature with
-the checkerboard written and read back. The same bench reads the worst
-columns at codes 0 and 7 at the corner, and the table gives the smallest
-step over the four slices and both polarities. The specification's row
-bitline_differential asks for at least 80 mV at SE, and the project's row
-bitline_differential_high for at most 250 mV.
+The trimmed code is proven at each corner's own supply and temperature.
+Each polarity of the worst columns is read twice after a read of column 2,
+and the checkerboard is then written and read back. The same bench reads
+the worst columns at codes 0, 5 and 7 at the corner, and the table gives
+the smallest step over the four slices and both polarities, and the largest
+read at code 5, the slowest code that the trim sets. The specification's
+row bitline_differential asks for at least 80 mV at SE, and the project's
+rows bitline_differential_high and top_code_differential for at most
+250 mV.
 
-=========  ====  ==========  ============  =========  ===========  ==============
-Corner     Code  Bit errors  Differential  Step (mV)  SE to        Lowest
-                             at SE (mV)               wordline     bitline (V)
-                                                      low (ps)
-=========  ====  ==========  ============  =========  ===========  ==============
-tt         3     0           107 to 113    41.1       173          0.53
-ss_cold    3     0           83 to 94      31.8       280          0.53
-ff_hot     3     0           103 to 113    37.5       126          0.54
-sf_cold    3     0           99 to 107     36.6       223          0.52
-fs_hot     3     0           93 to 98      35.7       219          0.45
-=========  ====  ==========  ============  =========  ===========  ==============
-
-A die whose amplifier offset fails code 0 is set to code 4, which adds one
-step to each figure above and stays under 250 mV at every corner.
+@PROOFTABLE@
 
 4.4 Mismatch dice
 ^^^^^^^^^^^^^^^^^
 
-Bench trimmed_dice runs the same trim and proof at tt on two mismatch
-samples with fixed seeds, each die trimmed on its own reads.
+Bench trimmed_dice runs the same trim and proof on two mismatch samples
+with fixed seeds, each die trimmed at 27 C and 1.2 V on the ss process on
+its own reads and proven at ss_cold. The table below gives each die's trim
+and proof in the CI run.
 
-The table below gives each die's trim and proof.
+@DICETABLE@
 
-======  ==========  =========  ==========  ==============  ============
-Die     Trim code   Code 0     Bit errors  Code-0 range    Differential
-        set         passes                 (mV)            at SE (mV)
-======  ==========  =========  ==========  ==============  ============
-seed 1  3           yes        0           0.1 to 1.8      87 to 115
-seed 2  3           yes        0           0.2 to 2.0      88 to 107
-======  ==========  =========  ==========  ==============  ============
+Two dice cannot show the 0.135% point that row 4 needs, so no row gates
+their differential. Section 4.5 compares their losses with the spread.
 
-Neither die failed code 0, and no corner's process did, so no trim in this
-run set a code other than 3. A die fails code 0 when one of its four
-amplifiers is offset against its read by more than the code-0 differential,
-which was as low as 0.1 mV on the first die and 0.2 mV on the second in one
-polarity, and the amplifier still read it, because the selected column
-stays joined to the amplifier and keeps adding to the differential after SE
-crosses VDD/2. The amplifier offsets of these two dice in the macro were
-not measured, so the run does not show why both passed. Bench sa_offset
-gives 6.6 mV and 22.5 mV for its first two seeds, but it simulates one
-slice on its own, so its draws are not those of the dice. Two dice are too
-few to check the share of dice that the trim moves to code 4, which the
-model's 200 dice are planned to give.
+4.5 Spread and margin
+^^^^^^^^^^^^^^^^^^^^^
+
+Bench spread measures the spread of the read path on the extracted slice at
+code 3. One deck holds eight dice, each with its own control block, delay
+line, row decoder, extracted slice and four columns of sixteen cells, all
+with the kit's mismatch and driven from common sources through kit buffers.
+Each die reads address 1, 0 and 1 after an idle cycle, and the last two
+reads are measured. The common term is the sigma of the delay from the
+wordline to SE over the dice times the slope of the differential at SE. The
+read-by-read term is the sigma of the read current of forty more cells over
+its mean, times the mean differential. A second run of the same deck with
+mismatch on the starved device XSS alone gives that device's share of the
+timing variance. A die's worst read is its common shift plus the lowest of
+eight reads, and the bench solves for the nominal differential D at which
+that read falls under 80 mV with a probability of 0.135%. The table below
+gives the figures of the CI run, two mismatch samples at each corner.
+
+@SPREADTABLE@
+
+@SPREADTEXT@
 
 5 Sense amplifier
 -----------------

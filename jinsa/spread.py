@@ -26,7 +26,7 @@ import numpy as np
 
 from . import ngspice, offset, readback, stimulus
 
-DICE         = 16      # twenty ran past 30 minutes of CPU in one deck, sixteen past 55
+DICE         = 8       # sixteen ran past 55 minutes of CPU in one deck, eight took 11
 CODE         = 3
 READ_CELLS   = 40
 ROWS         = 16
