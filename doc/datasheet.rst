@@ -120,7 +120,15 @@ crosses VDD/2, the lower of the two polarities and the worst of the four
 slices, in mV, from the trim search of bench trimmed on each corner's
 process in the CI run.
 
-@TRIMTABLE@
+=======  =====  =====  =====  =====  =====  =====  =====  =====
+Process  0      1      2      3      4      5      6      7
+=======  =====  =====  =====  =====  =====  =====  =====  =====
+tt       -0.2   19.7   61.3   111.3  161.9  212.0  260.3  305.3
+ss       -0.4   18.3   56.8   103.5  150.6  198.1  243.8  286.8
+ff       0.1    22.4   68.1   120.8  172.7  223.7  271.8  316.7
+sf       -0.5   21.8   65.5   114.9  164.1  212.3  258.8  302.8
+fs       0.3    19.8   60.5   111.6  163.2  215.3  264.4  309.2
+=======  =====  =====  =====  =====  =====  =====  =====  =====
 
 Every code passed on every process without mismatch, so each trim set code
 3. The higher polarity at code 0 is the figure of the project row
@@ -147,7 +155,15 @@ row bitline_differential asks for at least 80 mV at SE, and the project's
 rows bitline_differential_high and top_code_differential for at most
 250 mV.
 
-@PROOFTABLE@
+=========  ====  ======  ==============  =========  ===========  =============  =============
+Corner     Code  Errors  At SE (mV)      Step (mV)  Code 5 (mV)  SE to WL (ps)  Lowest BL (V)
+=========  ====  ======  ==============  =========  ===========  =============  =============
+tt         3     0       110.5 to 121.8  43.4       229.2        173            0.52
+ss_cold    3     0       87.2 to 94.7    34.1       177.0        280            0.53
+ff_hot     3     0       114.3 to 130.5  42.8       227.3        126            0.53
+sf_cold    3     0       104.7 to 114.1  38.6       205.5        224            0.50
+fs_hot     3     0       98.9 to 109.4   38.3       204.4        219            0.45
+=========  ====  ======  ==============  =========  ===========  =============  =============
 
 4.4 Mismatch dice
 ^^^^^^^^^^^^^^^^^
@@ -157,10 +173,18 @@ with fixed seeds, each die trimmed at 27 C and 1.2 V on the ss process on
 its own reads and proven at ss_cold. The table below gives each die's trim
 and proof in the CI run.
 
-@DICETABLE@
+======  ====  ======  ======  ==============  ==============
+Die     Code  Code 0  Errors  Code 0 (mV)     At SE (mV)
+======  ====  ======  ======  ==============  ==============
+seed 1  3     yes     0       -1.1 to 1.4     78.3 to 104.1
+seed 2  3     yes     0       -1.1 to 1.2     67.0 to 93.9
+======  ====  ======  ======  ==============  ==============
 
+Both dice passed code 0 and kept code 3, and both read without error, but
+their worst reads at ss_cold fell to 78.3 mV and 67.0 mV, 8.9 mV and
+20.2 mV under the nominal die's 87.2 mV, so neither keeps row 4's 80 mV.
 Two dice cannot show the 0.135% point that row 4 needs, so no row gates
-their differential. Section 4.5 compares their losses with the spread.
+their differential, and section 4.5 gives the spread that it must cover.
 
 4.5 Spread and margin
 ^^^^^^^^^^^^^^^^^^^^^
@@ -180,9 +204,23 @@ eight reads, and the bench solves for the nominal differential D at which
 that read falls under 80 mV with a probability of 0.135%. The table below
 gives the figures of the CI run, two mismatch samples at each corner.
 
-@SPREADTABLE@
+The CI run of this tree gave no figures of bench spread, because the bench
+called jinsa/ngspice.py with a time-out argument that design note 37 had
+removed. The call is mended but the bench has not been run under the
+sign-off run since.
 
-@SPREADTEXT@
+Runs of the same bench by hand with eight dice, outside the sign-off run,
+gave a common sigma of 9.3 mV and 7.4 mV at tt (two seeds) and 9.9 mV at
+ss_cold (one seed), a cell-current sigma of 5.2%, 4.0% and 7.7%, and needs
+of 119.2 mV and 110.0 mV at tt and 130.2 mV at ss_cold. Those runs used
+ngspice's steps of up to 0.1 ns. The project rows die_margin_tt to
+die_margin_fs_hot hold the nominal die's worst trimmed read to 120 mV at tt
+and ff_hot and 131 mV at the three corners at 1.08 V, taken from them, and
+every one of them is missed (signoff/pending). In the run of XSS alone the
+timing sigma came out 17.1 ps against 15.2 ps with every device, from
+eight dice each, so the share of XSS could not be resolved beyond most of
+the common term. The share of dice under 80 mV at each corner was not
+worked out from a sign-off run.
 
 5 Sense amplifier
 -----------------
@@ -375,6 +413,10 @@ access_time              ss_cold     2.64 ns              3.31 ns
 bitline_differential     tt          116 to 125 mV        99 to 112 mV
 sa_offset_sigma          tt          8.75 mV              8.41 mV
 =======================  ==========  ===================  ===================
+
+Both differentials come from the tree before design note 35, whose steps of
+up to 0.1 ns read the code-3 differential about 10 mV low, and were not
+run again with the step grid.
 
 10 Crossings
 ------------

@@ -566,3 +566,59 @@ signoff/slice.toml was never run and printed no verdict.
 
 Fix: the target runs ``signoff run`` on every configuration, and fails after
 the last one if any of them failed.
+
+39 Linear trim loads
+--------------------
+
+The first attempt at the margin of row 4 at ss_cold replaced the MOS gate
+of each trim unit by the kit's MIM capacitor (cap_cmim, 2.63 um by 2.63 um,
+about 10.8 fF, top plate on the load node), sized for the same step at tt.
+The delay line's step stayed at 42.4 ps at tt and went from 60.2 ps to
+65.5 ps at ss_cold, a ratio of 1.54 against 1.42, with the step spread
+within 18.7% at every corner (bench delay_codes, schematic). Bench trimmed
+gave 92.8 mV at ss_cold against 82.7 mV, 106.9 mV at tt and 96.8 mV at
+ff_hot against 103 mV, code 3 on every process, and bench read_energy
+1.992 pJ against 1.977 pJ. With a typical capacitor corner at ss_cold the
+step was 61.4 ps, so most of the gain came from the worst-case capacitors
+that the ss_cold corner pairs with the slow transistors, and a die with slow
+transistors and typical capacitors gains about 2 mV. The load node also
+lagged the starved node by 0.26 V at ss_cold against 0.11 V at tt when DLY
+tripped, because the NMOS of the unit's switch conducts poorly at 1.08 V
+and -40 C. The change was not kept, because it raised the read energy at
+tt by 15 fJ of the 23 fJ left and its gain follows the capacitor corner
+rather than the cell.
+
+40 Starved stage copied from the cell
+-------------------------------------
+
+XSS's current falls 1.80 times from tt to ss_cold in a DC run, close to the
+cell's 1.85, so the starved device itself tracks. Four or five copies of
+the cell's read path (a 0.20 um pass gate over a 0.30 um pull-down, gates at
+VDD) above the existing switch spread the steps by 20% to 40% (bench
+delay_codes, schematic), because the first step came out short. Four
+copies with the pull-down gated by the replica wordline, no separate
+switch, MIM loads and a 0.15 um PMOS holding each unselected load at VDD
+gave steps of 42.0 ps at tt and 67.9 ps at ss_cold, a ratio of 1.62, within
+19.0% at every corner. Code 0 moved 10.7 ps later at tt. Bench trimmed gave
+110.0 mV at tt and 106.5 mV at ss_cold with code 3, but bench read_energy
+gave 2.002 pJ, over the specification's 2 pJ, so it was not kept.
+
+41 Wider cell devices
+---------------------
+
+The cell's pass gates went from 0.20 um to 0.30 um and its pull-downs from
+0.30 um to 0.45 um, with the replica wordline's 32 gates widened to match
+and MIM trim loads of 2.40 um. The read current rose 37% (73.8 uA at tt,
+40.2 uA at ss_cold) but the bitline slope only about 18%, read SNM at fs_hot
+stayed at 164.9 mV and the write at 0.46 ns or less. Bench trimmed gave
+118.2 mV at tt and 111.2 mV at ss_cold with code 3, and bench read_energy
+2.058 pJ, because the wider cells pull the half-selected bitlines down to
+0.46 V. It was not kept. Its purpose, a smaller spread of the cell current,
+was not measured.
+
+The three attempts were run before design note 35, with ngspice's steps of
+up to 0.1 ns and the proof's first read flattering it, so their figures of
+bench trimmed carry errors of up to about 10 mV. The runs of bench trimmed
+for notes 40 and 41 that passed 1800 s were repeated in scratch copies of
+the same decks without the time-out of design note 37. Bench delay_codes
+and bench read_energy were not affected.

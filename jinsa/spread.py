@@ -438,7 +438,7 @@ def simulate(header, netlist, cells, folder, name, count, stop, starved=False):
     text = deck(header, netlist, loads, cells, count, stop, f"{name}.txt", starved)
     if stray := offset.project_includes(text, folder):
         raise SpreadError(f"the deck includes a leaf cell of the project beside $SIGNOFF_NETLIST: {stray[0]}")
-    ngspice.run(text, folder, name, timeout=None)
+    ngspice.run(text, folder, name)
     waves = readback.load(folder / f"{name}.txt")
     return waves
 

@@ -60,7 +60,7 @@ names its bench.
 | cos4_readback | cos4 window written to all 64 words and read back | at most 0 errors | 0 | tt | cos4_window | met |
 | checkerboard_trimmed | checkerboard and inverse on 16 words after trim | at most 0 errors | 0 | every corner | trimmed | met |
 | access_time | access time at ss_cold, code 7 (extracted slice) | at most 5 ns | 3.31 ns | ss_cold, -40 C | access_time | met |
-| bitline_differential | differential at SE after trim (extracted slice) | at least 80 mV | 82.7 mV | ss_cold | trimmed | met |
+| bitline_differential | differential at SE after trim (extracted slice) | at least 80 mV | 87.2 mV | ss_cold | trimmed | met |
 | sa_offset_sigma | amplifier offset sigma, 40 samples (extracted slice) | at most 10 mV | 8.41 mV | tt | sa_offset | met |
 | read_snm | read static noise margin | at least 120 mV | 164 mV | fs_hot | read_snm | met |
 | read_energy | energy of one read (extracted slice) | at most 2 pJ | 1.98 pJ | tt | read_energy | met |
@@ -70,7 +70,7 @@ names its bench.
 | standby_leakage (stretch) | standby current at ff_hot | at most 0.5 uA | 4.22 uA | ff_hot | standby | missed |
 | model_yield (stretch) | trim yield over 200 dice | at least 99% |  |  |  | not built |
 | sense_code0 | differential at SE at code 0 in the trim search | 0 to 15 mV | 1.97 mV | ss process | trimmed | met |
-| trimmed_dice_errors | two mismatch dice, each after its own trim | at most 0 errors | 0 | tt | trimmed_dice | met |
+| trimmed_dice_errors | two mismatch dice, each after its own trim | at most 0 errors | 0 | ss_cold | trimmed_dice | met |
 | sa_offset_mean | mean offset of the same 40 samples | -5 to 5 mV | 4.28 mV | tt | sa_offset | met |
 | sa_offset_reference_sigma | offset sigma with the series gates at VDD | at most 10 mV | 8.58 mV | tt | sa_offset_reference | met |
 | sa_wrong_decisions | amplifier decisions after the opposite one | at most 0 | 0 | every corner | sa_decision | met |
@@ -86,7 +86,10 @@ names its bench.
 | cos4_near_trip | cells near their trip point at the first edge | at most 0 | 0 | tt | cos4_window | met |
 | trimmed_pulses | the same after trim | at most 0 | 0 | every corner | trimmed | met |
 | wordline_after_se | wordline low after SE | at most 300 ps | 280 ps | ss_cold | trimmed | met |
-| bitline_differential_high | differential at SE after trim | at most 250 mV | 113 mV | tt | trimmed | met |
+| bitline_differential_high | differential at SE after trim | at most 250 mV | 130.5 mV | ff_hot | trimmed | met |
+| top_code_differential | differential at SE at code 5, the top trimmed code | at most 250 mV | 229.2 mV | tt | trimmed | met |
+| die_margin_tt to die_margin_fs_hot | nominal die's worst trimmed read against the spread's need | at least 120 mV (tt, ff_hot), 131 mV (1.08 V corners) | 87.2 mV against 131 mV | ss_cold | trimmed | missed |
+| spread_required_differential | nominal differential that a die's worst read needs | at most 250 mV | none in CI | tt, ss_cold | spread | failed to run in CI, call mended, not re-run |
 | hold_capture | inputs launched by kit flops on the same edge | at most 0 errors | 0 | every corner | hold | met |
 | read_energy_free_state (stretch) | read energy with no initial state in the cells | at most 2 pJ | 1.92 pJ | tt | read_energy_free | met |
 
