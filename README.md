@@ -94,8 +94,10 @@ names its bench.
 | read_energy_free_state (stretch) | read energy with no initial state in the cells | at most 2 pJ | 1.92 pJ | tt | read_energy_free | met |
 
 The first twelve lines hold the specification's rows, the rest the design's.
-The run ends SIGNOFF OPEN, because every row it misses stands in
-signoff/pending with its reason. Every binding row that is built is met, and
+The CI run of commit 3596c81 ended signoff/jinsa.toml with SIGNOFF FAIL,
+because bench spread called the simulator with an argument that no longer
+exists and gave no figure. The call is mended in the next commit, which has
+not been through CI. signoff/slice.toml ended SIGNOFF PASS in the same run. Every binding row that is built is met, and
 the sense amplifier misses the design's full-level target.
 
 ## 3 Set-up
