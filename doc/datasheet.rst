@@ -118,7 +118,7 @@ the timing of each measured read is simulated with steps of at most 10 ps.
 The table below gives the differential at the amplifier inputs when SE
 crosses VDD/2, the lower of the two polarities and the worst of the four
 slices, in mV, from the trim search of bench trimmed on each corner's
-process in the CI run.
+process in the clean-clone CI run of commit 3596c81.
 
 =======  =====  =====  =====  =====  =====  =====  =====  =====
 Process  0      1      2      3      4      5      6      7
@@ -150,7 +150,8 @@ Each polarity of the worst columns is read twice after a read of column 2,
 and the checkerboard is then written and read back. The same bench reads
 the worst columns at codes 0, 5 and 7 at the corner, and the table gives
 the smallest step over the four slices and both polarities, and the largest
-read at code 5, the slowest code that the trim sets. The specification's
+read at code 5, the slowest code that the trim sets, from the clean-clone
+CI run of commit 3596c81. The specification's
 row bitline_differential asks for at least 80 mV at SE, and the project's
 rows bitline_differential_high and top_code_differential for at most
 250 mV.
@@ -171,7 +172,7 @@ fs_hot     3     0       98.9 to 109.4   38.3       204.4        219            
 Bench trimmed_dice runs the same trim and proof on two mismatch samples
 with fixed seeds, each die trimmed at 27 C and 1.2 V on the ss process on
 its own reads and proven at ss_cold. The table below gives each die's trim
-and proof in the CI run.
+and proof in the clean-clone CI run of commit 3596c81.
 
 ======  ====  ======  ======  ==============  ==============
 Die     Code  Code 0  Errors  Code 0 (mV)     At SE (mV)
@@ -201,11 +202,11 @@ its mean, times the mean differential. A second run of the same deck with
 mismatch on the starved device XSS alone gives that device's share of the
 timing variance. A die's worst read is its common shift plus the lowest of
 eight reads, and the bench solves for the nominal differential D at which
-that read falls under 80 mV with a probability of 0.135%. The table below
-gives the figures of the CI run, two mismatch samples at each corner.
+that read falls under 80 mV with a probability of 0.135%. The sign-off run
+takes two mismatch samples at tt and at ss_cold.
 
-The CI run of this tree gave no figures of bench spread, because the bench
-called jinsa/ngspice.py with a time-out argument that design note 37 had
+The clean-clone CI run of commit 3596c81 gave no figures of bench spread,
+because the bench called jinsa/ngspice.py with a time-out argument that design note 37 had
 removed. The call is mended but the bench has not been run under the
 sign-off run since.
 
