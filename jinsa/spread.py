@@ -8,7 +8,8 @@ mismatch sample. One deck holds sixteen read paths, each with its own control
 block, delay line, row decoder, extracted slice and four columns of sixteen
 cells, driven from common sources through kit buffers. Each die reads
 address 1, 0 and 1 after an idle cycle at code 3, and the last two reads are
-measured. Forty more cells give the spread of the read current. A second run
+measured, with ngspice held to 10 ps steps through their timing as in bench
+trimmed. Forty more cells give the spread of the read current. A second run
 of the same deck, with mismatch left on the delay line's starved device
 alone, gives that device's share of the SE timing variance. The figures
 give the nominal differential that a die's worst read needs.
@@ -24,7 +25,7 @@ from statistics import NormalDist
 
 import numpy as np
 
-from . import ngspice, offset, readback, stimulus
+from . import ngspice, offset, readback, stimulus, trimmed
 
 DICE         = 8       # sixteen ran past 55 minutes of CPU in one deck, eight took 11
 CODE         = 3
@@ -345,6 +346,9 @@ def deck(header, netlist, loads, cells, count, stop, waves="waves.txt", starved=
         "VHIGH   high_source  0 {vdd}",
         "XBLOW   low  low_source  vdd_dice 0 sg13g2_buf_4",
         "XBHIGH  high high_source vdd_dice 0 sg13g2_buf_4",
+        "",
+        "* 10 ps steps through each measured read's timing",
+        trimmed.grid_source([steps.edge(cycle) for cycle in MEASURED]),
         "",
         "* dice",
     ]

@@ -60,13 +60,15 @@ def grid(pattern):
     short from the launch of the timing to SE and long elsewhere. The
     source drives only its own resistor.
     """
+    return grid_source([read["edge"] for read in pattern.expectations() if read["tag"] in MEASURED])
+
+
+def grid_source(edges):
     corners = ["0 0"]
     count = round((GRID_STOP - GRID_START) / GRID_STEP)
-    for read in pattern.expectations():
-        if read["tag"] not in MEASURED:
-            continue
+    for edge in edges:
         for k in range(count + 1):
-            corners.append(f"{(read['edge'] + GRID_START + k * GRID_STEP) * 1e9:.4f}n {k % 2}m")
+            corners.append(f"{(edge + GRID_START + k * GRID_STEP) * 1e9:.4f}n {k % 2}m")
     lines = ["VGRID grid 0 PWL("]
     lines += [f"+ {' '.join(corners[i:i + 8])}" for i in range(0, len(corners), 8)]
     lines += ["+ )", "RGRID grid 0 1meg"]
