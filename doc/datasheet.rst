@@ -118,7 +118,7 @@ the timing of each measured read is simulated with steps of at most 10 ps.
 The table below gives the differential at the amplifier inputs when SE
 crosses VDD/2, the lower of the two polarities and the worst of the four
 slices, in mV, from the trim search of bench trimmed on each corner's
-process in the clean-clone CI run of commit 3596c81.
+process in the clean-clone CI run of commit 9b74b6a.
 
 =======  =====  =====  =====  =====  =====  =====  =====  =====
 Process  0      1      2      3      4      5      6      7
@@ -151,7 +151,7 @@ and the checkerboard is then written and read back. The same bench reads
 the worst columns at codes 0, 5 and 7 at the corner, and the table gives
 the smallest step over the four slices and both polarities, and the largest
 read at code 5, the slowest code that the trim sets, from the clean-clone
-CI run of commit 3596c81. The specification's
+CI run of commit 9b74b6a. The specification's
 row bitline_differential asks for at least 80 mV at SE, and the project's
 rows bitline_differential_high and top_code_differential for at most
 250 mV.
@@ -172,7 +172,7 @@ fs_hot     3     0       98.9 to 109.4   38.3       204.4        219            
 Bench trimmed_dice runs the same trim and proof on two mismatch samples
 with fixed seeds, each die trimmed at 27 C and 1.2 V on the ss process on
 its own reads and proven at ss_cold. The table below gives each die's trim
-and proof in the clean-clone CI run of commit 3596c81.
+and proof in the clean-clone CI run of commit 9b74b6a.
 
 ======  ====  ======  ======  ==============  ==============
 Die     Code  Code 0  Errors  Code 0 (mV)     At SE (mV)
@@ -195,33 +195,87 @@ code 3. One deck holds eight dice, each with its own control block, delay
 line, row decoder, extracted slice and four columns of sixteen cells, all
 with the kit's mismatch and driven from common sources through kit buffers.
 Each die reads address 1, 0 and 1 after an idle cycle, and the last two
-reads are measured. The common term is the sigma of the delay from the
+reads are measured with ngspice held to 10 ps steps through their timing,
+as in bench trimmed. The common term is the sigma of the delay from the
 wordline to SE over the dice times the slope of the differential at SE. The
 read-by-read term is the sigma of the read current of forty more cells over
 its mean, times the mean differential. A second run of the same deck with
 mismatch on the starved device XSS alone gives that device's share of the
 timing variance. A die's worst read is its common shift plus the lowest of
-eight reads, and the bench solves for the nominal differential D at which
+eight reads, and the bench solves for the nominal differential at which
 that read falls under 80 mV with a probability of 0.135%. The sign-off run
 takes two mismatch samples at tt and at ss_cold.
 
-The clean-clone CI run of commit 3596c81 gave no figures of bench spread,
-because the bench called jinsa/ngspice.py with a time-out argument that design note 37 had
-removed. The call is mended but the bench has not been run under the
-sign-off run since.
+The table below gives each sample in the clean-clone CI run of commit
+9b74b6a. Its columns are the sigma of the wordline-to-SE delay, the slope
+of the differential at SE, the common sigma, the cell-current sigma, the
+read-by-read sigma, the share of XSS in the timing variance, the mean of
+the sixteen measured reads and the nominal differential that a die needs.
 
-Runs of the same bench by hand with eight dice, outside the sign-off run,
-gave a common sigma of 9.3 mV and 7.4 mV at tt (two seeds) and 9.9 mV at
-ss_cold (one seed), a cell-current sigma of 5.2%, 4.0% and 7.7%, and needs
-of 119.2 mV and 110.0 mV at tt and 130.2 mV at ss_cold. Those runs used
-ngspice's steps of up to 0.1 ns. The project rows die_margin_tt to
-die_margin_fs_hot hold the nominal die's worst trimmed read to 120 mV at tt
-and ff_hot and 131 mV at the three corners at 1.08 V, taken from them, and
-every one of them is missed (signoff/pending). In the run of XSS alone the
-timing sigma came out 17.1 ps against 15.2 ps with every device, from
-eight dice each, so the share of XSS could not be resolved beyond most of
-the common term. The share of dice under 80 mV at each corner was not
-worked out from a sign-off run.
+=======  ======  =========  =======  ======  ======  ======  =====  ======  ======
+Corner   Sample  SE sigma   Slope    Common  Cell    Read    XSS    Mean    Need
+                 (ps)       (mV/ps)  (mV)    (%)     (mV)    (%)    (mV)    (mV)
+=======  ======  =========  =======  ======  ======  ======  =====  ======  ======
+tt       1       7.6        1.23     9.3     5.1     6.0     102    116.4   119.2
+tt       2       7.2        1.23     8.9     4.0     4.9     81     123.0   114.5
+ss_cold  1       14.1       0.66     9.3     7.7     7.1     140    92.2    128.3
+ss_cold  2       14.8       0.65     9.7     5.7     5.6     104    98.1    122.0
+=======  ======  =========  =======  ======  ======  ======  =====  ======  ======
+
+The timing sigma doubles from tt to ss_cold while the slope halves, so the
+common term stays near 9.5 mV at both. The cell-current sigma grows from
+4.0% to 5.1% at tt to 5.7% to 7.7% at ss_cold, where the cells draw
+28.7 uA against 53.2 uA. The share of XSS is the ratio of two variances of
+eight dice each, whose 90% range spans a factor of about 3.8 either way, so
+it says only that XSS carries most of the common term. The two runs draw
+different mismatch for the same device, because switching the other 291
+devices off moves the kit's random draws, so their per-die delays do not
+correlate and cannot split the term further. Every read of the 64 was
+correct, and the lowest were 71.9 mV and 70.7 mV at ss_cold.
+
+The nominal differential that the spread asks for is 119.2 mV at tt and
+128.3 mV at ss_cold, the larger sample of each. The table below sets it
+beside the nominal die's worst trimmed read of section 4.3 at every corner,
+with the spread of tt for the two corners at 1.32 V and that of ss_cold
+for the three at 1.08 V, and gives the share of dice whose worst read falls
+under 80 mV. The share takes the mean common and cell sigmas of the two
+samples, and every read of a die at the nominal die's worst read.
+
+=========  =========  =========  ============  ====================
+Corner     Spread of  Need (mV)  Nominal (mV)  Dice under 80 mV (%)
+=========  =========  =========  ============  ====================
+tt         tt         119.2      110.5         0.78
+ff_hot     tt         119.2      114.3         0.28
+ss_cold    ss_cold    128.3      87.2          54
+sf_cold    ss_cold    128.3      104.7         7.9
+fs_hot     ss_cold    128.3      98.9          18
+=========  =========  =========  ============  ====================
+
+Row 4 over mismatch is therefore not met. At ss_cold about half of all dice
+read a worst column under 80 mV, although every read of the spread bench
+and of the dice was still correct. The project rows die_margin_tt to
+die_margin_fs_hot hold the nominal die's worst trimmed read to 120 mV at
+tt and ff_hot and to 131 mV at the three corners at 1.08 V. The 131 mV
+came from runs of the same bench by hand with ngspice's long steps, which
+asked for 130.2 mV at ss_cold, and is kept as the stricter figure. Every
+one of the five rows is missed and stands in signoff/pending.
+
+The two dice of section 4.4 compare with this spread as follows. Taking the
+mean sigmas at ss_cold, a die's worst read lies on average 8.3 mV under the
+nominal die's worst read, with a sigma of 10.1 mV. The dice lost 8.9 mV and
+20.2 mV, 0.06 and 1.17 sigma beyond that mean, so they agree with the
+spread.
+
+Three recorded attempts to raise the differential at ss_cold without
+raising the read energy at tt are in design notes 39 to 41. Linear trim
+loads raised the read energy at tt to 1.992 pJ, 15 fJ of the 23 fJ left,
+for a gain that follows the capacitor corner rather than the cell. A
+starved stage copied from the cell's read path and wider cell devices took
+it over 2 pJ, to 2.002 pJ and 2.058 pJ. None was kept. The best figure at
+ss_cold, 111.2 mV with the wider cells, came from runs with ngspice's long
+steps and is still under the 128.3 mV that the spread asks for. A guard of
+four codes would cost 40 fJ to 45 fJ, which the read energy of 1.98 pJ
+cannot take.
 
 5 Sense amplifier
 -----------------
@@ -456,41 +510,48 @@ the slice, meets 0.5 ns at ss, 1.08 V and 125 C with 0.25 ns to spare.
 11 Simulation cost
 ------------------
 
-Each run below took one thread. The times per run are the wall times of the
-CI run of the tree before design notes 27 to 32, on 8 cores, from the files
-of its run folder, and were not worked out again for this tree. The run of
-``.ci/run`` on a clean clone of this design took 51 min 29 s of wall time
-and 329 min of CPU on 8 cores, of which the check of the rows of
-signoff/jinsa.toml took 3064 s.
+Each simulation below took one thread. The seconds a run are wall times of
+the clean-clone CI run of commit 9b74b6a on 8 cores, from the times of the
+files in each run folder, so they include the wait for a core. That run of
+``.ci/run`` took 117 min 31 s of wall time and 734 min of CPU, of which the
+check of the rows of signoff/jinsa.toml took 7019 s. The table below gives
+each bench.
 
 ====================  ==========  ========  ==============================
 Bench                 Corners     Cycles    Seconds a run
 ====================  ==========  ========  ==============================
-cos4_window           tt          130       1830
-trimmed               five        18 + 6    1327 to 1515
+cos4_window           tt          130       2881
+trimmed               five        18 + 6    3223 to 3417
                                   + 68
-trimmed_dice          two dice    the same  1435 and 1474
-hold                  five        10        184 to 241
-read_energy           tt          6         119
-read_energy_free      tt          6         94
-access_time           ss_cold     6         101 and 135
-standby               ff_hot      2         49
-ctrl_sequence         three       4         66 to 89
-sa_offset             tt          none      13 to 24 a sample, 40 samples
-sa_offset_reference   tt          none      14 to 21 a sample, 40 samples
-block benches         five        none      3 or less
+trimmed_dice          two dice    the same  3593 and 3722
+spread                tt and      4 a deck  3107 to 3620, two samples each
+                      ss_cold
+hold                  five        10        310 to 374
+read_energy           tt          6         173
+read_energy_free      tt          6         164
+access_time           ss_cold     6         165 and 190
+standby               ff_hot      2         74
+ctrl_sequence         three       4         58 to 62
+sa_offset             tt          none      13 to 20 a sample, 40 samples
+sa_offset_reference   tt          none      12 to 19 a sample, 40 samples
+block benches         five        none      4 or less
 ====================  ==========  ========  ==============================
 
-In that older run the benches added up to about 15,000 s of CPU, and the
-check of the rows took 2453 s on 8 cores, set by cos4_window and the
-trimmed runs. On a machine with two cores the present run would take about
-three hours.
+The runs add up to 44,100 s, of which bench trimmed takes 16,700 s, bench
+spread 13,200 s and bench trimmed_dice 7,300 s. The check of the rows is
+set by bench spread, whose four samples start when bench cos4_window and
+the first trim decks free their cores and take about an hour each. On a
+machine with two cores the same run would take about six hours.
 
 12 Open items
 -------------
 
 The real-number model, the test logic jinsa_bist with its flow, and the
-planted faults of the model and the logic are not built. The design's row
-sa_full_levels, the stretch row standby_leakage and the spread of the trim
-steps at one crossing are not met, and signoff/pending lists every open
-item with its reason and best figure.
+planted faults of the model and the logic are not built. Row 4 is met on
+the nominal die at every corner but not over mismatch, where the spread
+predicts that about half of all dice read under 80 mV at ss_cold, and the
+design's rows die_margin_tt to die_margin_fs_hot that hold it are missed
+(section 4.5). The design's row sa_full_levels, the stretch row
+standby_leakage and the spread of the trim steps at one crossing are not
+met either, and signoff/pending lists every open item with its reason and
+best figure.

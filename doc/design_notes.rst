@@ -527,6 +527,13 @@ polarity of the worst columns twice, once in an even and once in an odd
 cycle, since the coarse runs had suggested a difference between them. The
 fine runs showed none above 0.5 ps, so the extra reads only cover it.
 
+Bench spread, which reads the same worst column at code 3, now takes the
+same grid through its two measured reads, since steps that all its dice
+share otherwise add an error of their own to each die's timing. In the
+runs of ``signoff sim`` at tt on this tree, its deck of eight dice then
+took 18 to 20 minutes of wall time and the run of XSS alone 22 minutes,
+against about 11 minutes of CPU for the first deck with the long steps.
+
 36 Trim accepted codes over the ceiling
 ---------------------------------------
 

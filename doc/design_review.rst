@@ -230,15 +230,16 @@ spread for E2 added T1.
      - No project code limits a simulation's wall time. Decks are bounded
        by their stop time and ngspice's step limits, benches by the
        sign-off run's own time-out (design note 37).
-     - The clean-clone CI run, whose proof decks ran under the sign-off
-       run's time-out alone.
+     - The clean-clone CI run of commit 9b74b6a, whose proof and spread
+       decks ran under the sign-off run's time-out alone.
    * - E9
      - The same run. ``make signoff`` stopped at the failing
        signoff/jinsa.toml, so signoff/slice.toml printed no verdict.
      - moderate
      - The target runs every configuration and fails after the last one
        if any failed (design note 38).
-     - The CI log, which holds a verdict for every configuration.
+     - The CI log of the same run, which holds a verdict for every
+       configuration.
    * - T1
      - The trim search at tt read 98.8 mV at code 3 and the proof 107 mV on
        the same column. ngspice's steps of up to 0.1 ns put up to 12 ps of
@@ -248,5 +249,6 @@ spread for E2 added T1.
      - serious
      - Bench trimmed holds the steps to 10 ps through each measured read's
        timing, and every measured read follows a read (design note 35).
-     - tests/test_trimmed.py and tests/test_stimulus.py, and the rows of
-       bench trimmed at every corner.
+       Bench spread takes the same grid and order.
+     - tests/test_trimmed.py and tests/test_stimulus.py, the rows of bench
+       trimmed at every corner, and bench spread.

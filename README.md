@@ -69,7 +69,7 @@ names its bench.
 | flow rows | slack and route violations of the logic | 0 ns, 0 violations |  |  |  | not built |
 | standby_leakage (stretch) | standby current at ff_hot | at most 0.5 uA | 4.22 uA | ff_hot | standby | missed |
 | model_yield (stretch) | trim yield over 200 dice | at least 99% |  |  |  | not built |
-| sense_code0 | differential at SE at code 0 in the trim search | 0 to 15 mV | 1.97 mV | ss process | trimmed | met |
+| sense_code0 | differential at SE at code 0 in the trim search | 0 to 15 mV | 2.11 mV | fs process | trimmed | met |
 | trimmed_dice_errors | two mismatch dice, each after its own trim | at most 0 errors | 0 | ss_cold | trimmed_dice | met |
 | sa_offset_mean | mean offset of the same 40 samples | -5 to 5 mV | 4.28 mV | tt | sa_offset | met |
 | sa_offset_reference_sigma | offset sigma with the series gates at VDD | at most 10 mV | 8.58 mV | tt | sa_offset_reference | met |
@@ -89,16 +89,18 @@ names its bench.
 | bitline_differential_high | differential at SE after trim | at most 250 mV | 130.5 mV | ff_hot | trimmed | met |
 | top_code_differential | differential at SE at code 5, the top trimmed code | at most 250 mV | 229.2 mV | tt | trimmed | met |
 | die_margin_tt to die_margin_fs_hot | nominal die's worst trimmed read against the spread's need | at least 120 mV (tt, ff_hot), 131 mV (1.08 V corners) | 87.2 mV against 131 mV | ss_cold | trimmed | missed |
-| spread_required_differential | nominal differential that a die's worst read needs | at most 250 mV | none in CI | tt, ss_cold | spread | failed to run in CI, call mended, not re-run |
+| spread_required_differential | nominal differential that a die's worst read needs | at most 250 mV | 128.3 mV | ss_cold | spread | met |
 | hold_capture | inputs launched by kit flops on the same edge | at most 0 errors | 0 | every corner | hold | met |
 | read_energy_free_state (stretch) | read energy with no initial state in the cells | at most 2 pJ | 1.92 pJ | tt | read_energy_free | met |
 
 The first twelve lines hold the specification's rows, the rest the design's.
-The CI run of commit 3596c81 ended signoff/jinsa.toml with SIGNOFF FAIL,
-because bench spread called the simulator with an argument that no longer
-exists and gave no figure. The call is mended in the next commit, which has
-not been through CI. signoff/slice.toml ended SIGNOFF PASS in the same run. Every binding row that is built is met, and
-the sense amplifier misses the design's full-level target.
+The figures come from the CI run of commit 9b74b6a, which ended
+signoff/jinsa.toml with SIGNOFF OPEN and signoff/slice.toml with SIGNOFF
+PASS. Every binding row that is built is met on the nominal die, and the
+sense amplifier misses the design's full-level target. Row 4 is not met
+over mismatch. Bench spread asks for 128.3 mV on the nominal die at ss_cold,
+where its worst trimmed read is 87.2 mV, and predicts that about half of all dice read a
+worst column under 80 mV there (datasheet, section 4.5).
 
 ## 3 Set-up
 
