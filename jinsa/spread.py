@@ -4,7 +4,7 @@
 """Spread of the worst-column read over repeated dice in one transient.
 
 Run by the sign-off run as a command bench, once for each corner and
-mismatch sample. One deck holds sixteen read paths, each with its own control
+mismatch sample. One deck holds eight read paths, each with its own control
 block, delay line, row decoder, extracted slice and four columns of sixteen
 cells, driven from common sources through kit buffers. Each die reads
 address 1, 0 and 1 after an idle cycle at code 3, and the last two reads are
@@ -27,7 +27,7 @@ import numpy as np
 
 from . import ngspice, offset, readback, stimulus, trimmed
 
-DICE         = 8       # sixteen ran past 55 minutes of CPU in one deck, eight took 11
+DICE         = 8       # sixteen ran past 55 minutes of CPU in one deck, eight take about 20
 CODE         = 3
 READ_CELLS   = 40
 ROWS         = 16
