@@ -236,8 +236,8 @@ correct, and the lowest were 71.9 mV and 70.7 mV at ss_cold.
 The nominal differential that the spread asks for is 119.2 mV at tt and
 128.3 mV at ss_cold, the larger sample of each. The table below sets it
 beside the nominal die's worst trimmed read of section 4.3 at every corner,
-with the spread of tt for the two corners at 1.32 V and that of ss_cold
-for the three at 1.08 V, and gives the share of dice whose worst read falls
+with the spread of tt for tt and ff_hot and that of ss_cold for the
+three corners at 1.08 V, and gives the share of dice whose worst read falls
 under 80 mV. The share takes the mean common and cell sigmas of the two
 samples, and every read of a die at the nominal die's worst read.
 
