@@ -850,7 +850,7 @@ UNITS = {"cell_current": ("ua", 1e6), "cell_current_sigma": ("pct", 100), "cell_
          "offset_sigma": ("mv", 1e3), "decision_margin": ("mv", 1e3), "periphery_leakage": ("na", 1e9),
          "bitline_capacitance_bl": ("ff", 1e15), "bitline_capacitance_blb": ("ff", 1e15),
          "margin_zero": ("mv", 1e3), "margin_one": ("mv", 1e3), "margin_column_dv": ("mv", 1e3),
-         "amplifier_disagreeing_decisions": ("decisions", 1), "margin_runs": ("runs", 1)}
+         "amplifier_disagreeing_decisions": ("", 1), "margin_runs": ("", 1)}
 
 
 def report(name, value):
@@ -861,7 +861,7 @@ def report(name, value):
 
 def report_quantity(name, value, side):
     unit, scale = UNITS.get(name, ("ps", 1e12))
-    report(f"{name}_{unit}_{side}", value * scale)
+    report(f"{name}_{unit}_{side}" if unit else f"{name}_{side}", value * scale)
 
 
 def measure_blocks(header, folder, vdd, side):
@@ -895,9 +895,14 @@ def main():
               "vdd.corner": corner_vdd, "temperature.corner": corner_temperature}
     print(f"corner: {corner_vdd} V, {corner_temperature} C; reference: {REFERENCE_VDD} V, {REFERENCE_TEMP} C")
 
-    # blocks at both conditions
+    # blocks at both conditions, once where they are the same
+    measured = {}
     for side, text, vdd in (("reference", reference, REFERENCE_VDD), ("corner", header, corner_vdd)):
-        for name, value in measure_blocks(text, folder, vdd, side).items():
+        if text not in measured:
+            measured[text] = measure_blocks(text, folder, vdd, side)
+        elif side == "corner":
+            print("the corner is the trim condition, so its block figures are those of the reference")
+        for name, value in measured[text].items():
             values[f"{name}.{side}"] = value
 
     # whole macro at the corner
