@@ -629,3 +629,32 @@ bench trimmed carry errors of up to about 10 mV. The runs of bench trimmed
 for notes 40 and 41 that passed 1800 s were repeated in scratch copies of
 the same decks without the time-out of design note 37. Bench delay_codes
 and bench read_energy were not affected.
+
+42 Step grid of one breakpoint every 10 ps
+------------------------------------------
+
+The clean-clone CI run of commit 9b74b6a took 117 min 31 s on 8 cores, so
+on a slower machine it passes the two hours that CI allows. Bench trimmed
+took 3223 s to 3417 s a corner and bench spread 3107 s to 3620 s a sample,
+against about 25 and 20 minutes before the step grid of note 35.
+
+The grid's PWL source put a breakpoint every 10 ps through each measured
+read. At each breakpoint ngspice cuts its step to a tenth of the spacing
+and drops to first order, so a source alone on a resistor took 717 steps
+through one window of 1.6 ns, with a mean of 2.2 ps. A 15 GHz tone on 1 pF,
+switched on by a window whose four corners are the only breakpoints it
+adds, bounds the step through the capacitor's truncation error instead. The
+same source took 236 steps through a window of 1.55 ns, with a mean of
+6.6 ps and none over 10 ps.
+
+On scratch copies of the CI run's trim search at tt, the tone took 813 s of
+CPU against 1185 s for the breakpoints, one run at a time on an idle
+machine. Its sixteen differentials at SE were within 0.7 mV of those of the
+breakpoints, and every read passed in both. A longest step of 0.5 ns
+outside the windows saved another 11% on the proof at tt but was not kept,
+because it once flipped idle cells in bench hold (note 26).
+
+Fix: the grid is the windowed tone, a pytest case runs it alone in ngspice
+and holds its steps to 10 ps inside each window, bench spread runs its two
+decks at once, and bench trimmed_dice leaves out the step sweep, which only
+the nominal die's rows read.

@@ -11,7 +11,8 @@ address 1, 0 and 1 after an idle cycle at code 3, and the last two reads are
 measured, with ngspice held to 10 ps steps through their timing as in bench
 trimmed. Forty more cells give the spread of the read current. A second run
 of the same deck, with mismatch left on the delay line's starved device
-alone, gives that device's share of the SE timing variance. The figures
+alone, gives that device's share of the SE timing variance. It runs beside
+the first in a folder of its own, so a sample takes two cores. The figures
 give the nominal differential that a die's worst read needs.
 """
 
@@ -20,6 +21,7 @@ import math
 import os
 import re
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 from statistics import NormalDist
 
@@ -467,11 +469,28 @@ def main(argv=None):
     stop = pattern().edge(MEASURED[-1]) + DECISION_LAG
     cells = kit_cells()
 
+    # both decks at once, each in its own folder
+    runs = {"spread": (netlist, cells, folder, False)}
+    if mismatch:
+        copies = folder / "starved"
+        copies.mkdir(exist_ok=True)
+        alone, switched, kept = starved_only(netlist)
+        if kept != 1:
+            raise SpreadError(f"found {kept} starved devices XSS in jinsa_delay, expected one")
+        kit, _, kit_kept = starved_only(cells.read_text())
+        if kit_kept:
+            raise SpreadError("the kit's standard cells hold a device kept with mismatch")
+        (copies / cells.name).write_text(kit)
+        runs["starved"] = (alone, copies / cells.name, copies, True)
+    with ThreadPoolExecutor(max_workers=len(runs)) as pool:
+        pending = {name: pool.submit(simulate, header, text, standard, place, name, args.dice, stop, starved)
+                   for name, (text, standard, place, starved) in runs.items()}
+        waves = {name: job.result() for name, job in pending.items()}
+
     # all devices with their mismatch
-    waves = simulate(header, netlist, cells, folder, "spread", args.dice, stop)
-    found = reads(waves, args.dice, vdd)
-    currents = cell_currents(waves)
-    del waves
+    found = reads(waves["spread"], args.dice, vdd)
+    currents = cell_currents(waves["spread"])
+    del waves["spread"]
 
     se_sigma, per_die = timing_sigma(found)
     sensed = np.array([read[1] for die_reads in found for read in die_reads])
@@ -502,17 +521,7 @@ def main(argv=None):
 
     # mismatch on the starved device alone
     if mismatch:
-        copies = folder / "starved"
-        copies.mkdir(exist_ok=True)
-        alone, switched, kept = starved_only(netlist)
-        if kept != 1:
-            raise SpreadError(f"found {kept} starved devices XSS in jinsa_delay, expected one")
-        kit, _, kit_kept = starved_only(cells.read_text())
-        if kit_kept:
-            raise SpreadError("the kit's standard cells hold a device kept with mismatch")
-        (copies / cells.name).write_text(kit)
-        waves = simulate(header, alone, copies / cells.name, folder, "starved", args.dice, stop, starved=True)
-        starved_sigma, starved_per_die = timing_sigma(reads(waves, args.dice, vdd))
+        starved_sigma, starved_per_die = timing_sigma(reads(waves.pop("starved"), args.dice, vdd))
         if not se_sigma > 0:
             raise SpreadError("the dice show no spread of SE under mismatch")
         report("starved_switched_devices", switched)

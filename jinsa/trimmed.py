@@ -2,6 +2,7 @@
 # trimmed.py : wafer-test trim at 27 C and 1.2 V, then proof at the corner
 # ==============================================================================
 
+import argparse
 import os
 import re
 import sys
@@ -21,6 +22,8 @@ MEASURED  = ("zero", "one")
 GRID_START = 0.5e-9
 GRID_STOP  = 2.1e-9
 GRID_STEP  = 10e-12
+GRID_RAMP  = 50e-12
+GRID_TONE  = 15e9      # gives steps of at most 10 ps on a 1 pF load
 
 
 # ------------------------------------------------------------------------------
@@ -52,26 +55,34 @@ def kit_cells():
 
 
 def grid(pattern):
-    """A source whose corners hold ngspice's steps to 10 ps through each measured read's timing.
+    """A source that holds ngspice's steps to 10 ps through each measured read's timing.
 
     With steps of up to 0.1 ns the wordline-to-SE delay came out up to
     12 ps wrong at ss_cold, and the differential at SE moved by as much from
-    read to read. Every corner of a PWL is a breakpoint, so the steps stay
-    short from the launch of the timing to SE and long elsewhere. The
-    source drives only its own resistor.
+    read to read. A tone on a capacitor bounds the step through the
+    capacitor's truncation error, and a window switches it on from the
+    launch of the timing to SE, so the steps stay short there and long
+    elsewhere. The source drives only its own capacitor and resistors.
     """
     return grid_source([read["edge"] for read in pattern.expectations() if read["tag"] in MEASURED])
 
 
 def grid_source(edges):
+    """Windowed tone of the step grid, opened at GRID_START and closed at GRID_STOP after each edge.
+
+    The window's corners are the only breakpoints it adds, four a read. A
+    corner every 10 ps would cut ngspice's step to 1 ps and its order to one
+    at each, which cost three times the steps of the tone.
+    """
     corners = ["0 0"]
-    count = round((GRID_STOP - GRID_START) / GRID_STEP)
-    for edge in edges:
-        for k in range(count + 1):
-            corners.append(f"{(edge + GRID_START + k * GRID_STEP) * 1e9:.4f}n {k % 2}m")
-    lines = ["VGRID grid 0 PWL("]
+    for edge in sorted(edges):
+        for time, level in ((GRID_START - GRID_RAMP, 0), (GRID_START, 1), (GRID_STOP, 1), (GRID_STOP + GRID_RAMP, 0)):
+            corners.append(f"{(edge + time) * 1e9:.4f}n {level}")
+    lines = ["VWINDOW grid_window 0 PWL("]
     lines += [f"+ {' '.join(corners[i:i + 8])}" for i in range(0, len(corners), 8)]
-    lines += ["+ )", "RGRID grid 0 1meg"]
+    lines += ["+ )", "RWINDOW grid_window 0 1meg",
+              f"BGRID grid 0 V=v(grid_window)*sin({2 * 3.141592653589793 * GRID_TONE:.6e}*time)",
+              "CGRID grid 0 1p", "RGRID grid 0 1meg"]
     return "\n".join(lines)
 
 
@@ -190,7 +201,11 @@ def corner_step(header, folder, root, vdd):
     print(f"dv_code{trim.TOP_CODE}_max_mv = {1e3 * max(top):.6g}")
 
 
-def main():
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m jinsa.trimmed", description="trim at 27 C and 1.2 V, then proof at the corner")
+    parser.add_argument("--die", action="store_true",
+                        help="a mismatch die: trim and proof alone, without the step sweep of the nominal die's rows")
+    args = parser.parse_args(argv)
     root = Path.cwd()
     folder = Path(os.environ["SIGNOFF_DIR"])
     vdd = float(os.environ["SIGNOFF_VDD"])
@@ -203,7 +218,8 @@ def main():
     print(f"trim_code = {code}")
 
     # step at the corner
-    corner_step(header, folder, root, vdd)
+    if not args.die:
+        corner_step(header, folder, root, vdd)
 
     # proof at the corner
     proof = stimulus.checkerboard(code)

@@ -2,6 +2,8 @@
 # test_trimmed.py : sensed differential and trim conditions
 # ==============================================================================
 
+import subprocess
+
 import numpy as np
 import pytest
 
@@ -105,28 +107,50 @@ def test_kit_cells_need_the_netlist(monkeypatch, tmp_path):
 # Step grid
 # ------------------------------------------------------------------------------
 
-def grid_times(text):
-    words = " ".join(line.lstrip("+ ") for line in text.splitlines()[1:-2]).split()
-    return [float(word.rstrip("n")) * 1e-9 for word in words[2::2]]
+def window_corners(text):
+    body = text.split("PWL(", 1)[1].split(")", 1)[0]
+    words = " ".join(line.lstrip("+ ") for line in body.splitlines()).split()
+    return [(float(time.rstrip("n")) * 1e-9, float(level)) for time, level in zip(words[::2], words[1::2])]
+
+
+def open_spans(text):
+    corners = window_corners(text)
+    return [(first[0], second[0]) for first, second in zip(corners, corners[1:]) if first[1] == 1 and second[1] == 1]
 
 
 def test_grid_covers_each_measured_read():
     pattern = stimulus.checkerboard(3)
-    times = np.array(grid_times(trimmed.grid(pattern)))
+    spans = open_spans(trimmed.grid(pattern))
     measured = [read["edge"] for read in pattern.expectations() if read["tag"] in ("zero", "one")]
     assert len(measured) == 4
+    assert len(spans) == 4
+    times = [time for time, _ in window_corners(trimmed.grid(pattern))]
     assert np.all(np.diff(times) > 0)
-    assert len(times) == 4 * 161
-    for edge in measured:
-        inside = times[(times >= edge) & (times < edge + stimulus.PERIOD)]
-        assert inside[0] == pytest.approx(edge + 0.5e-9, abs=1e-13)
-        assert inside[-1] == pytest.approx(edge + 2.1e-9, abs=1e-13)
-        assert np.diff(inside).max() == pytest.approx(10e-12, abs=1e-13)
+    for edge, (start, stop) in zip(measured, spans):
+        assert start == pytest.approx(edge + 0.5e-9, abs=1e-13)
+        assert stop == pytest.approx(edge + 2.1e-9, abs=1e-13)
 
 
 def test_grid_leaves_other_reads_alone():
     pattern = stimulus.checkerboard(3)
-    times = np.array(grid_times(trimmed.grid(pattern)))
+    spans = open_spans(trimmed.grid(pattern))
     others = [read["edge"] for read in pattern.expectations() if read["tag"] not in ("zero", "one")]
     for edge in others:
-        assert not np.any((times >= edge) & (times < edge + 2.2e-9))
+        assert not any(start < edge + 2.2e-9 and stop > edge for start, stop in spans)
+
+
+def test_grid_holds_steps_to_ten_picoseconds(tmp_path):
+    edges = [10e-9, 40e-9]
+    deck = "\n".join(["* step grid alone", trimmed.grid_source(edges), ".option method=gear", ".control",
+                      "set wr_singlescale", "tran 20p 60n 0 0.1n", "wrdata grid.txt v(grid)", ".endc", ".end", ""])
+    (tmp_path / "grid.sp").write_text(deck)
+    done = subprocess.run(["ngspice", "-b", "grid.sp"], cwd=tmp_path, capture_output=True, text=True)
+    assert done.returncode == 0, done.stdout + done.stderr
+    time = np.loadtxt(tmp_path / "grid.txt")[:, 0]
+    step = np.diff(time)
+    for edge in edges:
+        inside = (time[:-1] >= edge + trimmed.GRID_START) & (time[1:] <= edge + trimmed.GRID_STOP)
+        assert inside.sum() > 100
+        assert step[inside].max() <= trimmed.GRID_STEP * 1.01
+    outside = (time[:-1] > 20e-9) & (time[1:] < 30e-9)
+    assert step[outside].max() > 50e-12
