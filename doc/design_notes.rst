@@ -650,9 +650,13 @@ same source took 236 steps through a window of 1.55 ns, with a mean of
 On scratch copies of the CI run's trim search at tt, the tone took 813 s of
 CPU against 1185 s for the breakpoints, one run at a time on an idle
 machine. Its sixteen differentials at SE were within 0.7 mV of those of the
-breakpoints, and every read passed in both. A longest step of 0.5 ns
-outside the windows saved another 11% on the proof at tt but was not kept,
-because it once flipped idle cells in bench hold (note 26).
+breakpoints, and every read passed in both. The proof at tt took 2183 s
+with the breakpoints. With the tone and longer steps outside the windows,
+0.25 ns and 0.5 ns, it took 1689 s and 1501 s, and its worst read moved by
+0.5 mV. Those longer steps were not kept, because steps of 0.5 ns once
+flipped idle cells in bench hold (note 26), and the step of the near-trip
+probe stopped the trim search at 0.5 ns until the probe was made
+continuous.
 
 Fix: the grid is the windowed tone, a pytest case runs it alone in ngspice
 and holds its steps to 10 ps inside each window, bench spread runs its two

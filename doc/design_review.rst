@@ -15,8 +15,8 @@ circuits were drawn, and each fix is covered by the test or run named in the
 last column. A second reading of the fixed plan added the cases S1 and S2,
 a reading of the first cut with its measured figures added D1 to D6, the
 redrawing of the slice added L1, and a third reading on the margin of row 4
-over mismatch and on the runs of CI added E2 and E7 to E9. Measuring the
-spread for E2 added T1.
+over mismatch and on the runs of CI added E2 and E4 and E7 to E9. Measuring
+the spread for E2 added T1, and the time of CI added T2.
 
 .. list-table::
    :header-rows: 1
@@ -213,6 +213,20 @@ spread for E2 added T1.
      - Bench spread and its row spread_required_differential, the rows
        die_margin_tt to die_margin_fs_hot on the nominal die's trimmed
        reads, and bench trimmed_dice at ss_cold.
+   * - E4
+     - A wafer-test controller on the same clock drives TRIM to k+1 at the
+       edge that launches the read of code k. TRIM is not registered and
+       switches the trim loads while the starved node runs, so the read
+       labelled k runs at k+1, and a model that reads TRIM at the edge
+       agrees with the faulty controller.
+     - serious
+     - TRIM may change only at a rising edge that finds EN low, and the
+       real-number model drives DOUT unknown when TRIM moves during an
+       access.
+     - tests/test_model.py, which runs the model in Icarus and finds DOUT
+       unknown after TRIM moves 1 ns into a read or at the edge that starts
+       it, and known after a move at an edge that finds EN low. The logic
+       bench around the model is not built yet.
    * - E7
      - A die whose boundary lies at code 3 or 4 was trimmed to code 6 or 7,
        which read about 260 mV and 300 mV at tt, over the 250 mV ceiling.
@@ -252,3 +266,15 @@ spread for E2 added T1.
        Bench spread takes the same grid and order.
      - tests/test_trimmed.py and tests/test_stimulus.py, the rows of bench
        trimmed at every corner, and bench spread.
+   * - T2
+     - The clean-clone CI run of commit 9b74b6a took 117 min 31 s on
+       8 cores, and on a slower machine CI passed its two hours. The step
+       grid of T1 put a breakpoint every 10 ps, at each of which ngspice
+       cut its step to 1 ps and its order to one.
+     - serious
+     - The grid is a windowed tone that bounds the step through a
+       capacitor's truncation error, bench spread runs its two decks at
+       once, and bench trimmed_dice leaves out the step sweep (design
+       note 42).
+     - tests/test_trimmed.py, which runs the grid alone in ngspice and
+       holds its steps to 10 ps, and the wall time of the CI run.

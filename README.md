@@ -18,8 +18,10 @@ and the kit's standard cells. The slice of precharge, column mux, write
 driver, sense amplifier and output latch is drawn by a short gdstk script,
 checked in KLayout, Magic and Netgen, and simulated from its extraction in
 every bench. The rest of the macro runs as schematic at transistor level in
-ngspice at five corners. The real-number model and the test logic are not
-built yet, and signoff/pending lists them.
+ngspice at five corners. The real-number model (model/jinsa_model.sv) runs
+in Icarus Verilog under pytest, but the bench that fits it to the
+transistors, its yield run and the test logic are not built yet, and
+signoff/pending lists them.
 
 ## 1 Block diagram
 
@@ -107,7 +109,8 @@ worst column under 80 mV there (datasheet, section 4.5).
 The project needs the machine's `signoff` command, which judges every bench
 against the locked limits. Only a run whose last line is `SIGNOFF PASS` is
 signed off. It also needs ngspice 45, the IHP SG13G2 kit under `$PDK_ROOT`,
-and Python 3 with NumPy and pytest (matplotlib for the plots).
+Icarus Verilog 13 for the model, and Python 3 with NumPy and pytest
+(matplotlib for the plots).
 
 The main job regenerates the array netlist and the stimulus, and runs every
 bench at every corner:
