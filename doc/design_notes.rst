@@ -647,9 +647,9 @@ adds, bounds the step through the capacitor's truncation error instead. The
 same source took 236 steps through a window of 1.55 ns, with a mean of
 6.6 ps and none over 10 ps.
 
-On scratch copies of the CI run's trim search at tt, the tone took 813 s of
-CPU against 1185 s for the breakpoints, one run at a time on an idle
-machine. Its sixteen differentials at SE were within 0.7 mV of those of the
+On scratch copies of the CI run's trim search at tt, run side by side with
+up to seven other simulations on 8 cores, the tone took 813 s of CPU against
+1185 s for the breakpoints. Its sixteen differentials at SE were within 0.7 mV of those of the
 breakpoints, and every read passed in both. The proof at tt took 2183 s
 with the breakpoints. With the tone and longer steps outside the windows,
 0.25 ns and 0.5 ns, it took 1689 s and 1501 s, and its worst read moved by
