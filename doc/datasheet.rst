@@ -169,8 +169,8 @@ fs_hot     3     0       98.9 to 109.4   38.3       204.4        219            
 4.4 Mismatch dice
 ^^^^^^^^^^^^^^^^^
 
-Bench trimmed_dice runs the same trim and proof on two mismatch samples
-with fixed seeds, each die trimmed at 27 C and 1.2 V on the ss process on
+Bench trimmed_dice runs the same trim and proof, without the step sweep,
+on two mismatch samples with fixed seeds, each die trimmed at 27 C and 1.2 V on the ss process on
 its own reads and proven at ss_cold. The table below gives each die's trim
 and proof in the clean-clone CI run of commit 9b74b6a.
 
@@ -511,37 +511,40 @@ the slice, meets 0.5 ns at ss, 1.08 V and 125 C with 0.25 ns to spare.
 ------------------
 
 Each simulation below took one thread. The seconds a run are wall times of
-the clean-clone CI run of commit 9b74b6a on 8 cores, from the times of the
-files in each run folder, so they include the wait for a core. That run of
-``.ci/run`` took 117 min 31 s of wall time and 734 min of CPU, of which the
-check of the rows of signoff/jinsa.toml took 7019 s. The table below gives
+the clean-clone CI run of commit 6725d40 on 8 cores, from the times of the
+files in each run folder, so they include the wait for a core. Bench spread
+runs its two decks at once, so a sample holds two cores. That run of
+``.ci/run`` took 95 min 29 s of wall time and 702 min of CPU, of which the
+check of the rows of signoff/jinsa.toml took 5701 s. The table below gives
 each bench.
 
 ====================  ==========  ========  ==============================
 Bench                 Corners     Cycles    Seconds a run
 ====================  ==========  ========  ==============================
-cos4_window           tt          130       2881
-trimmed               five        18 + 6    3223 to 3417
-                                  + 68
-trimmed_dice          two dice    the same  3593 and 3722
-spread                tt and      4 a deck  3107 to 3620, two samples each
+cos4_window           tt          130       3349
+trimmed               five        19 + 9    2993 to 3218
+                                  + 71
+trimmed_dice          two dice    19 + 71   3489 and 3624
+spread                tt and      4 a deck  2202 to 2526, two samples each
                       ss_cold
-hold                  five        10        310 to 374
-read_energy           tt          6         173
-read_energy_free      tt          6         164
-access_time           ss_cold     6         165 and 190
-standby               ff_hot      2         74
-ctrl_sequence         three       4         58 to 62
-sa_offset             tt          none      13 to 20 a sample, 40 samples
-sa_offset_reference   tt          none      12 to 19 a sample, 40 samples
-block benches         five        none      4 or less
+hold                  five        10        447 to 672
+read_energy           tt          6         183
+read_energy_free      tt          6         222
+access_time           ss_cold     6         163 and 188
+standby               ff_hot      2         68
+ctrl_sequence         three       4         66 and 67
+sa_offset             tt          none      13 to 18 a sample, 40 samples
+sa_offset_reference   tt          none      12 to 15 a sample, 40 samples
+block benches         five        none      3 or less
 ====================  ==========  ========  ==============================
 
-The runs add up to 44,100 s, of which bench trimmed takes 16,700 s, bench
-spread 13,200 s and bench trimmed_dice 7,300 s. The check of the rows is
-set by bench spread, whose four samples start when bench cos4_window and
-the first trim decks free their cores and take about an hour each. On a
-machine with two cores the same run would take about six hours.
+The runs add up to 40,400 s, of which bench trimmed takes 15,600 s, bench
+spread 9,300 s and bench trimmed_dice 7,100 s. Against the CI run of commit
+9b74b6a, the wall time fell by 22 minutes and the CPU time by 4%. Most of
+the gain is bench spread, whose two decks now run at once (design note 42).
+With up to twelve simulations on eight cores each run was slower than in
+the scratch runs of that note, so the windowed step grid saved little in CI
+itself. On a machine with two cores the same run would take about six hours.
 
 12 Open items
 -------------

@@ -662,3 +662,12 @@ Fix: the grid is the windowed tone, a pytest case runs it alone in ngspice
 and holds its steps to 10 ps inside each window, bench spread runs its two
 decks at once, and bench trimmed_dice leaves out the step sweep, which only
 the nominal die's rows read.
+
+The clean-clone CI run of commit 6725d40 then took 95 min 29 s and 702 min
+of CPU, against 117 min 31 s and 734 min. Bench spread took 2202 s to 2526 s
+a sample with its decks at once. The other benches gained little, because
+with up to twelve simulations on eight cores each ran slower than in the
+scratch runs, and bench trimmed took 2993 s to 3218 s a corner. The
+nominal die's worst trimmed reads moved by 0.7 mV or less from the run of
+commit 9b74b6a at four corners and by 2.3 mV at ff_hot (112.0 mV against
+114.3 mV), and bench spread asked 128.5 mV at ss_cold against 128.3 mV.

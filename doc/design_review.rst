@@ -277,4 +277,5 @@ the spread for E2 added T1, and the time of CI added T2.
        once, and bench trimmed_dice leaves out the step sweep (design
        note 42).
      - tests/test_trimmed.py, which runs the grid alone in ngspice and
-       holds its steps to 10 ps, and the wall time of the CI run.
+       holds its steps to 10 ps, and the clean-clone CI run of commit
+       6725d40, which took 95 min 29 s.
