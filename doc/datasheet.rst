@@ -549,8 +549,11 @@ itself. On a machine with two cores the same run would take about six hours.
 12 Open items
 -------------
 
-The real-number model, the test logic jinsa_bist with its flow, and the
-planted faults of the model and the logic are not built. Row 4 is met on
+The real-number model, model/jinsa_model.sv, runs in Icarus Verilog under
+pytest on a hand-written example parameter set, but bench model, which fits
+it to the transistors at each corner and runs the trim yield, and bench
+model_decision are not built. The test logic jinsa_bist with its flow, and
+the planted faults of the model and the logic are not built either. Row 4 is met on
 the nominal die at every corner but not over mismatch, where the spread
 predicts that about half of all dice read under 80 mV at ss_cold, and the
 design's rows die_margin_tt to die_margin_fs_hot that hold it are missed
