@@ -469,8 +469,7 @@ def main(argv=None):
     stop = pattern().edge(MEASURED[-1]) + DECISION_LAG
     cells = kit_cells()
 
-    # both decks at once, each in its own folder
-    runs = {"spread": (netlist, cells, folder, False)}
+    # mismatch on the starved device alone, in a deck of its own
     if mismatch:
         copies = folder / "starved"
         copies.mkdir(exist_ok=True)
@@ -481,16 +480,19 @@ def main(argv=None):
         if kit_kept:
             raise SpreadError("the kit's standard cells hold a device kept with mismatch")
         (copies / cells.name).write_text(kit)
-        runs["starved"] = (alone, copies / cells.name, copies, True)
-    with ThreadPoolExecutor(max_workers=len(runs)) as pool:
-        pending = {name: pool.submit(simulate, header, text, standard, place, name, args.dice, stop, starved)
-                   for name, (text, standard, place, starved) in runs.items()}
-        waves = {name: job.result() for name, job in pending.items()}
+
+    # both decks at once
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        whole = pool.submit(simulate, header, netlist, cells, folder, "spread", args.dice, stop)
+        if mismatch:
+            starved = pool.submit(simulate, header, alone, copies / cells.name, copies, "starved", args.dice, stop, True)
+        waves = whole.result()
+        starved_waves = starved.result() if mismatch else None
 
     # all devices with their mismatch
-    found = reads(waves["spread"], args.dice, vdd)
-    currents = cell_currents(waves["spread"])
-    del waves["spread"]
+    found = reads(waves, args.dice, vdd)
+    currents = cell_currents(waves)
+    del waves
 
     se_sigma, per_die = timing_sigma(found)
     sensed = np.array([read[1] for die_reads in found for read in die_reads])
@@ -519,9 +521,9 @@ def main(argv=None):
     report("cell_sigma_pct", cell_sigma_pct)
     report("read_sigma_mv", read_sigma_mv)
 
-    # mismatch on the starved device alone
+    # share of the starved device
     if mismatch:
-        starved_sigma, starved_per_die = timing_sigma(reads(waves.pop("starved"), args.dice, vdd))
+        starved_sigma, starved_per_die = timing_sigma(reads(starved_waves, args.dice, vdd))
         if not se_sigma > 0:
             raise SpreadError("the dice show no spread of SE under mismatch")
         report("starved_switched_devices", switched)

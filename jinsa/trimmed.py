@@ -3,6 +3,7 @@
 # ==============================================================================
 
 import argparse
+import math
 import os
 import re
 import sys
@@ -21,7 +22,7 @@ MEASURED  = ("zero", "one")
 # timing window of each measured read, from its edge
 GRID_START = 0.5e-9
 GRID_STOP  = 2.1e-9
-GRID_STEP  = 10e-12
+GRID_STEP  = 10e-12    # longest step inside a window
 GRID_RAMP  = 50e-12
 GRID_TONE  = 15e9      # gives steps of at most 10 ps on a 1 pF load
 
@@ -81,7 +82,7 @@ def grid_source(edges):
     lines = ["VWINDOW grid_window 0 PWL("]
     lines += [f"+ {' '.join(corners[i:i + 8])}" for i in range(0, len(corners), 8)]
     lines += ["+ )", "RWINDOW grid_window 0 1meg",
-              f"BGRID grid 0 V=v(grid_window)*sin({2 * 3.141592653589793 * GRID_TONE:.6e}*time)",
+              f"BGRID grid 0 V=v(grid_window)*sin({2 * math.pi * GRID_TONE:.6e}*time)",
               "CGRID grid 0 1p", "RGRID grid 0 1meg"]
     return "\n".join(lines)
 
