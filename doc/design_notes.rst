@@ -671,3 +671,26 @@ scratch runs, and bench trimmed took 2993 s to 3218 s a corner. The
 nominal die's worst trimmed reads moved by 0.7 mV or less from the run of
 commit 9b74b6a at four corners and by 2.3 mV at ff_hot (112.0 mV against
 114.3 mV), and bench spread asked 128.5 mV at ss_cold against 128.3 mV.
+
+43 Model read linear in SE time with one decision margin
+--------------------------------------------------------
+
+The real-number model reads a bitline differential that grows linearly
+from an effective wordline start, and decides correctly when that
+differential plus one fixed decision margin exceeds the offset against the
+read. Scratch runs at tt of first cuts of bench model and bench
+model_decision, neither yet in this tree, showed both parts wrong.
+
+The whole macro with the extracted slice read 0.7, 21.5, 118.0 and 322.5 mV
+at codes 0, 1, 3 and 7. A line through codes 0 and 7 gives 43 and 135 mV at
+codes 1 and 3, because the wordline still rises at code 0, and the slope of
+that line, 1.10 mV/ps, lies 36% under the 1.50 mV/ps of the cell current
+over the measured bitline capacitance. With offsets from -66 to +60 mV
+planted in the amplifier, the column added 23 to 26 mV during the decision
+at code 0 and 39 to 44 mV at code 1, so no single margin gives the
+transistors' pass or fail at both codes.
+
+Fix, not yet built: the model's cell current rises with the wordline over
+a measured rise time, and its decision margin follows the bitline's slope
+at SE, before bench model and bench model_decision are joined to it.
+
