@@ -690,7 +690,13 @@ planted in the amplifier, the column added 23 to 26 mV during the decision
 at code 0 and 39 to 44 mV at code 1, so no single margin gives the
 transistors' pass or fail at both codes.
 
-Fix, not yet built: the model's cell current rises with the wordline over
-a measured rise time, and its decision margin follows the bitline's slope
-at SE, before bench model and bench model_decision are joined to it.
+Fix: the model's cell current rises linearly with the wordline from its
+effective start over a measured rise time, so the differential grows with
+the square of the time at first, and the amplifier decides on the
+differential a decision window after SE, so what the column adds follows
+the bitline's slope in that window. A third parameter, the regeneration
+time, lengthens the decision as its input falls. The bitline capacitance
+that the model divides by is the differential one at the amplifier input,
+which takes in the fall of the opposite line. Bench model and bench
+model_decision, which fit these parameters, are not yet in this tree.
 

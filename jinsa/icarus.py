@@ -18,8 +18,9 @@ CONDITIONS = ("vdd.reference", "temperature.reference", "vdd.corner", "temperatu
 QUANTITIES = (["cell_current", "cell_current_sigma", "cell_leakage", "bitline_capacitance"]
               + [f"delay_code{code}" for code in range(trim.CODES)]
               + ["delay_sigma", "clock_to_wordline", "clock_to_launch", "dly_to_se",
-                 "offset_mean", "offset_sigma", "decision_margin", "se_to_decision",
-                 "decision_to_dout", "wordline_start", "periphery_leakage"])
+                 "offset_mean", "offset_sigma", "decision_window", "se_to_decision",
+                 "decision_to_dout", "wordline_start", "periphery_leakage", "wordline_rise",
+                 "regeneration_time"])
 
 # wordline_start is fitted at the corner alone.
 REQUIRED = (list(CONDITIONS)

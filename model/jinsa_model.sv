@@ -26,6 +26,22 @@
 //
 // The effective start of the wordline is given at the corner alone and moves
 // with clock_to_wordline.
+//
+// Read of one slice, t counted from the rising edge of CLK:
+//
+//   t_se      = clock_to_launch + delay_code[code] (1 + e_delay) + dly_to_se
+//   R(t)      = 0                        t <= t0
+//               (t - t0)^2 / (2 t_rise)  t0 < t < t0 + t_rise
+//               t - t0 - t_rise / 2      after,  t0 = wordline_start
+//   dv(t)     = (I_cell (1 + e_cell) R(t) - n_opposite I_leak (t - t0)) / C_bitline
+//   decided   = dv(t_se + decision_window)
+//   correct   = decided > offset against the stored value
+//   access    = t_se + se_to_decision + regeneration_time ln(0.1 V / effective)
+//               + decision_to_dout,  effective = max(decided - against, 1 mV)
+//
+// The cell current rises with the wordline over t_rise, and the selected
+// column stays joined to the amplifier for decision_window after SE and adds
+// to what it decides on.
 
 `timescale 1ps/1fs
 
@@ -63,12 +79,14 @@ module jinsa_model #(
   localparam int DLY_TO_SE           = 15;
   localparam int OFFSET_MEAN         = 16;
   localparam int OFFSET_SIGMA        = 17;
-  localparam int DECISION_MARGIN     = 18;
+  localparam int DECISION_WINDOW     = 18;
   localparam int SE_TO_DECISION      = 19;
   localparam int DECISION_TO_DOUT    = 20;
   localparam int WORDLINE_START      = 21;
   localparam int PERIPHERY_LEAKAGE   = 22;
-  localparam int QUANTITIES          = 23;
+  localparam int WORDLINE_RISE       = 23;
+  localparam int REGENERATION_TIME   = 24;
+  localparam int QUANTITIES          = 25;
 
   localparam int CURRENT_LAW  = 0;
   localparam int DELAY_LAW    = 1;
@@ -76,10 +94,12 @@ module jinsa_model #(
   localparam int LINEAR_LAW   = 3;
   localparam int WORDLINE_LAW = 4;
 
-  localparam real KELVIN  = 273.15;
-  localparam int  ROWS    = 16;
-  localparam int  COLUMNS = 16;
-  localparam int  SLICES  = 4;
+  localparam real KELVIN          = 273.15;
+  localparam int  ROWS            = 16;
+  localparam int  COLUMNS         = 16;
+  localparam int  SLICES          = 4;
+  localparam real DECISION_INPUT  = 0.1;     // V at which se_to_decision is measured
+  localparam real SMALLEST_INPUT  = 1.0e-3;  // V, floor of the regeneration law
 
   string name_of [QUANTITIES];
   int    law_of  [QUANTITIES];
@@ -108,6 +128,7 @@ module jinsa_model #(
   real die_delay  = 0.0;             // relative, delay line of the die
 
   real last_dv [SLICES];             // V at SE
+  real last_decided [SLICES];        // V at the end of the decision window
   bit  last_correct [SLICES];
   real last_se_time     = 0.0;       // s after CLK
   real last_access_time = 0.0;       // s after CLK
@@ -120,7 +141,8 @@ module jinsa_model #(
       die_offset[slice]  = 0.0;
       die_cell[slice][0] = 0.0;
       die_cell[slice][1] = 0.0;
-      last_dv[slice]     = 0.0;
+      last_dv[slice]      = 0.0;
+      last_decided[slice] = 0.0;
       last_correct[slice] = 1'b1;
     end
   end
@@ -233,7 +255,9 @@ module jinsa_model #(
     name_of[DLY_TO_SE]           = "dly_to_se";
     name_of[OFFSET_MEAN]         = "offset_mean";
     name_of[OFFSET_SIGMA]        = "offset_sigma";
-    name_of[DECISION_MARGIN]     = "decision_margin";
+    name_of[DECISION_WINDOW]     = "decision_window";
+    name_of[WORDLINE_RISE]       = "wordline_rise";
+    name_of[REGENERATION_TIME]   = "regeneration_time";
     name_of[SE_TO_DECISION]      = "se_to_decision";
     name_of[DECISION_TO_DOUT]    = "decision_to_dout";
     name_of[WORDLINE_START]      = "wordline_start";
@@ -253,6 +277,9 @@ module jinsa_model #(
     law_of[DLY_TO_SE]         = DELAY_LAW;
     law_of[SE_TO_DECISION]    = DELAY_LAW;
     law_of[DECISION_TO_DOUT]  = DELAY_LAW;
+    law_of[WORDLINE_RISE]     = DELAY_LAW;
+    law_of[DECISION_WINDOW]   = DELAY_LAW;
+    law_of[REGENERATION_TIME] = DELAY_LAW;
     for (int code = 0; code < 8; code++) law_of[DELAY_CODE0 + code] = DELAY_LAW;
   endtask
 
@@ -353,34 +380,63 @@ module jinsa_model #(
     return count;
   endfunction
 
+  // Charge the wordline ramp has let through by time, over the full current
+  function automatic real ramp(real instant, real start, real rise);
+    real since;
+    since = instant - start;
+    if (since <= 0.0)  return 0.0;
+    if (since >= rise) return since - rise / 2.0;
+    return since * since / (2.0 * rise);
+  endfunction
+
+  function automatic real differential(real instant, real current, int n_opposite);
+    real start, volts;
+    start = present[WORDLINE_START];
+    volts = (current * ramp(instant, start, present[WORDLINE_RISE])
+             - n_opposite * present[CELL_LEAKAGE] * (instant > start ? instant - start : 0.0))
+            / present[BITLINE_CAPACITANCE];
+    return volts < 0.0 ? 0.0 : volts;
+  endfunction
+
   task automatic read(int address, int code);
-    real  t_se, delay_error, cell_error, offset, against, wordline_start;
+    real  t_se, t_decided, delay_error, cell_error, current, offset, against, effective, regeneration;
     logic stored;
     int   n_opposite;
+    bit   timed;
     evaluate();
-    delay_error    = die_delay * sigma_ratio(DELAY_SIGMA);
-    wordline_start = present[WORDLINE_START];
-    t_se = present[CLOCK_TO_LAUNCH] + present[DELAY_CODE0 + code] * (1.0 + delay_error) + present[DLY_TO_SE];
+    timed       = 0;
+    delay_error = die_delay * sigma_ratio(DELAY_SIGMA);
+    t_se        = present[CLOCK_TO_LAUNCH] + present[DELAY_CODE0 + code] * (1.0 + delay_error) + present[DLY_TO_SE];
+    t_decided   = t_se + present[DECISION_WINDOW];
+    regeneration = 0.0;
     for (int slice = 0; slice < SLICES; slice++) begin
       stored = memory[address][slice];
       if ($isunknown(stored)) begin
         last_dv[slice]      = 0.0;
+        last_decided[slice] = 0.0;
         last_correct[slice] = 0;
         read_data[slice]    = 1'bx;
         continue;
       end
       n_opposite = opposite_count(address, slice, stored);
       cell_error = die_cell[slice][stored] * sigma_ratio(CELL_CURRENT_SIGMA);
-      last_dv[slice] = (present[CELL_CURRENT] * (1.0 + cell_error) - n_opposite * present[CELL_LEAKAGE])
-                       * (t_se - wordline_start) / present[BITLINE_CAPACITANCE];
-      if (last_dv[slice] < 0.0) last_dv[slice] = 0.0;
+      current    = present[CELL_CURRENT] * (1.0 + cell_error);
+      last_dv[slice]      = differential(t_se, current, n_opposite);
+      last_decided[slice] = differential(t_decided, current, n_opposite);
       offset  = present[OFFSET_MEAN] + die_offset[slice] * sigma_ratio(OFFSET_SIGMA);
       against = stored ? -offset : offset;
-      last_correct[slice] = last_dv[slice] + present[DECISION_MARGIN] > against;
+      last_correct[slice] = last_decided[slice] > against;
       read_data[slice]    = last_correct[slice] ? stored : ~stored;
+      // slowest slice sets DOUT
+      effective = magnitude(last_decided[slice] - against);
+      if (effective < SMALLEST_INPUT) effective = SMALLEST_INPUT;
+      if (!timed || present[REGENERATION_TIME] * $ln(DECISION_INPUT / effective) > regeneration) begin
+        regeneration = present[REGENERATION_TIME] * $ln(DECISION_INPUT / effective);
+        timed        = 1;
+      end
     end
     last_se_time     = t_se;
-    last_access_time = t_se + present[SE_TO_DECISION] + present[DECISION_TO_DOUT];
+    last_access_time = t_se + present[SE_TO_DECISION] + regeneration + present[DECISION_TO_DOUT];
   endtask
 
   task automatic spoil;

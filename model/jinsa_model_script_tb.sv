@@ -57,8 +57,9 @@ module jinsa_model_script_tb;
     end else #(PERIOD / 2) CLK = 0;
     trim_delay = -1.0;
     #(PERIOD / 2 - SAMPLE_LEAD);
-    $display("cycle index=%0d kind=%s address=%0d trim=%0d dout=%b dv0=%.9e dv1=%.9e dv2=%.9e dv3=%.9e se=%.9e access=%.9e standby=%.9e",
+    $display("cycle index=%0d kind=%s address=%0d trim=%0d dout=%b dv0=%.9e dv1=%.9e dv2=%.9e dv3=%.9e decided0=%.9e decided1=%.9e decided2=%.9e decided3=%.9e se=%.9e access=%.9e standby=%.9e",
              cycles, kind, address, TRIM, DOUT, dut.last_dv[0], dut.last_dv[1], dut.last_dv[2], dut.last_dv[3],
+             dut.last_decided[0], dut.last_decided[1], dut.last_decided[2], dut.last_decided[3],
              dut.last_se_time, dut.last_access_time, dut.standby_leakage);
     cycles++;
     #(SAMPLE_LEAD + INPUT_DELAY);

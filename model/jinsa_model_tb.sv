@@ -11,12 +11,13 @@
 // reads at the corner condition. It prints one line per die, condition and
 // code, with all values in SI units:
 //
-//   reference die=D code=C pass0=P pass1=P dv0=V dv1=V dv=V se=S access=S
-//   corner    die=D code=C pass0=P pass1=P dv0=V dv1=V dv=V se=S access=S
+//   reference die=D code=C pass0=P pass1=P dv0=V dv1=V dv=V decided0=V decided1=V se=S access=S
+//   corner    die=D code=C pass0=P pass1=P dv0=V dv1=V dv=V decided0=V decided1=V se=S access=S
 //
 // passP is 1 when all four slices return the stored data of polarity P,
-// dvP is the lowest differential at SE over the slices and dv the lower of
-// the two. The run opens with the standby current of both conditions and
+// dvP is the lowest differential at SE over the slices, dv the lower of
+// the two, and decidedP the lowest differential at the end of the decision
+// window. The run opens with the standby current of both conditions and
 // closes with the count of dice.
 
 `timescale 1ps/1fs
@@ -80,21 +81,31 @@ module jinsa_model_tb;
     return lowest;
   endfunction
 
+  function automatic real lowest_decided;
+    real lowest;
+    lowest = dut.last_decided[0];
+    for (int slice = 1; slice < 4; slice++) if (dut.last_decided[slice] < lowest) lowest = dut.last_decided[slice];
+    return lowest;
+  endfunction
+
   task automatic read_codes(string condition, int die);
     logic [3:0] sampled;
     bit  passed [2];
     real dv [2];
+    real decided [2];
     for (int code = 0; code < 8; code++) begin
       cycle(0, 0, 0, 0, code, sampled);
       cycle(1, 0, ZERO_ADDRESS, 0, code, sampled);
-      dv[0]     = lowest_dv();
+      dv[0]      = lowest_dv();
+      decided[0] = lowest_decided();
       passed[0] = sampled === worst_word(ZERO_ADDRESS);
       cycle(1, 0, ONE_ADDRESS, 0, code, sampled);
-      dv[1]     = lowest_dv();
+      dv[1]      = lowest_dv();
+      decided[1] = lowest_decided();
       passed[1] = sampled === worst_word(ONE_ADDRESS);
-      $display("%s die=%0d code=%0d pass0=%0d pass1=%0d dv0=%.9e dv1=%.9e dv=%.9e se=%.9e access=%.9e",
+      $display("%s die=%0d code=%0d pass0=%0d pass1=%0d dv0=%.9e dv1=%.9e dv=%.9e decided0=%.9e decided1=%.9e se=%.9e access=%.9e",
                condition, die, code, passed[0], passed[1], dv[0], dv[1], dv[0] < dv[1] ? dv[0] : dv[1],
-               dut.last_se_time, dut.last_access_time);
+               decided[0], decided[1], dut.last_se_time, dut.last_access_time);
     end
   endtask
 

@@ -2,6 +2,7 @@
 # test_model.py : the real-number model of the macro in Icarus
 # ==============================================================================
 
+import math
 from pathlib import Path
 
 import pytest
@@ -37,15 +38,25 @@ def reads_at(code):
     return [f"trim {code} 0", "idle", f"read {ZERO_ADDRESS}", f"read {ONE_ADDRESS}"]
 
 
-def expected_dv(parameters, code, side):
-    """Differential at SE of a worst-column read of the nominal die, from the interface's equation."""
+def ramp(time, start, rise):
+    since = time - start
+    if since <= 0:
+        return 0.0
+    return since - rise / 2 if since >= rise else since * since / (2 * rise)
+
+
+def expected_dv(parameters, code, side, cell_error=0.0, delay_error=0.0, after_se=0.0):
+    """Differential of a worst-column read of a die, from the interface's equations."""
     value = {name: parameters[f"{name}.{side}"] for name in icarus.QUANTITIES if name != "wordline_start"}
-    wordline_start = (parameters["wordline_start.corner"] * value["clock_to_wordline"]
-                      / parameters["clock_to_wordline.corner"])
-    t_se = value["clock_to_launch"] + value[f"delay_code{code}"] + value["dly_to_se"]
-    dv = ((value["cell_current"] - 15 * value["cell_leakage"]) * (t_se - wordline_start)
+    ratio = {name: value[name] / parameters[f"{name}.reference"] for name in ("cell_current_sigma", "delay_sigma")}
+    start = parameters["wordline_start.corner"] * value["clock_to_wordline"] / parameters["clock_to_wordline.corner"]
+    t_se = (value["clock_to_launch"] + value[f"delay_code{code}"] * (1 + delay_error * ratio["delay_sigma"])
+            + value["dly_to_se"])
+    time = t_se + after_se * value["decision_window"]
+    current = value["cell_current"] * (1 + cell_error * ratio["cell_current_sigma"])
+    dv = ((current * ramp(time, start, value["wordline_rise"]) - 15 * value["cell_leakage"] * max(time - start, 0))
           / value["bitline_capacitance"])
-    return max(dv, 0.0)
+    return max(dv, 0.0), t_se
 
 
 @pytest.fixture(scope="module")
@@ -89,14 +100,17 @@ def test_differential_rises_with_code(tmp_path, parameters):
     for read in reference[6:8]:
         assert read["trim"] == 3
         for slice_ in range(4):
-            assert read[f"dv{slice_}"] == pytest.approx(expected_dv(parameters, 3, "reference"), rel=1e-6)
-    assert expected_dv(parameters, 3, "reference") == pytest.approx(0.110, abs=0.005)
+            assert read[f"dv{slice_}"] == pytest.approx(expected_dv(parameters, 3, "reference")[0], rel=1e-6)
+    assert expected_dv(parameters, 3, "reference")[0] == pytest.approx(0.110, abs=0.005)
     for read in corner:
         for slice_ in range(4):
-            assert read[f"dv{slice_}"] == pytest.approx(expected_dv(parameters, 3, "corner"), rel=1e-6)
+            assert read[f"dv{slice_}"] == pytest.approx(expected_dv(parameters, 3, "corner")[0], rel=1e-6)
 
+    # slowest slice: a stored 0 faces the offset mean
+    effective = expected_dv(parameters, 3, "reference", after_se=1)[0] - parameters["offset_mean.reference"]
     access = (parameters["clock_to_launch.reference"] + parameters["delay_code3.reference"]
               + parameters["dly_to_se.reference"] + parameters["se_to_decision.reference"]
+              + parameters["regeneration_time.reference"] * math.log(0.1 / effective)
               + parameters["decision_to_dout.reference"])
     assert reference[6]["access"] == pytest.approx(access, rel=1e-6)
     assert [read["dout"] for read in reference] == ["0000", "1111"] * trim.CODES
@@ -113,11 +127,13 @@ def test_standby_leakage_at_both_conditions(tmp_path, parameters):
 # Decision
 # ------------------------------------------------------------------------------
 
-def test_large_offset_reads_wrong_at_code_zero(tmp_path):
+def test_large_offset_reads_wrong_at_code_zero(tmp_path, parameters):
     script = worst_words() + [die_line(offset1=LARGE_OFFSET)] + reads_at(0) + reads_at(3)
     reads = [cycle for cycle in icarus.run_script(tmp_path, EXAMPLE, script) if cycle["kind"] == "read"]
     assert [read["dout"] for read in reads] == ["0000", "1101", "0000", "1111"]
-    assert reads[1]["dv1"] == 0.0
+    against = -(parameters["offset_mean.reference"] + LARGE_OFFSET)
+    assert reads[1]["dv1"] < reads[1]["decided1"] < against < reads[3]["decided1"]
+    assert reads[1]["decided1"] == pytest.approx(expected_dv(parameters, 0, "reference", after_se=1)[0], rel=1e-6)
 
 
 # ------------------------------------------------------------------------------
@@ -163,8 +179,10 @@ def test_dice_trim_through_search(tmp_path, parameters):
     for die, code in zip(trimmed, (3, 4)):
         assert die["corner"]["code"] == code
         assert die["corner"]["pass0"] == die["corner"]["pass1"] == 1
-        assert die["corner"]["dv"] == pytest.approx(expected_dv(parameters, code, "corner"), rel=1e-6)
-    assert nominal["reference"][3]["dv"] == pytest.approx(expected_dv(parameters, 3, "reference"), rel=1e-6)
+        assert die["corner"]["dv"] == pytest.approx(expected_dv(parameters, code, "corner")[0], rel=1e-6)
+    assert nominal["reference"][3]["dv"] == pytest.approx(expected_dv(parameters, 3, "reference")[0], rel=1e-6)
+    assert nominal["reference"][3]["decided0"] == pytest.approx(
+        expected_dv(parameters, 3, "reference", after_se=1)[0], rel=1e-6)
 
     standby = {side: 256 * parameters[f"cell_leakage.{side}"] + parameters[f"periphery_leakage.{side}"]
                for side in ("reference", "corner")}
@@ -175,17 +193,7 @@ def test_die_errors_scale_with_their_sigmas(tmp_path, parameters):
     cell_error, delay_error = -0.1, 0.2
     result = icarus.run_dice(tmp_path, EXAMPLE, [{"cell00": cell_error, "delay": delay_error}])
     for side in ("reference", "corner"):
-        ratio = {name: parameters[f"{name}.{side}"] / parameters[f"{name}.reference"]
-                 for name in ("cell_current_sigma", "delay_sigma")}
-        value = {name: parameters[f"{name}.{side}"] for name in
-                 ("cell_current", "cell_leakage", "bitline_capacitance", "clock_to_launch",
-                  "delay_code3", "dly_to_se", "clock_to_wordline")}
-        wordline_start = (parameters["wordline_start.corner"] * value["clock_to_wordline"]
-                          / parameters["clock_to_wordline.corner"])
-        t_se = (value["clock_to_launch"] + value["delay_code3"] * (1 + delay_error * ratio["delay_sigma"])
-                + value["dly_to_se"])
-        dv = ((value["cell_current"] * (1 + cell_error * ratio["cell_current_sigma"]) - 15 * value["cell_leakage"])
-              * (t_se - wordline_start) / value["bitline_capacitance"])
+        dv, t_se = expected_dv(parameters, 3, side, cell_error, delay_error)
         read = result["dice"][0][side][3]
         assert read["se"] == pytest.approx(t_se, rel=1e-6)
         assert read["dv0"] == pytest.approx(dv, rel=1e-6)
