@@ -10,9 +10,10 @@ import matplotlib
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt
 
-from . import ngspice, readback
+from . import ngspice, readback, trim
 
-RUN = Path("build/signoff/jinsa/spec")
+RUN     = Path("build/signoff/jinsa/spec")
+CORNERS = ("tt", "ss_cold", "ff_hot", "sf_cold", "fs_hot")
 
 
 def read_cycle(out, run=RUN):
@@ -38,7 +39,7 @@ def read_cycle(out, run=RUN):
 def delay_codes(out, run=RUN):
     """Replica wordline to DLY against the trim code at every corner."""
     figure, axis = plt.subplots(figsize=(6, 4))
-    for corner in ("tt", "ss_cold", "ff_hot", "sf_cold", "fs_hot"):
+    for corner in CORNERS:
         log = (run / "delay_codes" / corner / "run.log").read_text()
         found = ngspice.parse(log, [f"delay_code{c}_ps" for c in range(8)])
         axis.plot(range(8), [found[f"delay_code{c}_ps"] for c in range(8)], marker="o", label=corner)
@@ -51,7 +52,44 @@ def delay_codes(out, run=RUN):
     figure.savefig(out, dpi=80)
 
 
+def figures(log):
+    """Every `name = number` line of a command bench's log."""
+    found = {}
+    for line in log.splitlines():
+        name, equals, value = line.partition(" = ")
+        if equals and " " not in name.strip():
+            try:
+                found[name.strip()] = float(value)
+            except ValueError:
+                pass
+    return found
+
+
+def yield_histogram(out, run=RUN):
+    """Trim codes and rejects of the model's 200 dice at every corner."""
+    labels = [str(code) for code in range(8)] + [reason.replace("_", " ") for reason in trim.REJECTS]
+    keys = [f"trim_code{code}_dice" for code in range(8)] + [f"trim_reject_{reason}_dice" for reason in trim.REJECTS]
+    figure, axis = plt.subplots(figsize=(7, 4))
+    width = 0.8 / len(CORNERS)
+    for index, corner in enumerate(CORNERS):
+        found = figures((run / "model" / corner / "command.log").read_text())
+        missing = [key for key in keys + ["yield_pct"] if key not in found]
+        if missing:
+            raise KeyError(f"bench model at {corner} printed no {', '.join(missing)}")
+        axis.bar([position + (index - 2) * width for position in range(len(keys))], [found[key] for key in keys],
+                 width, label=f"{corner}, yield {found['yield_pct']:.1f}%")
+    axis.set_xticks(range(len(keys)), labels, rotation=30, ha="right")
+    axis.set_xlabel("trim code or reject reason")
+    axis.set_ylabel("dice of 200")
+    axis.set_title("Trim of 200 mismatch dice (model)")
+    axis.grid(True, axis="y", alpha=0.3)
+    axis.legend(fontsize=8)
+    figure.tight_layout()
+    figure.savefig(out, dpi=80)
+
+
 if __name__ == "__main__":
     folder = Path(sys.argv[1] if len(sys.argv) > 1 else "doc")
     read_cycle(folder / "read_cycle.png")
     delay_codes(folder / "delay_codes.png")
+    yield_histogram(folder / "model_yield.png")

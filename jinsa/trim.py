@@ -18,6 +18,7 @@ PASS            = "pass"
 NO_CODE_PASSES  = "no_code_passes"
 GUARD_EXCEEDS_5 = "guard_exceeds_5"
 NOT_MONOTONIC   = "not_monotonic"
+REJECTS         = (NO_CODE_PASSES, GUARD_EXCEEDS_5, NOT_MONOTONIC)
 
 
 class Trim(NamedTuple):
