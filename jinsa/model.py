@@ -1,16 +1,22 @@
 # ==============================================================================
-# model.py : transistor figures of the real-number model
+# model.py : transistor figures and yield of the real-number model
 # ==============================================================================
-"""Parameters of the real-number model, measured on the transistors.
+"""Parameters of the real-number model, measured on the transistors, and the model's reads.
 
-Run by the sign-off run as a command bench at one corner. Every figure
-printed here and every value of model_parameters.txt comes from a
-simulation of transistors through $SIGNOFF_HEADER and $SIGNOFF_NETLIST.
-The cells, the delay line, the control block and the row decoder come from
-their schematics, and the amplifier, its latch and the slice's bitline
-load from the extracted slice. Each block quantity is measured twice, at
-the corner (the header as given) and at the trim condition (the corner's
-process at 1.2 V and 27 C).
+Run by the sign-off run as a command bench at one corner. Every value of
+model_parameters.txt and every figure named transistor_..., cpu_... or by
+a quantity of the parameter file comes from a simulation of transistors
+through $SIGNOFF_HEADER and $SIGNOFF_NETLIST. The cells, the delay line,
+the control block and the row decoder come from their schematics, and the
+amplifier, its latch and the slice's bitline load from the extracted slice.
+Each block quantity is measured twice, at the corner (the header as given)
+and at the trim condition (the corner's process at 1.2 V and 27 C), and
+once when the two are the same.
+
+Every figure named model_..., yield_pct, dice_..., trim_code... and
+trim_reject_... comes from the real-number model in Icarus Verilog, run
+with the parameter file of this bench. access_error_pct and
+differential_error_mv compare the model with the whole-macro deck.
 
 The decks are these.
 
@@ -18,38 +24,45 @@ The decks are these.
    on its BL side with BL held at VDD, first with the wordline low
    (leakage) and then high (read current).
 2. Bitline: the array and one extracted slice with column 0 selected and
-   the precharge off. A 10 uA current step drawn from BL0, then from BLB0,
-   gives the capacitance from the slope, so junction, gate and wire loads
-   are all in it at the read's own voltages.
-3. Delay: twenty repeated delay lines with mismatch, driven as in bench
-   delay_codes, LAUNCH 50% to DLY 50% at each code.
-4. Front end: the control block, the delay line at code 3, the row decoder
-   and four extracted slices, CLK through a kit buffer, two reads of address
-   0 and then the clock stopped for the standby current of everything but
-   the cells.
-5. Amplifier: twenty extracted slices with mismatch, each given a staircase
-   of input differentials over repeated SE pulses, then reads at -100 mV
-   and +100 mV for the decision and DOUT timing.
+   the precharge off. A 10 uA current step drawn from BL0 with BLB0
+   floating gives the differential capacitance from the slope of
+   V(IN) - V(INB), so the coupling of BLB and INB to the falling line is in
+   it.
+3. Delay: twenty repeated delay lines with mismatch at code 3, for the
+   relative sigma of the delay.
+4. Front end: the control block, the delay line, the row decoder and four
+   extracted slices with the macro's loads, CLK through a kit buffer, one
+   read at each code with TRIM moved at the idle edge before it, then the
+   clock stopped for the standby current of everything but the cells.
+5. Amplifier: twenty extracted slices with mismatch, a coarse staircase of
+   input differentials, a fine staircase inside each slice's flipping
+   stair, then reads at 10 mV and 100 mV beyond each slice's own flip.
 6. Margin: one extracted slice with two columns of cells attached and a
    planted offset, found by bisection (see decision_margin).
 7. Whole macro: the corner only, worst-column reads at codes 0, 1, 3 and 7,
+   slices 0 and 2 reading one polarity while slices 1 and 3 read the other,
    from which wordline_start is fitted.
+
+Decks that do not depend on each other run two at a time.
 
 The offset follows the model's sign: positive favours reading 1, so it is
 the flip point of V(BL) - V(BLB) with its sign turned.
 """
 
+import csv
 import math
 import os
 import re
-import resource
+import subprocess
 import sys
+import threading
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
 
-from . import ngspice, offset, readback, stimulus, trimmed
-from .array import cell
+from . import icarus, ngspice, offset, readback, stimulus, trim, trimmed
+from .array import COLUMNS, ROWS, cell
 
 REFERENCE_VDD  = trimmed.TRIM_VDD
 REFERENCE_TEMP = trimmed.TRIM_TEMP
@@ -58,38 +71,68 @@ CODES          = range(8)
 SIGMA_CODE     = 3
 MACRO_CODES    = (0, 1, 3, 7)
 FIT_CODES      = (0, 7)
+ERROR_CODES    = (1, 3)
 OPPOSITE       = 15
 PARAMETERS     = "model_parameters.txt"
+WORKERS        = 2
+
+# step grid
+GRID_TONE     = trimmed.GRID_TONE
+GRID_RAMP     = 50e-12
 
 # cells
 LEAK_WINDOW   = (1.0e-9, 2.0e-9)
-WORDLINE_RISE = 2.0e-9
+WORDLINE_EDGE = 2.0e-9
 READ_SAMPLE   = 2.9e-9
 
 # bitline
 STEP_CURRENT = 10e-6
-STEP_WINDOWS = ((1.5e-9, 2.5e-9), (3.0e-9, 4.0e-9))
+STEP_WINDOW  = (1.5e-9, 3.0e-9)
 STEP_LEVELS  = (0.03, 0.20)
 
 # delay line
-SLOT = 4e-9
+SLOT     = 4e-9
+LAUNCHES = 2
 
-# amplifier staircase
-SPAN      = 0.048
-STAIR     = 0.0024
-SETTLE    = 3.0e-9
-SE_HIGH   = 0.6e-9
-TIMED     = (-0.100, 0.100)
-TIMED_GAP = 2.0e-9
+# front end
+FRONT_WINDOWS  = ((-0.05e-9, 0.25e-9), (0.45e-9, 2.4e-9))
+FRONT_TONE     = GRID_TONE
+FRONT_MAXIMUM  = "0.5n"
+RISE_LEVELS    = (0.3, 0.9)
+STANDBY_WINDOW = 5e-9
+
+# amplifier
+SPAN           = 0.048
+STAIR          = 0.012
+FINE_STAIRS    = 4
+SETTLE         = 2.4e-9
+SE_HIGH        = 0.6e-9
+AMPLIFIER_STEP = "0.2n"
+WARM           = -0.100
+LARGE          = 0.100
+SMALL          = 0.010
+TIMED          = (WARM, LARGE, -LARGE, SMALL, -SMALL)
 
 # margin
 PLANT_CEILING = 0.100
-PLANT_STEPS   = 8
-MARGIN_LEAD   = 1.0e-9
+PLANT_STEPS   = 6
 MARGIN_HOLD   = 1.0e-9
 PRECHARGE     = 1.2e-9
+SLOPE_SPAN    = 40e-12
 
-CPU = {}
+# whole macro
+MACRO_MAXIMUM = "0.5n"
+
+# yield
+DICE        = 200
+SEED        = 20260
+LOW_DV      = 0.080
+HIGH_DV     = 0.250
+DICE_TABLE  = "model_dice.csv"
+REASONS     = trim.REJECTS
+
+CPU      = {}
+CPU_LOCK = threading.Lock()
 
 
 class ModelError(RuntimeError):
@@ -127,14 +170,30 @@ def condition_of(header):
 # ------------------------------------------------------------------------------
 
 def simulate(deck, folder, name, wanted=()):
-    """ngspice.run, with the CPU seconds of the run kept under its name."""
-    before = resource.getrusage(resource.RUSAGE_CHILDREN)
-    try:
-        return ngspice.run(deck, folder, name, wanted)
-    finally:
-        after = resource.getrusage(resource.RUSAGE_CHILDREN)
-        key = Path(folder).name + "_" + name.rstrip("0123456789")
-        CPU[key] = CPU.get(key, 0.0) + after.ru_utime - before.ru_utime + after.ru_stime - before.ru_stime
+    """Run one deck on one thread as ngspice.run does, and keep its CPU seconds under its name.
+
+    The seconds come from os.wait4 on the run's own process, since two runs
+    share the bench's process and its count of children.
+    """
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / f"{name}.sp").write_text(deck)
+    log_path = folder / f"{name}.log"
+    with open(log_path, "w") as log_file:
+        process = subprocess.Popen(["ngspice", "-b", f"{name}.sp"], cwd=folder, stdout=log_file,
+                                   stderr=subprocess.STDOUT)
+        _, status, usage = os.wait4(process.pid, 0)
+        process.returncode = os.waitstatus_to_exitcode(status)
+    key = f"{folder.name}_{name.rstrip('0123456789')}"
+    with CPU_LOCK:
+        CPU[key] = CPU.get(key, 0.0) + usage.ru_utime + usage.ru_stime
+    log = log_path.read_text(errors="replace")
+    if process.returncode != 0:
+        raise ngspice.SimulationError(f"{name}: ngspice exited with {process.returncode}")
+    bad = ngspice.ERROR.search(log)
+    if bad:
+        raise ngspice.SimulationError(f"{name}: {log[bad.start():].splitlines()[0].strip()}")
+    return ngspice.parse(log, wanted)
 
 
 def waves_of(deck, folder, name):
@@ -168,7 +227,33 @@ def pwl(points):
 
 def level(volts):
     """The supply less volts, as a parameter expression."""
-    return "{vdd}" if volts == 0 else f"{{vdd-{volts:.7f}}}"
+    return "{vdd}" if volts <= 0 else f"{{vdd-{volts:.7f}}}"
+
+
+def window_source(windows, tone=GRID_TONE):
+    """A windowed tone that holds ngspice's steps to about 10 ps inside each (start, stop) window.
+
+    As the step grid of bench trimmed: the tone bounds the step through its
+    capacitor's truncation error, and outside the windows the deck's own
+    maximum step holds, so idle stretches cost few steps.
+    """
+    corners = ["0 0"]
+    for start, stop in sorted(windows):
+        for time, value in ((start - GRID_RAMP, 0), (start, 1), (stop, 1), (stop + GRID_RAMP, 0)):
+            corners.append(f"{time * 1e9:.4f}n {value}")
+    lines = ["VWINDOW grid_window 0 PWL("]
+    lines += [f"+ {' '.join(corners[i:i + 8])}" for i in range(0, len(corners), 8)]
+    lines += ["+ )", "RWINDOW grid_window 0 1meg",
+              f"BGRID grid 0 V=v(grid_window)*sin({2 * math.pi * tone:.6e}*time)",
+              "CGRID grid 0 1p", "RGRID grid 0 1meg"]
+    return "\n".join(lines)
+
+
+def run_pool(tasks):
+    """Run the (name, function) tasks at most WORKERS at a time, in order; a failed task stops the bench."""
+    with ThreadPoolExecutor(max_workers=WORKERS) as pool:
+        futures = [(name, pool.submit(function)) for name, function in tasks]
+        return {name: future.result() for name, future in futures}
 
 
 # ------------------------------------------------------------------------------
@@ -177,9 +262,16 @@ def level(volts):
 
 QUANTITIES = ["cell_current", "cell_current_sigma", "cell_leakage", "bitline_capacitance"]
 QUANTITIES += [f"delay_code{code}" for code in CODES]
-QUANTITIES += ["delay_sigma", "clock_to_wordline", "clock_to_launch", "dly_to_se", "offset_mean",
-               "offset_sigma", "decision_margin", "se_to_decision", "decision_to_dout", "periphery_leakage"]
+QUANTITIES += ["delay_sigma", "clock_to_wordline", "clock_to_launch", "dly_to_se", "wordline_rise",
+               "offset_mean", "offset_sigma", "decision_window", "se_to_decision", "regeneration_time",
+               "decision_to_dout", "periphery_leakage"]
 CORNER_ONLY = ["wordline_start"]
+
+
+def parameter_names():
+    names = ["vdd.reference", "temperature.reference", "vdd.corner", "temperature.corner"]
+    names += [f"{quantity}.{side}" for quantity in QUANTITIES for side in ("reference", "corner")]
+    return names + [f"{quantity}.corner" for quantity in CORNER_ONLY]
 
 
 def parameter_text(values, corner_name):
@@ -187,9 +279,7 @@ def parameter_text(values, corner_name):
     lines = [f"# model_parameters.txt : real-number model parameters at corner {corner_name}",
              "# Measured on the transistors by bench model, the amplifier on the extracted slice.",
              ""]
-    names = ["vdd.reference", "temperature.reference", "vdd.corner", "temperature.corner"]
-    names += [f"{quantity}.{side}" for quantity in QUANTITIES for side in ("reference", "corner")]
-    names += [f"{quantity}.corner" for quantity in CORNER_ONLY]
+    names = parameter_names()
     missing = [name for name in names if name not in values]
     if missing:
         raise ModelError(f"no value for {', '.join(missing)}")
@@ -215,7 +305,7 @@ def read_parameters(text):
 
 
 # ------------------------------------------------------------------------------
-# Fitting
+# Read equations
 # ------------------------------------------------------------------------------
 
 def sigma_over_mean(values):
@@ -225,13 +315,63 @@ def sigma_over_mean(values):
     return float(np.std(values, ddof=1) / np.mean(values))
 
 
-def wordline_start(t_fast, dv_fast, t_slow, dv_slow):
-    """The time at which the line through (t_fast, dv_fast) and (t_slow, dv_slow) meets zero."""
-    if not t_slow > t_fast or not dv_slow > dv_fast:
-        raise ModelError(f"the reads do not grow with the delay: ({t_fast:.4g} s, {dv_fast:.4g} V) "
-                         f"and ({t_slow:.4g} s, {dv_slow:.4g} V)")
-    return t_fast - dv_fast * (t_slow - t_fast) / (dv_slow - dv_fast)
+def ramp(time, start, rise):
+    """Integral of the wordline's share of the cell current, in seconds (Revision 2 of the interface)."""
+    elapsed = np.asarray(time, dtype=float) - start
+    inside = np.clip(elapsed, 0.0, rise)
+    return np.where(elapsed <= 0, 0.0,
+                    np.where(elapsed < rise, inside ** 2 / (2 * rise), elapsed - rise / 2))
 
+
+def model_dv(time, start, rise, current, leakage, capacitance, opposite=OPPOSITE):
+    """The model's differential of a nominal die at time, never below zero."""
+    elapsed = np.maximum(np.asarray(time, dtype=float) - start, 0.0)
+    dv = (current * ramp(time, start, rise) - opposite * leakage * elapsed) / capacitance
+    return np.maximum(dv, 0.0)
+
+
+def model_se(values, code, side="corner"):
+    return values[f"clock_to_launch.{side}"] + values[f"delay_code{code}.{side}"] + values[f"dly_to_se.{side}"]
+
+
+def fit_start(points, rise, current, leakage, capacitance, span=3e-9, step=0.05e-12):
+    """wordline_start by least squares over (t_se, dv) points, one unknown.
+
+    Every start from span before the earliest t_se to that t_se is tried on
+    a grid of step, and the best is refined by a parabola through its
+    neighbours.
+    """
+    times = np.array([time for time, _ in points])
+    measured = np.array([dv for _, dv in points])
+    if len(points) < 2 or not np.all(np.diff(times) > 0) or not np.all(np.diff(measured) > 0):
+        raise ModelError(f"the reads do not grow with the delay: {points}")
+    starts = np.arange(times[0] - span, times[0], step)
+    errors = np.array([np.sum((model_dv(times, start, rise, current, leakage, capacitance) - measured) ** 2)
+                       for start in starts])
+    best = int(np.argmin(errors))
+    if best in (0, len(starts) - 1):
+        raise ModelError(f"no wordline start within {span * 1e9:.1f} ns before the fastest SE fits the reads")
+    low, middle, high = errors[best - 1:best + 2]
+    bend = low - 2 * middle + high
+    shift = 0.5 * (low - high) / bend if bend > 0 else 0.0
+    return float(starts[best] + shift * step)
+
+
+def fit_wordline_start(values, reads):
+    """wordline_start.corner from the mean differential of the reads at codes 0 and 7 and the model's own t_se."""
+    points = []
+    for code in FIT_CODES:
+        sensed = [value for read in reads if read["code"] == code for value in read["sensed"]]
+        if not sensed:
+            raise ModelError(f"no whole-macro read at code {code}")
+        points.append((model_se(values, code), float(np.mean(sensed))))
+    return fit_start(points, values["wordline_rise.corner"], values["cell_current.corner"],
+                     values["cell_leakage.corner"], values["bitline_capacitance.corner"])
+
+
+# ------------------------------------------------------------------------------
+# Staircase and bisection
+# ------------------------------------------------------------------------------
 
 def staircase(span=SPAN, stair=STAIR):
     """Input differentials from -span to +span in steps of stair, rising."""
@@ -258,6 +398,11 @@ def flip_point(differentials, reads_one):
     flip = (differentials[zeros - 1] + differentials[zeros]) / 2
     disagree = sum(read != (k >= zeros) for k, read in enumerate(reads_one))
     return flip, disagree
+
+
+def fine_stairs(low, high, count=FINE_STAIRS):
+    """count differentials that split (low, high) into equal parts, rising."""
+    return [low + (high - low) * (k + 1) / (count + 1) for k in range(count)]
 
 
 def bisect_pair(decide, low, high, steps):
@@ -315,7 +460,7 @@ def mean_between(waves, name, start, stop):
 def cells_deck(header):
     lines = ["* model cells : read current and leakage of repeated bitcells with mismatch", header,
              "VSUP supply 0 {vdd}",
-             f"VWL  wl     0 {pwl([(0, 0), (WORDLINE_RISE, 0), (WORDLINE_RISE + 50e-12, '{vdd}')])}"]
+             f"VWL  wl     0 {pwl([(0, 0), (WORDLINE_EDGE, 0), (WORDLINE_EDGE + 50e-12, '{vdd}')])}"]
     for k in range(REPEATS):
         lines.append(f"VREAD{k:02d} read{k:02d} 0 {{vdd}}")
         lines.append(f"XCELL{k:02d} read{k:02d} supply wl supply 0 jinsa_bitcell")
@@ -347,7 +492,9 @@ def bitline_deck(header):
     state = stimulus.worst_columns()
     bitlines = [f"bl{c}" if c < 4 else "supply" for c in range(16)]
     complements = [f"blb{c}" if c < 4 else "supply" for c in range(16)]
-    lines = ["* model bitline : current steps into the selected bitline, array and extracted slice", header,
+    start, stop = STEP_WINDOW
+    lines = ["* model bitline : current step from the selected bitline, BLB floating, array and extracted slice",
+             header,
              "VSUP  supply 0 {vdd}",
              f"VPRE  pre_n  0 {pwl([(0, 0), (1.0e-9, 0), (1.05e-9, '{vdd}')])}",
              "VOFF  off    0 0",
@@ -356,28 +503,31 @@ def bitline_deck(header):
              "+ " + " ".join(["off"] * 16) + " supply 0 jinsa_array",
              "XSLICE bl0 bl1 bl2 bl3 blb0 blb1 blb2 blb3 pre_n off supply supply supply",
              "+ off off off off off off dout supply 0 jinsa_slice",
-             "XCDOUT dout 0 cparasitic c=15f"]
-    for node, (start, stop) in zip(("bl0", "blb0"), STEP_WINDOWS):
-        lines.append(f"ISTEP{node} {node} 0 {pwl([(0, 0), (start, 0), (start + 20e-12, STEP_CURRENT), (stop, STEP_CURRENT), (stop + 20e-12, 0)])}")
+             "XCDOUT dout 0 cparasitic c=15f",
+             f"ISTEP bl0 0 {pwl([(0, 0), (start, 0), (start + 20e-12, STEP_CURRENT), (stop, STEP_CURRENT)])}"]
     for r in range(16):
         for c in range(4):
             q = state[r][c]
             name = f"xarray.{cell(r, c)}"
             lines.append(f".ic v({name}.q)={'{vdd}' if q else '0'} v({name}.qb)={'0' if q else '{vdd}'}")
     lines += saves(["bl0", "blb0", "xslice.in", "xslice.inb"])
-    return "\n".join(lines + control(STEP_WINDOWS[-1][1], "bitline"))
+    return "\n".join(lines + control(stop, "bitline"))
 
 
-def measure_bitline(header, folder, vdd):
+def measure_bitline(header, folder):
+    """Differential capacitance at the amplifier input: step current over the slope of V(INB) - V(IN)."""
     waves = waves_of(bitline_deck(header), folder, "bitline")
-    found = []
-    for node, (start, stop) in zip(("bl0", "blb0"), STEP_WINDOWS):
-        high, low = (vdd - drop for drop in STEP_LEVELS)
-        early = fall(waves, node, high, start, stop)
-        late = fall(waves, node, low, start, stop)
-        found.append(STEP_CURRENT * (late - early) / (high - low))
-    return {"bitline_capacitance": float(np.mean(found)), "bitline_capacitance_bl": found[0],
-            "bitline_capacitance_blb": found[1]}
+    time = readback.wave(waves, "time")
+    start, stop = STEP_WINDOW
+    differential = readback.wave(waves, "xslice.inb") - readback.wave(waves, "xslice.in")
+    differential = differential - readback.at(time, differential, start)
+    grown = {"differential": differential}
+    early = rise(grown | {"time": time}, "differential", STEP_LEVELS[0], start, stop)
+    late = rise(grown | {"time": time}, "differential", STEP_LEVELS[1], start, stop)
+    capacitance = STEP_CURRENT * (late - early) / (STEP_LEVELS[1] - STEP_LEVELS[0])
+    falls = [readback.at(time, readback.wave(waves, node), start) - readback.at(time, readback.wave(waves, node), late)
+             for node in ("bl0", "blb0")]
+    return {"bitline_capacitance": capacitance, "blb_fall_pct": 100 * falls[1] / falls[0]}
 
 
 # ------------------------------------------------------------------------------
@@ -385,16 +535,16 @@ def measure_bitline(header, folder, vdd):
 # ------------------------------------------------------------------------------
 
 def delay_deck(header):
-    lines = ["* model delay : repeated delay lines with mismatch at their eight codes", header,
+    code = ["{vdd}" if (SIGMA_CODE >> bit) & 1 else "0" for bit in range(3)]
+    launches = [1.5e-9 + k * SLOT for k in range(LAUNCHES)]
+    lines = ["* model delay : repeated delay lines with mismatch at code 3", header,
              f".include {trimmed.kit_cells()}",
              "VSUP   supply 0 {vdd}",
              "VBENCH bench  0 {vdd}",
-             f"VLAUNCH launch_source 0 PULSE(0 {{vdd}} 1.5n 50p 50p 1n {SLOT * 1e9:.4f}n)"]
+             f"VLAUNCH launch_source 0 PULSE(0 {{vdd}} {launches[0] * 1e9:.4f}n 50p 50p 1n {SLOT * 1e9:.4f}n)",
+             window_source([(start - 0.1e-9, start + 1.5e-9) for start in launches])]
     for bit in range(3):
-        width = SLOT * 2 ** bit
-        lines.append(f"VTRIM{bit} trim{bit}_source 0 PULSE(0 {{vdd}} {width * 1e9:.4f}n 50p 50p "
-                     f"{(width - 50e-12) * 1e9:.4f}n {2 * width * 1e9:.4f}n)")
-        lines.append(f"XBTRIM{bit} trim{bit} trim{bit}_source bench 0 sg13g2_buf_4")
+        lines.append(f"VTRIM{bit} trim{bit} 0 {code[bit]}")
     for k in range(REPEATS):
         lines += [f"XBLAUNCH{k:02d} launch{k:02d} launch_source bench 0 sg13g2_buf_2",
                   f"XDELAY{k:02d} launch{k:02d} trim0 trim1 trim2 dly{k:02d} supply 0 jinsa_delay",
@@ -402,20 +552,19 @@ def delay_deck(header):
                   f"XCDLY{k:02d} dly{k:02d} 0 cparasitic c=2f",
                   f"XLDLY{k:02d} load{k:02d} dly{k:02d} supply 0 sg13g2_inv_2"]
     lines += saves([f"{node}{k:02d}" for k in range(REPEATS) for node in ("launch", "dly")])
-    return "\n".join(lines + control(8 * SLOT, "delay", "10p", "20p"))
+    return "\n".join(lines + control(LAUNCHES * SLOT, "delay", "10p", "0.2n")), launches
 
 
 def measure_delay(header, folder, vdd):
-    waves = waves_of(delay_deck(mismatch(header)), folder, "delay")
-    delays = np.zeros((len(CODES), REPEATS))
-    for code in CODES:
-        start = code * SLOT
-        for k in range(REPEATS):
-            launched = rise(waves, f"launch{k:02d}", vdd / 2, start, start + SLOT)
-            delays[code, k] = rise(waves, f"dly{k:02d}", vdd / 2, launched, start + SLOT) - launched
-    values = {f"delay_code{code}": float(np.mean(delays[code])) for code in CODES}
-    values["delay_sigma"] = sigma_over_mean(delays[SIGMA_CODE])
-    return values
+    """Relative sigma of the code-3 delay; the first launch only wakes the lines from their DC state."""
+    deck, launches = delay_deck(mismatch(header))
+    waves = waves_of(deck, folder, "delay")
+    start = launches[-1] - 0.5e-9
+    delays = []
+    for k in range(REPEATS):
+        launched = rise(waves, f"launch{k:02d}", vdd / 2, start, start + SLOT)
+        delays.append(rise(waves, f"dly{k:02d}", vdd / 2, launched, start + SLOT) - launched)
+    return {"delay_sigma": sigma_over_mean(delays), "delay_code3_lines": float(np.mean(delays))}
 
 
 # ------------------------------------------------------------------------------
@@ -423,17 +572,41 @@ def measure_delay(header, folder, vdd):
 # ------------------------------------------------------------------------------
 
 def front_pattern():
-    """Two reads of address 0 at code 3, then the clock stops low with EN low."""
+    """A warm read, then one read of address 0 at each code, each code set at the idle edge before it.
+
+    Returns the pattern of the clocked cycles and the same with two idle
+    cycles after it, in which the clock stops low with EN low.
+    """
     Cycle = stimulus.Cycle
-    reads = [Cycle("read", 0, trim=SIGMA_CODE), Cycle("read", 0, trim=SIGMA_CODE)]
-    return stimulus.Stimulus("front", reads), stimulus.Stimulus("front", reads + [Cycle(), Cycle()])
+    cycles = [Cycle(trim=0), Cycle("read", 0, trim=0, tag="warm")]
+    for code in CODES:
+        if code:
+            cycles.append(Cycle(trim=code))
+        cycles.append(Cycle("read", 0, trim=code, tag="zero"))
+    return stimulus.Stimulus("front", cycles), stimulus.Stimulus("front", cycles + [Cycle(), Cycle()])
+
+
+def trim_waveform(pattern, bit):
+    """TRIM bit moved INPUT_DELAY after the rising edge of each idle cycle that sets a new code."""
+    value = lambda cycle: (cycle.trim >> bit) & 1
+    points = [(0.0, value(pattern.cycles[0]))]
+    for k in range(1, len(pattern.cycles)):
+        before, after = pattern.cycles[k - 1], pattern.cycles[k]
+        if value(before) == value(after):
+            continue
+        if after.op != "idle":
+            raise ModelError(f"cycle {k} changes the code in a read")
+        time = pattern.edge(k) + stimulus.INPUT_DELAY
+        points += [(time, value(before)), (time + stimulus.SOURCE_EDGE, value(after))]
+    return points
 
 
 def front_deck(header):
     clocked, held = front_pattern()
     stop = held.stop()
-    trim = ["high" if (SIGMA_CODE >> bit) & 1 else "low" for bit in range(3)]
     wordlines = [f"wl{r}" for r in range(16)]
+    windows = [(read["edge"] + start, read["edge"] + stop) for read in clocked.expectations()
+               if read["tag"] == "zero" for start, stop in FRONT_WINDOWS]
     lines = ["* model front : control, delay line, row decoder and four extracted slices", header,
              f".include {trimmed.kit_cells()}",
              "VCTRL   vdd_ctrl   0 {vdd}",
@@ -442,20 +615,21 @@ def front_deck(header):
              "VSLICE  vdd_slice  0 {vdd}",
              "VBENCH  vdd_bench  0 {vdd}",
              "VCELLS  vdd_cells  0 {vdd}",
-             f"VCLK    clk_source 0 {trimmed_pwl(clocked.waveform('clk'))}",
-             f"VEN     en_source  0 {trimmed_pwl(held.waveform('en'))}",
+             f"VCLK    clk_source 0 {binary_pwl(clocked.waveform('clk'))}",
+             f"VEN     en_source  0 {binary_pwl(held.waveform('en'))}",
              "VLOW    low_source  0 0",
-             "VHIGH   high_source 0 {vdd}",
              "XBCLK   clk  clk_source  vdd_bench 0 sg13g2_buf_4",
              "XBEN    en   en_source   vdd_bench 0 sg13g2_buf_1",
-             "XBLOW   low  low_source  vdd_bench 0 sg13g2_buf_4",
-             "XBHIGH  high high_source vdd_bench 0 sg13g2_buf_4",
-             "",
-             "XCTRL clk en low low low low low low low low low low low dly",
-             "+ ra0 ra1 ra2 ra3 ran0 ran1 ran2 ran3 yselb0 yselb1 yselb2 yselb3 wsel0 wsel1 wsel2 wsel3",
-             "+ d0 d1 d2 d3 launch wlen pre_n se vdd_ctrl 0 jinsa_ctrl",
-             f"XDELAY launch {' '.join(trim)} dly vdd_delay 0 jinsa_delay",
-             f"XROWDEC ra0 ra1 ra2 ra3 ran0 ran1 ran2 ran3 wlen {' '.join(wordlines)} vdd_rowdec 0 jinsa_rowdec"]
+             "XBLOW   low  low_source  vdd_bench 0 sg13g2_buf_4"]
+    for bit in range(3):
+        lines += [f"VTRIM{bit}  trim{bit}_source 0 {binary_pwl(trim_waveform(held, bit))}",
+                  f"XBTRIM{bit} trim{bit} trim{bit}_source vdd_bench 0 sg13g2_buf_1"]
+    lines += ["", window_source(windows, FRONT_TONE), "",
+              "XCTRL clk en low low low low low low low low low low low dly",
+              "+ ra0 ra1 ra2 ra3 ran0 ran1 ran2 ran3 yselb0 yselb1 yselb2 yselb3 wsel0 wsel1 wsel2 wsel3",
+              "+ d0 d1 d2 d3 launch wlen pre_n se vdd_ctrl 0 jinsa_ctrl",
+              "XDELAY launch trim0 trim1 trim2 dly vdd_delay 0 jinsa_delay",
+              f"XROWDEC ra0 ra1 ra2 ra3 ran0 ran1 ran2 ran3 wlen {' '.join(wordlines)} vdd_rowdec 0 jinsa_rowdec"]
     for bit in range(4):
         lines += [f"XSLICE{bit} bl{bit}_0 bl{bit}_1 bl{bit}_2 bl{bit}_3 blb{bit}_0 blb{bit}_1 blb{bit}_2 blb{bit}_3",
                   f"+ pre_n yselb0 yselb1 yselb2 yselb3 wsel0 wsel1 wsel2 wsel3 d{bit} se dout{bit} vdd_slice 0 jinsa_slice",
@@ -480,10 +654,10 @@ def front_deck(header):
         name = flop.replace(f"{stimulus.CORE}.", "")
         lines.append(f".ic v({name}.master)=0 v({name}.slave)={{vdd}}")
     lines += saves(["clk", "launch", "wl0", "dly", "se", "i(vctrl)", "i(vdelay)", "i(vrowdec)", "i(vslice)"])
-    return "\n".join(lines + control(stop, "front", "10p", "0.1n")), clocked, held
+    return "\n".join(lines + control(stop, "front", "10p", FRONT_MAXIMUM)), clocked, held
 
 
-def trimmed_pwl(points):
+def binary_pwl(points):
     return pwl([(time, "{vdd}" if value else 0) for time, value in points])
 
 
@@ -491,58 +665,82 @@ def measure_front(header, folder, vdd):
     deck, clocked, held = front_deck(header)
     waves = waves_of(deck, folder, "front")
     half = vdd / 2
-    edge = clocked.edge(1)
-    clock = rise(waves, "clk", half, edge - 1e-9)
-    launch = rise(waves, "launch", half, clock)
-    wordline = rise(waves, "wl0", half, clock)
-    dly = rise(waves, "dly", half, launch)
-    se = rise(waves, "se", half, dly)
-    closed = fall(waves, "wl0", half, wordline)
+    found = {}
+    for read in clocked.expectations():
+        if read["tag"] != "zero":
+            continue
+        edge = read["edge"]
+        clock = rise(waves, "clk", half, edge - 1e-9, edge + 1e-9)
+        launch = rise(waves, "launch", half, clock, clock + 2e-9)
+        dly = rise(waves, "dly", half, launch, launch + 2e-9)
+        se = rise(waves, "se", half, dly, dly + 2e-9)
+        wordline = rise(waves, "wl0", half, clock, clock + 2e-9)
+        rise_start = rise(waves, "wl0", RISE_LEVELS[0] * vdd, clock, wordline + 1e-12)
+        rise_end = rise(waves, "wl0", RISE_LEVELS[1] * vdd, wordline, wordline + 1e-9)
+        closed = fall(waves, "wl0", half, wordline, wordline + 3e-9)
+        found[read["trim"]] = {"launch": launch - clock, "delay": dly - launch, "dly_to_se": se - dly,
+                               "wordline": wordline - clock, "rise": rise_end - rise_start,
+                               "se": se - clock, "closed": closed - se}
+    if sorted(found) != list(CODES):
+        raise ModelError(f"the front deck read codes {sorted(found)}")
     stop = held.stop()
-    standby = -sum(mean_between(waves, f"i(v{block})", stop - 5e-9, stop) for block in ("ctrl", "delay", "rowdec", "slice"))
+    standby = -sum(mean_between(waves, f"i(v{block})", stop - STANDBY_WINDOW, stop)
+                   for block in ("ctrl", "delay", "rowdec", "slice"))
     if not standby > 0:
         raise ModelError(f"the periphery draws {standby:.4g} A in standby")
-    return {"clock_to_wordline": wordline - clock, "clock_to_launch": launch - clock, "dly_to_se": se - dly,
-            "periphery_leakage": standby, "wordline_to_se": se - wordline, "se_to_wordline_fall": closed - se,
-            "clock_to_se_code3": se - clock}
+    mean = lambda key: float(np.mean([found[code][key] for code in CODES]))
+    values = {f"delay_code{code}": found[code]["delay"] for code in CODES}
+    values.update({"clock_to_wordline": mean("wordline"), "clock_to_launch": mean("launch"),
+                   "dly_to_se": mean("dly_to_se"), "wordline_rise": mean("rise"), "periphery_leakage": standby,
+                   "wordline_to_se": found[SIGMA_CODE]["se"] - found[SIGMA_CODE]["wordline"],
+                   "se_to_wordline_fall": found[SIGMA_CODE]["closed"]})
+    values.update({f"front_clock_to_se_code{code}": found[code]["se"] for code in CODES})
+    values.update({f"front_{key}_code{code}": found[code][key] for code in (0, 7) for key in ("launch", "dly_to_se")})
+    return values
 
 
 # ------------------------------------------------------------------------------
 # Amplifier
 # ------------------------------------------------------------------------------
 
-def amplifier_steps():
-    """(differential, start) of every step: the staircase, then the timed reads."""
-    period = SETTLE + SE_HIGH
-    steps = [(value, k * period) for k, value in enumerate(staircase())]
-    start = len(steps) * period
-    for value in TIMED:
-        steps.append((value, start))
-        start += period + TIMED_GAP
-    return steps, start
+def pulse_starts(count):
+    """Start of each SE period; SE rises SETTLE after it."""
+    return [k * (SETTLE + SE_HIGH) for k in range(count)]
 
 
-def amplifier_deck(header):
-    steps, stop = amplifier_steps()
-    bl, blb, se = [(0, "{vdd}")], [(0, "{vdd}")], [(0, 0)]
-    for value, start in steps:
-        ramp = start + 50e-12
-        bl += [(start, bl[-1][1]), (ramp, level(max(0.0, -value)))]
-        blb += [(start, blb[-1][1]), (ramp, level(max(0.0, value)))]
+def amplifier_deck(header, inputs, name):
+    """Repeated extracted slices with mismatch, each given its own differentials, one a SE pulse.
+
+    inputs holds one list of V(BL) - V(BLB) a slice, all of one length.
+    """
+    count = len(inputs[0])
+    starts = pulse_starts(count)
+    stop = starts[-1] + SETTLE + SE_HIGH + 0.1e-9
+    se = [(0, 0)]
+    for start in starts:
         fire = start + SETTLE
         se += [(fire, 0), (fire + 50e-12, "{vdd}"), (fire + SE_HIGH, "{vdd}"), (fire + SE_HIGH + 50e-12, 0)]
-    lines = ["* model amplifier : repeated extracted slices with mismatch, staircase of differentials", header,
+    windows = [(start + SETTLE - 0.05e-9, start + SETTLE + SE_HIGH) for start in starts]
+    shared = all(values == inputs[0] for values in inputs)
+    lines = [f"* model {name} : repeated extracted slices with mismatch, one differential a SE pulse", header,
              f".include {trimmed.kit_cells()}",
              "VSUP   supply 0 {vdd}",
              "VBENCH bench  0 {vdd}",
              "VLOW   low    0 0",
              "VCLOCK clock  0 0",
-             f"VBL  bls  0 {pwl(bl)}",
-             f"VBLB blbs 0 {pwl(blb)}",
-             f"VSE  se_source 0 {pwl(se)}"]
+             f"VSE  se_source 0 {pwl(se)}",
+             window_source(windows)]
+    for k in range(1 if shared else REPEATS):
+        bl, blb = [(0, "{vdd}")], [(0, "{vdd}")]
+        for value, start in zip(inputs[k], starts):
+            bl += [(start, bl[-1][1]), (start + 50e-12, level(-value))]
+            blb += [(start, blb[-1][1]), (start + 50e-12, level(value))]
+        suffix = "" if shared else f"{k:02d}"
+        lines += [f"VBL{suffix}  bls{suffix}  0 {pwl(bl)}", f"VBLB{suffix} blbs{suffix} 0 {pwl(blb)}"]
     for k in range(REPEATS):
-        lines += [f"RBL{k:02d}  bls  bl{k:02d}  5k",
-                  f"RBLB{k:02d} blbs blb{k:02d} 5k",
+        source = "" if shared else f"{k:02d}"
+        lines += [f"RBL{k:02d}  bls{source}  bl{k:02d}  5k",
+                  f"RBLB{k:02d} blbs{source} blb{k:02d} 5k",
                   f"XCBL{k:02d}  bl{k:02d}  0 cparasitic c=13f",
                   f"XCBLB{k:02d} blb{k:02d} 0 cparasitic c=13f",
                   f"XBSE{k:02d} se{k:02d} se_source bench 0 sg13g2_buf_4",
@@ -557,35 +755,95 @@ def amplifier_deck(header):
     for k in range(REPEATS):
         names += [f"se{k:02d}", f"xslice{k:02d}.out", f"xslice{k:02d}.outb", f"dout{k:02d}"]
     lines += saves(names)
-    return "\n".join(lines + control(stop, "amplifier", "5p", "20p"))
+    return "\n".join(lines + control(stop, name, "5p", AMPLIFIER_STEP)), starts
+
+
+def decisions(waves, k, starts, vdd):
+    """(reads one, decision time or None) of slice k at each pulse.
+
+    The decision is the output that falls through VDD/2 while SE is high,
+    timed from SE's own rise through VDD/2.
+    """
+    time = readback.wave(waves, "time")
+    out, outb = (readback.wave(waves, f"xslice{k:02d}.{node}") for node in ("out", "outb"))
+    half = vdd / 2
+    found = []
+    for start in starts:
+        fired = rise(waves, f"se{k:02d}", half, start, start + SETTLE + SE_HIGH)
+        sample = start + SETTLE + SE_HIGH - 20e-12
+        reads_one = readback.at(time, outb, sample) < readback.at(time, out, sample)
+        try:
+            decided = fall(waves, f"xslice{k:02d}.{'outb' if reads_one else 'out'}", half, fired, sample)
+        except ModelError:
+            decided = None
+        found.append((reads_one, None if decided is None else decided - fired))
+    return found
 
 
 def measure_amplifier(header, folder, vdd):
-    waves = waves_of(amplifier_deck(mismatch(header)), folder, "amplifier")
-    time = readback.wave(waves, "time")
-    steps, _ = amplifier_steps()
+    """Offset from a coarse and a fine staircase, then decision times at 10 mV and 100 mV beyond each flip.
+
+    The coarse staircase, common to every slice, finds the stair in which
+    each slice flips, and a fine staircase of each slice's own inside that
+    stair places the flip within a fifth of it, after a warm read far on the
+    side of 0. The timed reads are taken beyond each slice's own flip, so
+    10 mV and 100 mV are the effective inputs of the model's read. Each
+    polarity's time is averaged with the other, so an error in the flip
+    drops out to first order.
+    """
+    header = mismatch(header)
     stairs = staircase()
-    half = vdd / 2
-    flips, disagree, decisions, outputs = [], 0, [], []
+    deck, starts = amplifier_deck(header, [stairs] * REPEATS, "amplifier")
+    waves = waves_of(deck, folder, "amplifier")
+    brackets, disagree = [], 0
     for k in range(REPEATS):
-        out, outb = (readback.wave(waves, f"xslice{k:02d}.{node}") for node in ("out", "outb"))
-        reads = []
-        for _, start in steps[:len(stairs)]:
-            sample = start + SETTLE + SE_HIGH - 20e-12
-            reads.append(readback.at(time, outb, sample) < readback.at(time, out, sample))
-        flip, wrong = flip_point(stairs, reads)
+        reads = [read for read, _ in decisions(waves, k, starts, vdd)]
+        _, wrong = flip_point(stairs, reads)
+        zeros = reads.count(False)
+        brackets.append((stairs[zeros - 1], stairs[zeros]))
+        disagree += wrong
+    del waves
+
+    # fine staircase inside each slice's stair
+    inputs = [[low + WARM] + fine_stairs(low, high) for low, high in brackets]
+    deck, starts = amplifier_deck(header, inputs, "fine")
+    waves = waves_of(deck, folder, "fine")
+    flips = []
+    for k, (low, high) in enumerate(brackets):
+        found = decisions(waves, k, starts, vdd)
+        if found[0][0]:
+            raise ModelError(f"slice {k} reads 1 at {1e3 * WARM:+.0f} mV below its stair")
+        fine = [low] + inputs[k][1:] + [high]
+        flip, wrong = flip_point(fine, [False] + [read for read, _ in found[1:]] + [True])
         flips.append(flip)
         disagree += wrong
-        for value, start in steps[len(stairs):]:
-            fired = rise(waves, f"se{k:02d}", half, start)
-            node = "outb" if value > 0 else "out"
-            decided = fall(waves, f"xslice{k:02d}.{node}", half, fired)
-            moved = (rise if value > 0 else fall)(waves, f"dout{k:02d}", half, fired - 0.1e-9)
-            decisions.append(decided - fired)
-            outputs.append(moved - decided)
+    del waves
+
+    # timed reads beyond each slice's own flip
+    deck, starts = amplifier_deck(header, [[flip + value for value in TIMED] for flip in flips], "timing")
+    waves = waves_of(deck, folder, "timing")
+    half = vdd / 2
+    times = {value: [] for value in (LARGE, SMALL)}
+    outputs = []
+    for k in range(REPEATS):
+        found = decisions(waves, k, starts, vdd)
+        for index, (value, (reads_one, decided)) in enumerate(zip(TIMED, found)):
+            if reads_one != (value > 0):
+                raise ModelError(f"slice {k} reads {int(reads_one)} at {1e3 * value:+.0f} mV beyond its flip point")
+            if decided is None:
+                raise ModelError(f"slice {k} decides nothing at {1e3 * value:+.0f} mV beyond its flip point")
+            if index == 0:
+                continue
+            times[abs(value)].append(decided)
+            if abs(value) == LARGE:
+                fired = rise(waves, f"se{k:02d}", half, starts[index], starts[index] + SETTLE + SE_HIGH)
+                moved = (rise if value > 0 else fall)(waves, f"dout{k:02d}", half, fired, starts[index + 1] + SETTLE)
+                outputs.append(moved - fired - decided)
     offsets = -np.array(flips)
+    large, small = (float(np.mean(times[value])) for value in (LARGE, SMALL))
     return {"offset_mean": float(np.mean(offsets)), "offset_sigma": float(np.std(offsets, ddof=1)),
-            "se_to_decision": float(np.mean(decisions)), "decision_to_dout": float(np.mean(outputs)),
+            "se_to_decision": large, "regeneration_time": (small - large) / math.log(LARGE / SMALL),
+            "decision_to_dout": float(np.mean(outputs)), "se_to_decision_small": small,
             "amplifier_disagreeing_decisions": disagree}
 
 
@@ -720,24 +978,26 @@ def margin_run(header, folder, plants, timing, vdd, runs):
     waves = waves_of(deck, folder, name)
     time = readback.wave(waves, "time")
     half = vdd / 2
+    inputs = readback.wave(waves, "in_tap") - readback.wave(waves, "inb_tap")
     found = []
     for read, plant in zip(reads, plants):
         sign = 1.0 if read["column"] == 1 else -1.0
         fired = rise(waves, "se", half, read["fire"] - 0.3e-9)
         opened = rise(waves, "wl0", half, read["open"] - 0.3e-9)
-        inputs = readback.wave(waves, "in_tap") - readback.wave(waves, "inb_tap")
         sensed = sign * readback.at(time, inputs, fired)
+        slope = (sensed - sign * readback.at(time, inputs, fired - SLOPE_SPAN)) / SLOPE_SPAN
         sample = read["done"] - 20e-12
         out, outb = (readback.at(time, readback.wave(waves, f"xslice.{node}"), sample) for node in ("out", "outb"))
         right, wrong = (outb, out) if sign > 0 else (out, outb)
         failed = not (right < half < wrong)
-        found.append({"plant": plant, "column_dv": sensed, "failed": failed, "wordline_to_se": fired - opened})
+        found.append({"plant": plant, "column_dv": sensed, "slope": slope, "failed": failed,
+                      "wordline_to_se": fired - opened})
     runs.append(found)
     return found
 
 
 def decision_margin(header, folder, vdd, timing):
-    """Differential that the joined column adds during the decision.
+    """Differential that the joined column adds during the decision, and the time it stands for.
 
     The extracted slice reads a worst-column cell of column 0 (a 0) and of
     column 1 (a 1) with its two columns of cells attached, the wordline
@@ -751,24 +1011,38 @@ def decision_margin(header, folder, vdd, timing):
     bisection until the read fails, at P*. There dv - P* + margin equals the
     amplifier's own offset against the read, measured with stiff inputs as
     in the amplifier deck. Averaged over the two polarities that offset
-    drops out, so the margin is the mean of P* - dv. It holds the cell
-    current that flows during the decision and the charge that the column's
-    capacitance lends the falling input.
+    drops out, so the margin is the mean of P* - dv.
+
+    The bisection runs from P = dv, where the read passes whenever the
+    margin exceeds the amplifier's own offset, to dv + 100 mV, which the
+    second run proves to fail. A margin found within one final step of dv
+    stops the bench, since the first bound was then not a pass. The
+    decision window is the margin over the column's differential slope
+    over the SLOPE_SPAN before SE.
     """
     runs = []
     first = margin_run(header, folder, (0.0, 0.0), timing, vdd, runs)
     if any(read["failed"] for read in first):
         raise ModelError("a read fails with no planted offset")
+    floor = [read["column_dv"] for read in first]
     ceiling = [read["column_dv"] + PLANT_CEILING for read in first]
     last = margin_run(header, folder, ceiling, timing, vdd, runs)
     if not all(read["failed"] for read in last):
         raise ModelError(f"a read passes {1e3 * PLANT_CEILING:.0f} mV of plant beyond its own differential")
     found = bisect_pair(lambda plants: [read["failed"] for read in margin_run(header, folder, plants, timing, vdd, runs)],
-                        [0.0, 0.0], ceiling, PLANT_STEPS)
+                        floor, ceiling, PLANT_STEPS)
+    resolution = PLANT_CEILING / 2 ** PLANT_STEPS
+    if any(plant - low <= resolution for plant, low in zip(found, floor)):
+        raise ModelError("the decision margin lies below the amplifier's own offset, under the bisection's first bound")
     column_dv = [float(np.mean([run[side]["column_dv"] for run in runs])) for side in (0, 1)]
     margins = [plant - dv for plant, dv in zip(found, column_dv)]
-    return {"decision_margin": float(np.mean(margins)), "margin_zero": margins[0], "margin_one": margins[1],
-            "margin_column_dv": float(np.mean(column_dv)), "margin_runs": len(runs),
+    slope = float(np.mean([read["slope"] for read in first]))
+    if not slope > 0:
+        raise ModelError(f"the column's differential does not grow at SE ({slope:.4g} V/s)")
+    margin = float(np.mean(margins))
+    return {"decision_window": margin / slope, "decision_margin": margin, "margin_zero": margins[0],
+            "margin_one": margins[1], "margin_column_dv": float(np.mean(column_dv)), "margin_column_slope": slope,
+            "margin_runs": len(runs),
             "margin_wordline_to_se": float(np.mean([read["wordline_to_se"] for run in runs for read in run]))}
 
 
@@ -776,21 +1050,56 @@ def decision_margin(header, folder, vdd, timing):
 # Whole macro
 # ------------------------------------------------------------------------------
 
-def macro_pattern():
-    """Worst-column reads at codes 0, 1, 3 and 7 after a warm read, an idle cycle after each change of code."""
+def split_columns():
+    """The worst columns, with columns 0 and 1 swapped in slices 1 and 3.
+
+    A read of address 0 then reads a worst-column 0 in slices 0 and 2 and a
+    worst-column 1 in slices 1 and 3, and address 1 the inverse, so one read
+    covers both polarities.
+    """
+    state = stimulus.worst_columns()
+    for bit in (1, 3):
+        for row in state:
+            row[4 * bit], row[4 * bit + 1] = row[4 * bit + 1], row[4 * bit]
+    return state
+
+
+def macro_pattern(codes=MACRO_CODES):
+    """Worst-column reads at each code after a warm read, the code set at an idle cycle before its read.
+
+    Addresses 0 and 1 alternate, so every bit of DOUT moves at every read.
+    The warm read takes column 3, whose row 0 holds the inverse of address 0.
+    """
     Cycle = stimulus.Cycle
-    cycles = [Cycle(trim=MACRO_CODES[0]), stimulus.warm(MACRO_CODES[0])]
-    for index, code in enumerate(MACRO_CODES):
+    cycles = [Cycle(trim=codes[0]), Cycle("read", 3, trim=codes[0], tag="warm")]
+    for index, code in enumerate(codes):
         if index:
             cycles.append(Cycle(trim=code))
-        cycles += [Cycle("read", 0, trim=code, tag="zero"), Cycle("read", 1, trim=code, tag="one")]
-    return stimulus.Stimulus("model_reads", cycles, stimulus.worst_columns())
+        address = index % 2
+        cycles.append(Cycle("read", address, trim=code, tag=("zero", "one")[address]))
+    return stimulus.Stimulus("model_reads", cycles, split_columns())
 
 
-def macro_reads(header, folder, root, vdd):
-    """Differential at SE, SE time and access time of each measured read of the corner's whole macro."""
-    pattern = macro_pattern()
-    _, waves = trimmed.simulate(header, pattern, folder / "macro", root)
+def macro_deck(header, pattern, root):
+    """The whole-macro deck of bench trimmed, with a longer step outside the step grid's windows."""
+    text, found = re.subn(r"(?m)^(tran 20p \S+ 0 )0\.1n$", rf"\g<1>{MACRO_MAXIMUM}", trimmed.deck(header, pattern, root))
+    if found != 1:
+        raise ModelError("the whole-macro deck of bench trimmed has no tran line to change")
+    return text
+
+
+def macro_reads(header, folder, root, vdd, codes=MACRO_CODES):
+    """Differential at SE, SE time and access time of each measured read of the corner's whole macro.
+
+    Each read gives, by polarity, the mean differential of the slices that
+    read it and the latest DOUT of those slices.
+    """
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    pattern = macro_pattern(codes)
+    pattern.write(folder)
+    simulate(macro_deck(header, pattern, root), folder, pattern.name, wanted=["near_trip_cells"])
+    waves = readback.load(folder / "waves.txt")
     results, rows, worst = trimmed.worst_reads(waves, pattern, vdd)
     half = vdd / 2
     reads = pattern.expectations()
@@ -800,45 +1109,123 @@ def macro_reads(header, folder, root, vdd):
         edge = row["edge"]
         clock = rise(waves, "clk", half, edge - 1e-9, edge + 1e-9)
         se = rise(waves, f"{readback.CORE}.se", half, clock)
-        moved = []
-        for bit in range(4):
-            if (previous[row["cycle"]] ^ row["expected"]) >> bit & 1:
-                direction = rise if (row["expected"] >> bit) & 1 else fall
-                moved.append(direction(waves, f"dout{bit}", half, clock) - clock)
-        if not moved:
-            raise ModelError(f"no DOUT moves in the read of cycle {row['cycle']}")
-        found.append({"code": row["trim"], "tag": row["tag"], "errors": row["errors"], "sensed": row["sensed"],
-                      "clock_to_se": se - clock, "access": max(moved)})
+        read = {"code": row["trim"], "tag": row["tag"], "errors": row["errors"], "sensed": row["sensed"],
+                "clock_to_se": se - clock}
+        for polarity in trim.POLARITIES:
+            bits = [bit for bit in range(4) if (row["expected"] >> bit) & 1 == polarity]
+            if not bits:
+                raise ModelError(f"the read of cycle {row['cycle']} reads no {polarity}")
+            moved = []
+            for bit in bits:
+                if not (previous[row["cycle"]] ^ row["expected"]) >> bit & 1:
+                    raise ModelError(f"DOUT{bit} does not move in the read of cycle {row['cycle']}")
+                moved.append((rise if polarity else fall)(waves, f"dout{bit}", half, clock) - clock)
+            read[f"dv{polarity}"] = float(np.mean([row["sensed"][bit] for bit in bits]))
+            read[f"access{polarity}"] = max(moved)
+        found.append(read)
     return results, found
-
-
-def model_se(values, code, side="corner"):
-    return (values[f"clock_to_launch.{side}"] + values[f"delay_code{code}.{side}"] + values[f"dly_to_se.{side}"])
-
-
-def fit_wordline_start(values, reads):
-    """wordline_start from the mean differential of the reads at codes 0 and 7 and the model's own t_se."""
-    points = []
-    for code in FIT_CODES:
-        sensed = [value for read in reads if read["code"] == code for value in read["sensed"]]
-        if not sensed:
-            raise ModelError(f"no whole-macro read at code {code}")
-        points.append((model_se(values, code), float(np.mean(sensed))))
-    return wordline_start(*points[0], *points[1])
 
 
 # ------------------------------------------------------------------------------
 # Model
 # ------------------------------------------------------------------------------
 
-def compare_with_model(parameters, transistor_reads):
-    """The real-number model's reads beside the transistors' reads of the whole macro.
+def relative_error_pct(pairs):
+    """Largest |model - transistor| / transistor of (model, transistor) pairs, in percent."""
+    pairs = list(pairs)
+    if not pairs or any(not transistor > 0 for _, transistor in pairs):
+        raise ModelError("an error figure needs pairs with a positive transistor value")
+    return max(abs(model - transistor) / transistor * 100 for model, transistor in pairs)
 
-    To be joined to the Icarus model: it runs the model with the parameters
-    of this bench at the corner, reads the same pattern, and prints each
-    read's differential and access time from both.
+
+def absolute_error(pairs):
+    pairs = list(pairs)
+    if not pairs:
+        raise ModelError("an error figure needs pairs")
+    return max(abs(model - transistor) for model, transistor in pairs)
+
+
+def comparison_pairs(model_records, transistor_reads, dv_codes):
+    """(model, transistor) pairs of access time and of dv at SE.
+
+    model_records holds the model's corner record of each code, and
+    transistor_reads the whole-macro reads. Access pairs come from every
+    read and polarity, dv pairs from the reads at dv_codes.
     """
-    raise NotImplementedError("the Icarus model is not joined yet")
+    access, differential = [], []
+    for read in transistor_reads:
+        record = model_records[read["code"]]
+        for polarity in trim.POLARITIES:
+            access.append((record["access"], read[f"access{polarity}"]))
+            if read["code"] in dv_codes:
+                differential.append((record[f"dv{polarity}"], read[f"dv{polarity}"]))
+    return access, differential
+
+
+def nominal_model(folder, parameters):
+    """The model's nominal die: its trim and its corner records of every code."""
+    result = icarus.run_dice(folder, parameters, [[0.0] * len(icarus.DIE_FIELDS)])
+    chosen = icarus.trim_dice(result)[0]["trim"]
+    return chosen, result["dice"][0]["corner"]
+
+
+def draw_dice(count, seed, offset_sigma, cell_sigma, delay_sigma):
+    """count dice in the order of the interface's dice file, from numpy's default generator.
+
+    Offsets are in volts at the trim condition, cell and delay errors
+    relative; the model scales each to the corner by the ratio of sigmas.
+    """
+    generator = np.random.default_rng(seed)
+    offsets = generator.normal(0.0, offset_sigma, (count, 4))
+    cells = generator.normal(0.0, cell_sigma, (count, 8))
+    delays = generator.normal(0.0, delay_sigma, (count, 1))
+    return np.hstack([offsets, cells, delays]).tolist()
+
+
+def die_outcome(chosen, record, low=LOW_DV, high=HIGH_DV):
+    """(good, worst dv at the corner or None, band) of one die from its trim and its corner record there."""
+    if chosen.code is None:
+        return False, None, "rejected"
+    worst = min(record["dv0"], record["dv1"])
+    best = max(record["dv0"], record["dv1"])
+    correct = record["pass0"] == 1 and record["pass1"] == 1
+    band = "under" if worst < low else "over" if best > high else "inside"
+    return correct and band == "inside", worst, band
+
+
+def yield_counts(trimmed_dice):
+    """Figures of the yield run from icarus.trim_dice's answer."""
+    count = len(trimmed_dice)
+    if not count:
+        raise ModelError("the yield run holds no dice")
+    figures = {f"trim_code{code}_dice": 0 for code in CODES}
+    figures.update({f"trim_reject_{reason}_dice": 0 for reason in REASONS})
+    good = under = over = 0
+    rows = []
+    for number, die in enumerate(trimmed_dice):
+        chosen = die["trim"]
+        if chosen.code is None:
+            if chosen.reason not in REASONS:
+                raise ModelError(f"die {number} is rejected for an unknown reason {chosen.reason}")
+            figures[f"trim_reject_{chosen.reason}_dice"] += 1
+        else:
+            figures[f"trim_code{chosen.code}_dice"] += 1
+        passed, worst, band = die_outcome(chosen, die["corner"])
+        good += passed
+        under += band == "under"
+        over += band == "over"
+        rows.append({"die": number, "code": "" if chosen.code is None else chosen.code, "reason": chosen.reason,
+                     "worst_corner_dv_mv": "" if worst is None else f"{1e3 * worst:.3f}", "good": int(passed)})
+    figures.update({"yield_pct": 100 * good / count, "dice_under_80_pct": 100 * under / count,
+                    "dice_over_250_pct": 100 * over / count})
+    return figures, rows
+
+
+def write_dice_table(path, rows):
+    with open(path, "w", newline="") as table:
+        writer = csv.DictWriter(table, fieldnames=["die", "code", "reason", "worst_corner_dv_mv", "good"])
+        writer.writeheader()
+        writer.writerows(rows)
 
 
 # ------------------------------------------------------------------------------
@@ -848,8 +1235,8 @@ def compare_with_model(parameters, transistor_reads):
 UNITS = {"cell_current": ("ua", 1e6), "cell_current_sigma": ("pct", 100), "cell_leakage": ("pa", 1e12),
          "bitline_capacitance": ("ff", 1e15), "delay_sigma": ("pct", 100), "offset_mean": ("mv", 1e3),
          "offset_sigma": ("mv", 1e3), "decision_margin": ("mv", 1e3), "periphery_leakage": ("na", 1e9),
-         "bitline_capacitance_bl": ("ff", 1e15), "bitline_capacitance_blb": ("ff", 1e15),
          "margin_zero": ("mv", 1e3), "margin_one": ("mv", 1e3), "margin_column_dv": ("mv", 1e3),
+         "margin_column_slope": ("mv_per_ps", 1e-9), "blb_fall_pct": ("", 1),
          "amplifier_disagreeing_decisions": ("", 1), "margin_runs": ("", 1)}
 
 
@@ -864,19 +1251,24 @@ def report_quantity(name, value, side):
     report(f"{name}_{unit}_{side}" if unit else f"{name}_{side}", value * scale)
 
 
-def measure_blocks(header, folder, vdd, side):
-    folder = folder / side
-    values = {}
-    values.update(measure_cells(header, folder))
-    values.update(measure_bitline(header, folder, vdd))
-    values.update(measure_delay(header, folder, vdd))
-    values.update(measure_front(header, folder, vdd))
-    values.update(measure_amplifier(header, folder, vdd))
-    timing = (values["wordline_to_se"], values["se_to_wordline_fall"])
-    values.update(decision_margin(header, folder, vdd, timing))
-    for name, value in values.items():
-        report_quantity(name, value, side)
-    return values
+def block_tasks(header, folder, vdd, side):
+    """Three chains of decks of one condition, each a function that returns its figures."""
+    folder = Path(folder) / side
+
+    def front_and_margin():
+        values = measure_front(header, folder, vdd)
+        timing = (values["wordline_to_se"], values["se_to_wordline_fall"])
+        values.update(decision_margin(header, folder, vdd, timing))
+        return values
+
+    def small_decks():
+        values = measure_cells(header, folder)
+        values.update(measure_bitline(header, folder))
+        values.update(measure_delay(header, folder, vdd))
+        return values
+
+    return [(f"{side}_amplifier", lambda: measure_amplifier(header, folder, vdd)),
+            (f"{side}_front", front_and_margin), (f"{side}_small", small_decks)]
 
 
 def main():
@@ -894,53 +1286,80 @@ def main():
     values = {"vdd.reference": REFERENCE_VDD, "temperature.reference": REFERENCE_TEMP,
               "vdd.corner": corner_vdd, "temperature.corner": corner_temperature}
     print(f"corner: {corner_vdd} V, {corner_temperature} C; reference: {REFERENCE_VDD} V, {REFERENCE_TEMP} C")
+    same = reference == header
 
-    # blocks at both conditions, once where they are the same
-    measured = {}
-    for side, text, vdd in (("reference", reference, REFERENCE_VDD), ("corner", header, corner_vdd)):
-        if text not in measured:
-            measured[text] = measure_blocks(text, folder, vdd, side)
-        elif side == "corner":
+    # transistor decks, two at a time
+    tasks = [("macro", lambda: macro_reads(header, folder / "macro", root, corner_vdd))]
+    tasks += block_tasks(reference, folder, REFERENCE_VDD, "reference")
+    if not same:
+        tasks += block_tasks(header, folder, corner_vdd, "corner")
+    done = run_pool(tasks)
+    for side in ("reference", "corner"):
+        measured = {}
+        for chain in ("amplifier", "front", "small"):
+            measured.update(done[f"{'reference' if same else side}_{chain}"])
+        if same and side == "corner":
             print("the corner is the trim condition, so its block figures are those of the reference")
-        for name, value in measured[text].items():
+        else:
+            for name, value in measured.items():
+                report_quantity(name, value, side)
+        for name, value in measured.items():
             values[f"{name}.{side}"] = value
 
     # whole macro at the corner
-    before = resource.getrusage(resource.RUSAGE_CHILDREN)
-    results, reads = macro_reads(header, folder, root, corner_vdd)
-    after = resource.getrusage(resource.RUSAGE_CHILDREN)
-    CPU["corner_macro"] = after.ru_utime - before.ru_utime + after.ru_stime - before.ru_stime
+    results, reads = done["macro"]
     values["wordline_start.corner"] = fit_wordline_start(values, reads)
     report("macro_bit_errors", results["bit_errors"])
     report("macro_pulse_faults", results["pulse_faults"])
-    for code in MACRO_CODES:
-        chosen = [read for read in reads if read["code"] == code]
-        sensed = [value for read in chosen for value in read["sensed"]]
-        report(f"transistor_dv_code{code}_mv", 1e3 * float(np.mean(sensed)))
-        report(f"transistor_dv_code{code}_min_mv", 1e3 * min(sensed))
-        report(f"transistor_clock_to_se_code{code}_ps", 1e12 * float(np.mean([read["clock_to_se"] for read in chosen])))
-        report(f"model_clock_to_se_code{code}_ps", 1e12 * model_se(values, code))
-        report(f"transistor_access_code{code}_ps", 1e12 * max(read["access"] for read in chosen))
     report("wordline_start_ps_corner", 1e12 * values["wordline_start.corner"])
-    slope = ((values["cell_current.corner"] - OPPOSITE * values["cell_leakage.corner"])
-             / values["bitline_capacitance.corner"])
-    fitted = [float(np.mean([v for read in reads if read["code"] == code for v in read["sensed"]])) for code in FIT_CODES]
-    report("fitted_slope_mv_per_ps", 1e-9 * (fitted[1] - fitted[0]) / (model_se(values, 7) - model_se(values, 0)))
-    report("block_slope_mv_per_ps", 1e-9 * slope)
-
     path = folder / PARAMETERS
     path.write_text(parameter_text(values, os.environ.get("SIGNOFF_CORNER", "unnamed")))
     print(f"parameters written to {path}")
-    for name, seconds in CPU.items():
-        report(f"cpu_{name.replace('/', '_')}_s", seconds)
 
-    compare_with_model(values, reads)
+    # model's nominal die, and its trimmed code read on the transistors if it is not read yet
+    chosen, records = nominal_model(folder / "model_nominal", path)
+    if chosen.code is None:
+        raise ModelError(f"the model rejects its nominal die at trim: {chosen.reason}")
+    report("model_trim_code", chosen.code)
+    if chosen.code not in MACRO_CODES:
+        more_results, more = macro_reads(header, folder / "macro_trimmed", root, corner_vdd, (chosen.code,))
+        report("macro_trimmed_bit_errors", more_results["bit_errors"])
+        reads += more
+    codes = sorted({read["code"] for read in reads})
+    for code in codes:
+        chosen_reads = [read for read in reads if read["code"] == code]
+        transistor_dv = float(np.mean([read[f"dv{p}"] for read in chosen_reads for p in trim.POLARITIES]))
+        report(f"transistor_dv_code{code}_mv", 1e3 * transistor_dv)
+        report(f"model_dv_code{code}_mv", 1e3 * float(np.mean([records[code][f"dv{p}"] for p in trim.POLARITIES])))
+        report(f"transistor_dv_code{code}_min_mv", 1e3 * min(value for read in chosen_reads for value in read["sensed"]))
+        report(f"transistor_clock_to_se_code{code}_ps", 1e12 * float(np.mean([read["clock_to_se"] for read in chosen_reads])))
+        report(f"model_clock_to_se_code{code}_ps", 1e12 * records[code]["se"])
+        report(f"transistor_access_code{code}_ps",
+               1e12 * max(read[f"access{p}"] for read in chosen_reads for p in trim.POLARITIES))
+        report(f"model_access_code{code}_ps", 1e12 * records[code]["access"])
+    access, differential = comparison_pairs(records, reads, set(ERROR_CODES) | {chosen.code})
+    report("access_error_pct", relative_error_pct(access))
+    report("differential_error_mv", 1e3 * absolute_error(differential))
+
+    # yield of the model over mismatch dice
+    dice = draw_dice(DICE, SEED, values["offset_sigma.reference"], values["cell_current_sigma.reference"],
+                     values["delay_sigma.reference"])
+    result = icarus.run_dice(folder / "model_yield", path, dice)
+    figures, rows = yield_counts(icarus.trim_dice(result))
+    for name, value in figures.items():
+        report(name, value)
+    write_dice_table(folder / DICE_TABLE, rows)
+    print(f"dice written to {folder / DICE_TABLE}")
+
+    for name, seconds in sorted(CPU.items()):
+        report(f"cpu_{name}_s", seconds)
+    report("cpu_total_s", sum(CPU.values()))
 
 
 if __name__ == "__main__":
     try:
         main()
-    except NotImplementedError as error:
-        sys.exit(f"model: {error}")
-    except (ModelError, ngspice.SimulationError, readback.WaveError, KeyError) as error:
+    except (ModelError, icarus.ModelError, ngspice.SimulationError, readback.WaveError, KeyError, ValueError) as error:
+        for name, seconds in sorted(CPU.items()):
+            print(f"cpu_{name}_s = {seconds:.6g}")
         sys.exit(f"model: {error}")

@@ -4,9 +4,10 @@
 
 import math
 
+import numpy as np
 import pytest
 
-from jinsa import model, stimulus
+from jinsa import icarus, model, stimulus, trim
 
 HEADER = """* tt
 .lib /kit/models/cornerMOSlv.lib mos_tt
@@ -86,9 +87,17 @@ def test_parameter_file_order_and_comments():
 
 def test_parameter_file_needs_every_quantity():
     values = complete_values()
-    del values["decision_margin.corner"]
-    with pytest.raises(model.ModelError, match="decision_margin.corner"):
+    del values["decision_window.corner"]
+    with pytest.raises(model.ModelError, match="decision_window.corner"):
         model.parameter_text(values, "tt")
+
+
+def test_parameter_names_are_those_the_model_requires():
+    assert set(model.parameter_names()) == set(icarus.REQUIRED)
+
+
+def test_parameter_file_has_no_decision_margin():
+    assert not any(name.startswith("decision_margin") for name in model.parameter_names())
 
 
 def test_parameter_file_refuses_a_missing_number():
@@ -105,33 +114,67 @@ def test_read_parameters_skips_comments_and_refuses_garbage():
 
 
 # ------------------------------------------------------------------------------
-# Fitting
+# Read equations and the fit of wordline_start
 # ------------------------------------------------------------------------------
 
-def test_wordline_start_of_a_known_line():
-    # dv = 1 mV/ps * (t - 0.9 ns)
-    slope = 1e-3 / 1e-12
-    start = model.wordline_start(1.0e-9, slope * 0.1e-9, 1.3e-9, slope * 0.4e-9)
-    assert start == pytest.approx(0.9e-9, abs=1e-15)
+CURRENT     = 50e-6
+LEAKAGE     = 5e-12
+CAPACITANCE = 40e-15
+RISE        = 100e-12
 
 
-def test_wordline_start_needs_growing_reads():
+def test_ramp_is_quadratic_then_linear():
+    assert model.ramp(0.9e-9, 1.0e-9, RISE) == 0.0
+    assert model.ramp(1.05e-9, 1.0e-9, RISE) == pytest.approx(0.05e-9 ** 2 / (2 * RISE))
+    assert model.ramp(1.3e-9, 1.0e-9, RISE) == pytest.approx(0.3e-9 - RISE / 2)
+
+
+def test_ramp_is_continuous_at_the_end_of_the_rise():
+    before, after = (model.ramp(1.0e-9 + RISE + shift, 1.0e-9, RISE) for shift in (-1e-15, 1e-15))
+    assert after - before == pytest.approx(2e-15, rel=1e-3)
+
+
+def test_model_dv_never_below_zero():
+    assert model.model_dv(1.0e-9, 1.1e-9, RISE, CURRENT, LEAKAGE, CAPACITANCE) == 0.0
+    assert model.model_dv(1.0e-9, 0.0, RISE, 0.0, LEAKAGE, CAPACITANCE) == 0.0
+
+
+def test_fit_start_recovers_a_known_start():
+    start = 0.93e-9
+    points = [(time, float(model.model_dv(time, start, RISE, CURRENT, LEAKAGE, CAPACITANCE)))
+              for time in (0.97e-9, 1.26e-9)]
+    found = model.fit_start(points, RISE, CURRENT, LEAKAGE, CAPACITANCE)
+    assert found == pytest.approx(start, abs=0.05e-12)
+
+
+def test_fit_start_with_the_ramp_differs_from_a_line():
+    # Through the same two reads a line meets zero later than the ramp's start.
+    start = 0.93e-9
+    (t0, v0), (t1, v1) = [(time, float(model.model_dv(time, start, RISE, CURRENT, LEAKAGE, CAPACITANCE)))
+                          for time in (0.97e-9, 1.26e-9)]
+    line = t0 - v0 * (t1 - t0) / (v1 - v0)
+    assert line > start + 10e-12
+
+
+def test_fit_start_needs_growing_reads():
     with pytest.raises(model.ModelError, match="grow"):
-        model.wordline_start(1.0e-9, 0.10, 1.3e-9, 0.09)
-    with pytest.raises(model.ModelError, match="grow"):
-        model.wordline_start(1.3e-9, 0.10, 1.0e-9, 0.20)
+        model.fit_start([(1.0e-9, 0.10), (1.3e-9, 0.09)], RISE, CURRENT, LEAKAGE, CAPACITANCE)
 
 
-def test_fit_uses_the_model_t_se():
+def test_fit_wordline_start_uses_the_model_t_se():
     values = {"clock_to_launch.corner": 0.5e-9, "dly_to_se.corner": 0.1e-9,
-              "delay_code0.corner": 0.3e-9, "delay_code7.corner": 0.6e-9}
-    # t_se 0.9 ns and 1.2 ns; dv 20 and 80 mV, so the line meets zero at 0.8 ns
-    reads = [{"code": 0, "sensed": [0.018, 0.022]}, {"code": 0, "sensed": [0.020, 0.020]},
-             {"code": 7, "sensed": [0.080, 0.080]}, {"code": 3, "sensed": [0.5, 0.5]}]
-    assert model.fit_wordline_start(values, reads) == pytest.approx(0.8e-9, abs=1e-15)
+              "delay_code0.corner": 0.35e-9, "delay_code7.corner": 0.65e-9,
+              "wordline_rise.corner": RISE, "cell_current.corner": CURRENT,
+              "cell_leakage.corner": LEAKAGE, "bitline_capacitance.corner": CAPACITANCE}
+    start = 0.90e-9
+    dv = {code: float(model.model_dv(model.model_se(values, code), start, RISE, CURRENT, LEAKAGE, CAPACITANCE))
+          for code in (0, 7)}
+    reads = [{"code": 0, "sensed": [dv[0]] * 4}, {"code": 7, "sensed": [dv[7] - 0.001, dv[7] + 0.001]},
+             {"code": 3, "sensed": [0.5]}]
+    assert model.fit_wordline_start(values, reads) == pytest.approx(start, abs=0.1e-12)
 
 
-def test_fit_needs_both_codes():
+def test_fit_wordline_start_needs_both_codes():
     values = {"clock_to_launch.corner": 0.5e-9, "dly_to_se.corner": 0.1e-9,
               "delay_code0.corner": 0.3e-9, "delay_code7.corner": 0.6e-9}
     with pytest.raises(model.ModelError, match="code 7"):
@@ -145,7 +188,7 @@ def test_sigma_over_mean():
 
 
 # ------------------------------------------------------------------------------
-# Staircase and bisection
+# Staircases and bisection
 # ------------------------------------------------------------------------------
 
 def test_staircase_spans_both_signs():
@@ -155,6 +198,15 @@ def test_staircase_spans_both_signs():
     assert len(stairs) == 11
 
 
+def test_coarse_and_fine_stairs_reach_the_old_resolution():
+    stairs = model.staircase()
+    fine = model.fine_stairs(stairs[3], stairs[4])
+    assert len(stairs) + len(fine) + 1 <= 14
+    steps = np.diff([stairs[3]] + fine + [stairs[4]])
+    assert np.allclose(steps, model.STAIR / (model.FINE_STAIRS + 1))
+    assert steps[0] <= 0.0024 + 1e-12
+
+
 def test_flip_point_between_the_steps():
     stairs = [-0.002, -0.001, 0.0, 0.001, 0.002]
     assert model.flip_point(stairs, [0, 0, 0, 1, 1]) == (pytest.approx(0.0005), 0)
@@ -162,7 +214,6 @@ def test_flip_point_between_the_steps():
 
 def test_flip_point_counts_a_lone_wrong_decision():
     stairs = [-0.002, -0.001, 0.0, 0.001, 0.002]
-    # two reads of 0 place the flip one step below the clean answer of 0.5 mV
     flip, disagree = model.flip_point(stairs, [0, 1, 0, 1, 1])
     assert flip == pytest.approx(-0.0005)
     assert disagree == 2
@@ -180,12 +231,11 @@ def test_flip_point_needs_a_rising_staircase():
         model.flip_point([0.001, 0.0, -0.001], [0, 0, 1])
 
 
-def test_amplifier_steps_end_with_the_timed_reads():
-    steps, stop = model.amplifier_steps()
-    assert [value for value, _ in steps[-2:]] == list(model.TIMED)
-    starts = [start for _, start in steps]
-    assert all(b > a for a, b in zip(starts, starts[1:]))
-    assert stop > starts[-1] + model.SETTLE + model.SE_HIGH
+def test_timed_reads_open_with_a_warm_read_and_pair_the_polarities():
+    assert model.TIMED[0] < 0
+    timed = model.TIMED[1:]
+    for size in (model.LARGE, model.SMALL):
+        assert sorted(value for value in timed if abs(value) == size) == [-size, size]
 
 
 def test_bisect_pair_finds_both_thresholds():
@@ -202,33 +252,148 @@ def test_bisect_pair_finds_both_thresholds():
 
 
 # ------------------------------------------------------------------------------
-# Whole-macro pattern
+# Patterns
 # ------------------------------------------------------------------------------
 
-def test_macro_pattern_reads_every_code_after_an_idle_cycle():
+def test_split_columns_keep_every_read_against_its_column():
+    state = model.split_columns()
+    for bit in range(4):
+        for column in (0, 1):
+            values = [state[row][4 * bit + column] for row in range(16)]
+            assert values[1:] == [1 - values[0]] * 15
+    assert [state[0][4 * bit] for bit in range(4)] == [0, 1, 0, 1]
+
+
+def test_macro_pattern_reads_both_polarities_at_every_code():
     pattern = model.macro_pattern()
-    cycles = pattern.cycles
-    assert cycles[0].op == "idle"
-    assert cycles[1].tag == "warm"
-    for previous, current in zip(cycles, cycles[1:]):
+    reads = [read for read in pattern.expectations() if read["tag"] in ("zero", "one")]
+    assert [read["trim"] for read in reads] == list(model.MACRO_CODES)
+    for read in reads:
+        assert read["data"] in (0b1010, 0b0101)
+    assert len(pattern.cycles) == 2 + 2 * len(model.MACRO_CODES) - 1
+
+
+def test_macro_pattern_moves_every_dout_and_the_code_only_when_idle():
+    pattern = model.macro_pattern()
+    reads = pattern.expectations()
+    for before, read in zip(reads, reads[1:]):
+        assert before["data"] ^ read["data"] == 0b1111
+    for previous, current in zip(pattern.cycles, pattern.cycles[1:]):
         if current.trim != previous.trim:
             assert current.op == "idle"
-    measured = [(cycle.trim, cycle.tag) for cycle in cycles if cycle.tag in ("zero", "one")]
-    assert measured == [(code, tag) for code in model.MACRO_CODES for tag in ("zero", "one")]
-    assert len(cycles) <= 14
 
 
-def test_macro_pattern_moves_every_dout():
-    reads = model.macro_pattern().expectations()
-    for before, read in zip(reads, reads[1:]):
-        assert before["data"] != read["data"]
-    assert pattern_columns_are_worst()
+def test_macro_pattern_of_one_code():
+    pattern = model.macro_pattern((4,))
+    assert [(cycle.op, cycle.trim) for cycle in pattern.cycles] == [("idle", 4), ("read", 4), ("read", 4)]
 
 
-def pattern_columns_are_worst():
-    return model.macro_pattern().state == stimulus.worst_columns()
+def test_front_pattern_reads_each_code_once():
+    clocked, held = model.front_pattern()
+    measured = [read["trim"] for read in clocked.expectations() if read["tag"] == "zero"]
+    assert measured == list(model.CODES)
+    assert len(held.cycles) == len(clocked.cycles) + 2
 
 
-def test_compare_with_model_is_not_joined():
-    with pytest.raises(NotImplementedError, match="not joined"):
-        model.compare_with_model({}, [])
+def test_trim_moves_at_idle_edges_only():
+    _, held = model.front_pattern()
+    idle = [held.edge(k) for k, cycle in enumerate(held.cycles) if cycle.op == "idle"]
+    for bit in range(3):
+        points = model.trim_waveform(held, bit)
+        for time, _ in points[1::2]:
+            assert any(0 < time - edge <= stimulus.INPUT_DELAY + 1e-15 for edge in idle)
+
+
+def test_trim_waveform_refuses_a_move_in_a_read():
+    pattern = stimulus.Stimulus("bad", [stimulus.Cycle("read", 0, trim=0), stimulus.Cycle("read", 0, trim=1)])
+    with pytest.raises(model.ModelError, match="changes the code in a read"):
+        model.trim_waveform(pattern, 0)
+
+
+# ------------------------------------------------------------------------------
+# Error figures
+# ------------------------------------------------------------------------------
+
+def transistor_read(code, dv0, dv1, access0, access1):
+    return {"code": code, "dv0": dv0, "dv1": dv1, "access0": access0, "access1": access1}
+
+
+def test_comparison_pairs_take_every_polarity():
+    records = {code: {"dv0": 0.01 * code, "dv1": 0.02 * code, "access": 2e-9} for code in range(8)}
+    reads = [transistor_read(0, 0.001, 0.001, 1.8e-9, 1.9e-9), transistor_read(3, 0.03, 0.05, 1.9e-9, 2.0e-9)]
+    access, differential = model.comparison_pairs(records, reads, {1, 3})
+    assert access == [(2e-9, 1.8e-9), (2e-9, 1.9e-9), (2e-9, 1.9e-9), (2e-9, 2.0e-9)]
+    assert differential == [(0.03, 0.03), (0.06, 0.05)]
+
+
+def test_access_error_is_the_largest_relative_error():
+    assert model.relative_error_pct([(2.0, 1.8), (2.0, 2.0), (1.5, 2.0)]) == pytest.approx(25.0)
+    with pytest.raises(model.ModelError):
+        model.relative_error_pct([])
+    with pytest.raises(model.ModelError):
+        model.relative_error_pct([(1.0, 0.0)])
+
+
+def test_differential_error_is_the_largest_absolute_error():
+    assert model.absolute_error([(0.10, 0.12), (0.05, 0.045)]) == pytest.approx(0.02)
+
+
+# ------------------------------------------------------------------------------
+# Dice and yield
+# ------------------------------------------------------------------------------
+
+def test_dice_follow_the_interface_order_and_seed():
+    dice = model.draw_dice(5, 7, 0.008, 0.05, 0.02)
+    assert len(dice) == 5 and all(len(die) == len(icarus.DIE_FIELDS) for die in dice)
+    assert dice == model.draw_dice(5, 7, 0.008, 0.05, 0.02)
+    assert dice != model.draw_dice(5, 8, 0.008, 0.05, 0.02)
+
+
+def test_dice_take_each_sigma_in_its_place():
+    dice = np.array(model.draw_dice(20000, 1, 0.008, 0.05, 0.02))
+    assert np.std(dice[:, 0:4]) == pytest.approx(0.008, rel=0.03)
+    assert np.std(dice[:, 4:12]) == pytest.approx(0.05, rel=0.03)
+    assert np.std(dice[:, 12]) == pytest.approx(0.02, rel=0.03)
+    assert abs(np.mean(dice[:, 0:4])) < 0.0005
+
+
+def corner_record(pass0=1, pass1=1, dv0=0.12, dv1=0.13):
+    return {"pass0": pass0, "pass1": pass1, "dv0": dv0, "dv1": dv1}
+
+
+def test_die_outcome_bands():
+    accepted = trim.Trim(3, trim.PASS)
+    assert model.die_outcome(accepted, corner_record()) == (True, 0.12, "inside")
+    assert model.die_outcome(accepted, corner_record(dv0=0.07))[2] == "under"
+    assert model.die_outcome(accepted, corner_record(dv1=0.26))[2] == "over"
+    assert model.die_outcome(accepted, corner_record(pass1=0))[0] is False
+    assert model.die_outcome(trim.Trim(None, trim.NO_CODE_PASSES), None) == (False, None, "rejected")
+
+
+def test_yield_counts_every_die_once():
+    dice = [{"trim": trim.Trim(3, trim.PASS), "corner": corner_record()},
+            {"trim": trim.Trim(4, trim.PASS), "corner": corner_record(dv0=0.07)},
+            {"trim": trim.Trim(3, trim.PASS), "corner": corner_record(dv1=0.30)},
+            {"trim": trim.Trim(None, trim.GUARD_EXCEEDS_5), "corner": None}]
+    figures, rows = model.yield_counts(dice)
+    assert figures["yield_pct"] == pytest.approx(25.0)
+    assert figures["dice_under_80_pct"] == pytest.approx(25.0)
+    assert figures["dice_over_250_pct"] == pytest.approx(25.0)
+    assert figures["trim_code3_dice"] == 2 and figures["trim_code4_dice"] == 1
+    assert figures["trim_reject_guard_exceeds_5_dice"] == 1
+    assert sum(figures[f"trim_code{code}_dice"] for code in range(8)) + sum(
+        figures[f"trim_reject_{reason}_dice"] for reason in trim.REJECTS) == len(dice)
+    assert [row["code"] for row in rows] == [3, 4, 3, ""]
+    assert rows[1]["worst_corner_dv_mv"] == "70.000"
+
+
+def test_yield_counts_refuse_an_unknown_reason():
+    with pytest.raises(model.ModelError, match="unknown reason"):
+        model.yield_counts([{"trim": trim.Trim(None, "lost"), "corner": None}])
+
+
+def test_dice_table_has_its_columns(tmp_path):
+    _, rows = model.yield_counts([{"trim": trim.Trim(3, trim.PASS), "corner": corner_record()}])
+    path = tmp_path / "dice.csv"
+    model.write_dice_table(path, rows)
+    assert path.read_text().splitlines() == ["die,code,reason,worst_corner_dv_mv,good", "0,3,pass,120.000,1"]
