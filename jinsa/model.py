@@ -337,20 +337,20 @@ def model_se(values, code, side="corner"):
 def fit_start(points, rise, current, leakage, capacitance, span=3e-9, step=0.05e-12):
     """wordline_start by least squares over (t_se, dv) points, one unknown.
 
-    Every start from span before the earliest t_se to that t_se is tried on
-    a grid of step, and the best is refined by a parabola through its
+    Every start from span before the earliest t_se to the latest is tried
+    on a grid of step, and the best is refined by a parabola through its
     neighbours.
     """
     times = np.array([time for time, _ in points])
     measured = np.array([dv for _, dv in points])
     if len(points) < 2 or not np.all(np.diff(times) > 0) or not np.all(np.diff(measured) > 0):
         raise ModelError(f"the reads do not grow with the delay: {points}")
-    starts = np.arange(times[0] - span, times[0], step)
+    starts = np.arange(times[0] - span, times[-1], step)
     errors = np.array([np.sum((model_dv(times, start, rise, current, leakage, capacitance) - measured) ** 2)
                        for start in starts])
     best = int(np.argmin(errors))
     if best in (0, len(starts) - 1):
-        raise ModelError(f"no wordline start within {span * 1e9:.1f} ns before the fastest SE fits the reads")
+        raise ModelError(f"no wordline start from {span * 1e9:.1f} ns before the fastest SE to the slowest fits the reads")
     low, middle, high = errors[best - 1:best + 2]
     bend = low - 2 * middle + high
     shift = 0.5 * (low - high) / bend if bend > 0 else 0.0
