@@ -1,0 +1,402 @@
+# ==============================================================================
+# decision.py : reads at codes 0 and 1 with planted amplifier offsets
+# ==============================================================================
+"""Reads of the whole macro at codes 0 and 1 with known amplifier offsets.
+
+Run by the sign-off run as a command bench at tt alone. Every figure comes
+from the transistors, with the extracted slice of $SIGNOFF_NETLIST and the
+schematic of the other blocks. The bench never changes that netlist. It
+makes copies of the extracted slice in its run folder, each with a threshold
+shift (the kit device's delvto) on the input device whose gate is the
+amplifier's IN node and whose other end is the tail. The extraction splits
+that device into fingers and renumbers them, so the fingers are found by
+their connections.
+
+For each copy the bisection of bench sa_offset gives its input offset. Two
+whole-macro decks, each with a different copy in each of its four slices,
+then read the worst columns of stimulus.worst_columns at codes 0 and 1 in
+both polarities, after a warm read, with an idle cycle after each change of
+TRIM. Each read gives the differential at SE and whether DOUT holds the
+right bit. The comparison with the model's decision rule is not joined
+yet, so the bench exits non-zero after its figures.
+"""
+
+import os
+import re
+import resource
+import sys
+from pathlib import Path
+
+from . import ngspice, offset, readback, stimulus, trimmed
+
+# ------------------------------------------------------------------------------
+# Plan
+# ------------------------------------------------------------------------------
+
+# Threshold shifts in volts, one deck a row and one slice a column. A shift
+# s on the IN device moves the slice's offset from its own 2.6 mV by about
+# 0.9 s at tt. Against a read of 1 the rows give about 20, 26, 52 and 60 mV,
+# against a read of 0 about 24, 29, 57 and 66 mV, around the boundaries of
+# code 0 (20 to 30 mV) and code 1 (52 to 66 mV) in the first runs at tt.
+SHIFTS = ((+0.020, -0.035, +0.055, -0.075),
+          (+0.026, -0.030, +0.064, -0.067))
+
+CODES        = (0, 1)
+LETTERS      = "abcd"
+SPAN_MV      = 150.0
+STEPS        = offset.STEPS
+INPUT        = "in"
+TAIL         = "tail"
+KIT_DEVICE   = "sg13_lv_nmos"
+PLANTED      = "jinsa_planted_nmos"
+SHIFT_NAME   = "delvto_planted"
+PRODUCT      = "jinsa_slice"
+KIT_CORNER   = "cornerMOSlv.lib"
+OFF_LEVEL    = (0.3, 0.7)
+
+
+class DecisionError(RuntimeError):
+    """A planted copy cannot be made, or a read cannot be taken from the waves."""
+
+
+# ------------------------------------------------------------------------------
+# Planted copies
+# ------------------------------------------------------------------------------
+
+def subcircuit(text, name):
+    """The whole .subckt NAME ... .ends statement of text, or DecisionError."""
+    match = re.search(rf"(?ims)^[ \t]*\.subckt[ \t]+{re.escape(name)}\b.*?^[ \t]*\.ends\b[^\n]*\n?", text)
+    if not match:
+        raise DecisionError(f"the netlist holds no subcircuit {name}")
+    return match
+
+
+def kit_device(header):
+    """The kit's sg13_lv_nmos of the header's corner, renamed, with its delvto raised by delvto_planted.
+
+    The kit's subcircuit takes no delvto, so the copy adds the parameter
+    and adds it to every delvto that the kit gives its PSP instance,
+    mismatch included. Its .include of the parameter file gets a full path.
+    """
+    found = re.search(rf"(?im)^\s*\.lib\s+['\"]?(\S*{re.escape(KIT_CORNER)})['\"]?\s+(\S+)", header)
+    if not found:
+        raise DecisionError(f"the header names no {KIT_CORNER}")
+    corner_file, section = Path(found[1]), found[2]
+    corner_text = corner_file.read_text()
+    body = re.search(rf"(?ims)^\s*\.lib\s+{re.escape(section)}\s*$(.*?)^\s*\.endl\b", corner_text)
+    if not body:
+        raise DecisionError(f"{corner_file} holds no section {section}")
+    device = None
+    for included in re.findall(r"(?im)^\s*\.include\s+['\"]?([^'\"\s]+)", body[1]):
+        path = corner_file.parent / included
+        if path.is_file() and re.search(rf"(?im)^\s*\.subckt\s+{KIT_DEVICE}\b", path.read_text()):
+            device, folder = subcircuit(path.read_text(), KIT_DEVICE)[0], path.parent
+            break
+    if device is None:
+        raise DecisionError(f"section {section} of {corner_file} defines no {KIT_DEVICE}")
+
+    lines = device.splitlines()
+    lines[0] = re.sub(rf"(?i)\b{KIT_DEVICE}\b", PLANTED, lines[0], count=1)
+    lines.insert(1, f"+ {SHIFT_NAME}=0")
+    text = "\n".join(lines) + "\n"
+    text = re.sub(r"(?im)^(\s*\.include\s+)['\"]?([^'\"\s/][^'\"\s]*)['\"]?",
+                  lambda match: f"{match[1]}{folder / match[2]}", text)
+    text, shifted = re.subn(r"(?i)\bdelvto\s*=\s*('[^']*'|\S+)",
+                            lambda match: f"delvto='({match[1].strip(chr(39))})+{SHIFT_NAME}'", text)
+    if not shifted:
+        raise DecisionError(f"the kit's {KIT_DEVICE} gives its instance no delvto")
+    text = re.sub(r"(?im)^(\s*\.ends)\b.*$", rf"\1 {PLANTED}", text)
+    return f"* {PLANTED} : the kit's {KIT_DEVICE} with its threshold moved by {SHIFT_NAME}\n{text}"
+
+
+def input_devices(text, side=INPUT):
+    """Statements of the NMOS devices with the gate on side and a drain or source on the tail."""
+    _, found = offset.statements(text)
+    devices = []
+    for words in found:
+        device = offset.mosfet(words)
+        if not device:
+            continue
+        drain, gate, source, model = device
+        if model != KIT_DEVICE or offset.leaf(gate) != side:
+            continue
+        if not words[0][3].lower().startswith("x"):
+            raise DecisionError(f"device {words[0][3]} calls the kit's {KIT_DEVICE} as a model, not a subcircuit")
+        if TAIL in (offset.leaf(drain), offset.leaf(source)):
+            devices.append(words)
+    return devices
+
+
+def planted_slice(netlist, shift, name=PRODUCT):
+    """The netlist's jinsa_slice as subcircuit name, with shift volts on every finger of the IN device."""
+    text = subcircuit(netlist, PRODUCT)[0]
+    devices = input_devices(text)
+    if not devices:
+        raise DecisionError(f"{PRODUCT} holds no {KIT_DEVICE} with its gate on {INPUT.upper()} and an end on the tail")
+    if len(input_devices(text, "inb")) != len(devices):
+        raise DecisionError(f"{PRODUCT} has {len(devices)} fingers on IN and {len(input_devices(text, 'inb'))} on INB")
+
+    lines = text.splitlines(keepends=True)
+    for words in sorted(devices, key=lambda words: words[0][:2], reverse=True):
+        model = next(word for word in words[1:] if word[3].lower() == KIT_DEVICE)
+        last = words[-1]
+        number, _, end, _ = last
+        lines[number] = lines[number][:end] + f" {SHIFT_NAME}={shift:.6g}" + lines[number][end:]
+        number, start, end, _ = model
+        lines[number] = lines[number][:start] + PLANTED + lines[number][end:]
+    copied = "".join(lines)
+    copied = re.sub(rf"(?im)^(\s*\.subckt\s+){PRODUCT}\b", rf"\g<1>{name}", copied, count=1)
+    copied = re.sub(rf"(?im)^(\s*\.ends)\b.*$", rf"\g<1> {name}", copied, count=1)
+    return copied, [words[0][3] for words in devices]
+
+
+def planted_netlist(netlist, shift):
+    """A copy of the netlist whose jinsa_slice carries the shift, for the bisection."""
+    found = subcircuit(netlist, PRODUCT)
+    copied, _ = planted_slice(netlist, shift)
+    return netlist[:found.start()] + copied + netlist[found.end():]
+
+
+def top_copy(top, names):
+    """The top cell's text with slice b instantiating names[b]."""
+    lines, found = offset.statements(top)
+    replaced = 0
+    for words in found:
+        instance = words[0][3].lower()
+        match = re.fullmatch(r"xslice(\d)", instance)
+        if not match or words[-1][3].lower() != PRODUCT:
+            continue
+        number, start, end, _ = words[-1]
+        lines[number] = lines[number][:start] + names[int(match[1])] + lines[number][end:]
+        replaced += 1
+    if replaced != len(names):
+        raise DecisionError(f"the top cell instantiates {replaced} slices, expected {len(names)}")
+    return "".join(lines)
+
+
+# ------------------------------------------------------------------------------
+# Stimulus
+# ------------------------------------------------------------------------------
+
+def pattern(name):
+    """A warm read, then both polarities at each code, with an idle cycle after each change of TRIM.
+
+    TRIM may change only at a rising edge that finds EN low, so the idle
+    cycle carries the new code and the reads follow it.
+    """
+    Cycle = stimulus.Cycle
+    cycles = [Cycle(trim=CODES[0]), stimulus.warm(CODES[0])]
+    for index, code in enumerate(CODES):
+        if index:
+            cycles.append(Cycle(trim=code))
+        cycles += [Cycle("read", 0, trim=code, tag="zero"), Cycle("read", 1, trim=code, tag="one")]
+    cycles.append(Cycle(trim=CODES[-1]))
+    return stimulus.Stimulus(name, cycles, stimulus.worst_columns())
+
+
+def trim_changes(cycles):
+    """Cycles at which TRIM takes a new value while EN is high."""
+    return [k for k in range(1, len(cycles))
+            if cycles[k].trim != cycles[k - 1].trim and cycles[k].op != "idle"]
+
+
+# ------------------------------------------------------------------------------
+# Simulation
+# ------------------------------------------------------------------------------
+
+def timed_run(deck, folder, name, wanted, costs):
+    """ngspice.run, with the CPU seconds of the simulation added to costs under name.
+
+    The bench runs one simulation at a time, so the growth of the children's
+    CPU time is that simulation's own.
+    """
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    try:
+        return ngspice.run(deck, folder, name, wanted)
+    finally:
+        after = resource.getrusage(resource.RUSAGE_CHILDREN)
+        costs[name] = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
+
+
+def measure_offset(corner, netlist, device, shift, folder, costs):
+    """Input offset in mV of the slice with shift volts planted, by the bisection of bench sa_offset."""
+    header = f"{corner}\n{device}\n{planted_netlist(netlist, shift)}"
+    cells = offset.standard_cells()
+    if stray := offset.project_includes(header + offset.body(0.0, cells), folder):
+        raise DecisionError(f"the deck includes a leaf cell of the project beside $SIGNOFF_NETLIST: {stray[0]}")
+    label = f"offset_{shift * 1e3:+.0f}mV".replace("+", "p").replace("-", "m")
+    steps = []
+
+    def decide(differential_mv):
+        name = f"{label}_step{len(steps):02d}"
+        steps.append(differential_mv)
+        figures = timed_run(header + offset.body(differential_mv, cells), folder, name, offset.WANTED, costs)
+        return offset.decision(figures)
+
+    return offset.bisect(decide, -SPAN_MV, SPAN_MV, STEPS), len(steps)
+
+
+def macro_deck(header, planted, steps, root, top):
+    """The deck of bench trimmed, with the planted slices and the bench's copy of the top cell."""
+    product = f".include {root}/spice/jinsa.spice"
+    text = trimmed.deck(f"{header}\n{planted}", steps, root)
+    if text.count(product) != 1:
+        raise DecisionError("the deck of bench trimmed no longer includes the top cell once")
+    return text.replace(product, f".include {top}")
+
+
+def simulate_macro(header, planted, steps, root, top, folder, costs):
+    folder.mkdir(parents=True, exist_ok=True)
+    steps.write(folder)
+    text = macro_deck(header, planted, steps, root, top)
+    if stray := offset.project_includes(text, folder):
+        raise DecisionError(f"the deck includes a leaf cell of the project beside $SIGNOFF_NETLIST: {stray[0]}")
+    figures = timed_run(text, folder, steps.name, ["near_trip_cells"], costs)
+    return figures, readback.load(folder / "waves.txt")
+
+
+# ------------------------------------------------------------------------------
+# Reads
+# ------------------------------------------------------------------------------
+
+def against(offset_mv, polarity):
+    """The offset against a read: the flip point for a read of 1, its negative for a read of 0."""
+    return offset_mv if polarity else -offset_mv
+
+
+def bit_passes(waves, read, bit, vdd):
+    """DOUT of bit holds the expected level, away from mid-rail, at the read's sample time."""
+    time = readback.wave(waves, "time")
+    level = readback.at(time, readback.wave(waves, f"dout{bit}"), read["sample"]) / vdd
+    if OFF_LEVEL[0] < level < OFF_LEVEL[1]:
+        return False
+    return (level > 0.5) == bool((read["data"] >> bit) & 1)
+
+
+def slice_reads(waves, steps, vdd, slices):
+    """One record per slice and measured read. slices gives each slice's (name, offset in mV)."""
+    _, _, worst = trimmed.worst_reads(waves, steps, vdd)
+    expected = {read["cycle"]: read for read in steps.expectations()}
+    records = []
+    for row in worst:
+        read = expected[row["cycle"]]
+        for bit, (name, offset_mv) in enumerate(slices):
+            polarity = (read["data"] >> bit) & 1
+            records.append({
+                "slice":      name,
+                "offset_mv":  offset_mv,
+                "code":       read["trim"],
+                "polarity":   polarity,
+                "against_mv": against(offset_mv, polarity),
+                "dv_mv":      1e3 * row["sensed"][bit],
+                "passed":     bit_passes(waves, read, bit, vdd),
+            })
+    return records
+
+
+def table(reads):
+    """Lines of the reads' table, by code and by what the column must add."""
+    lines = ["reads of the worst columns at tt, transistors with the extracted slice",
+             "needed_mv is the offset against the read less dv at SE, what the column must add",
+             "slice offset_mv code polarity against_mv dv_se_mv needed_mv result"]
+    for record in sorted(reads, key=lambda record: (record["code"], record["against_mv"] - record["dv_mv"])):
+        lines.append(f"{record['slice']:>5} {record['offset_mv']:+9.3f} {record['code']:4d} {record['polarity']:8d} "
+                     f"{record['against_mv']:+10.3f} {record['dv_mv']:8.2f} "
+                     f"{record['against_mv'] - record['dv_mv']:+9.2f} {'pass' if record['passed'] else 'fail'}")
+    return lines
+
+
+# ------------------------------------------------------------------------------
+# Model
+# ------------------------------------------------------------------------------
+
+# ==============================================================================
+# NOT JOINED: the model's decision rule. It will compare each read with
+# dv + decision_margin > offset against the read, with the parameters from
+# the block runs of bench model, run again here since benches share no
+# results, and print the disagreements.
+# ==============================================================================
+
+def compare_with_model(reads, parameters):
+    raise NotImplementedError("the model's rule is not joined yet")
+
+
+# ------------------------------------------------------------------------------
+# Command bench
+# ------------------------------------------------------------------------------
+
+def main():
+    root = Path.cwd()
+    folder = Path(os.environ.get("SIGNOFF_DIR", "build/decision"))
+    folder.mkdir(parents=True, exist_ok=True)
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    corner = os.environ.get("SIGNOFF_CORNER", "")
+    if corner != "tt":
+        raise DecisionError(f"the bench runs at tt alone, not at {corner or 'an unnamed corner'}")
+    header = ngspice.header()
+    netlist = Path(os.environ["SIGNOFF_NETLIST"]).read_text()
+    corner_lines = header[:len(header) - len(netlist)] if header.endswith(netlist) else header
+    for block in ("jinsa_ctrl", "jinsa_delay", "jinsa_rowdec", "jinsa_array", PRODUCT):
+        if not re.search(rf"(?im)^\s*\.subckt\s+{block}\b", netlist):
+            raise DecisionError(f"$SIGNOFF_NETLIST holds no {block}")
+    device = kit_device(corner_lines)
+    costs = {}
+
+    # offsets of the planted copies
+    offsets = {}
+    for shift in sorted({shift for row in SHIFTS for shift in row}):
+        found, count = measure_offset(corner_lines, netlist, device, shift, folder / "offset", costs)
+        offsets[shift] = found
+        print(f"planted {1e3 * shift:+6.1f} mV of delvto: offset {found:+8.3f} mV from {count} simulations")
+
+    # whole-macro decks
+    reads, near_trip = [], 0.0
+    for index, shifts in enumerate(SHIFTS, start=1):
+        names = [f"{PRODUCT}_{letter}" for letter in LETTERS[:len(shifts)]]
+        copies, fingers = [], []
+        for name, shift in zip(names, shifts):
+            text, planted = planted_slice(netlist, shift, name)
+            copies.append(text)
+            fingers.append(planted)
+        print(f"deck {index}: " + ", ".join(f"{name} plants {1e3 * shift:+.0f} mV on {' and '.join(planted)}"
+                                             for name, shift, planted in zip(names, shifts, fingers)))
+        run = folder / f"deck{index}"
+        run.mkdir(parents=True, exist_ok=True)
+        top = run / "jinsa_planted.spice"
+        top.write_text(top_copy((root / "spice" / "jinsa.spice").read_text(), names))
+        steps = pattern(f"decision{index}")
+        if moved := trim_changes(steps.cycles):
+            raise DecisionError(f"TRIM changes at the reads of cycles {moved}")
+        figures, waves = simulate_macro(header, device + "\n".join(copies), steps, root, top, run, costs)
+        near_trip = max(near_trip, figures["near_trip_cells"])
+        slices = [(name[-1], offsets[shift]) for name, shift in zip(names, shifts)]
+        reads += slice_reads(waves, steps, vdd, slices)
+        del waves
+
+    # table
+    for line in table(reads):
+        print(line)
+
+    # cost
+    print("CPU seconds of each simulation")
+    for name, seconds in costs.items():
+        print(f"  {name:<28} {seconds:8.1f}")
+
+    passes = sum(record["passed"] for record in reads)
+    print(f"reads = {len(reads)}")
+    print(f"passes = {passes}")
+    print(f"fails = {len(reads) - passes}")
+    print(f"near_trip_cells = {near_trip:g}")
+    print(f"simulations = {len(costs)}")
+    print(f"offset_cpu_s = {sum(seconds for name, seconds in costs.items() if name.startswith('offset')):.1f}")
+    print(f"macro_cpu_s = {sum(seconds for name, seconds in costs.items() if name.startswith('decision')):.1f}")
+
+    compare_with_model(reads, parameters=None)
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (DecisionError, offset.OffsetError, ngspice.SimulationError, readback.WaveError, KeyError,
+            NotImplementedError) as error:
+        sys.exit(f"model_decision: {error}")
