@@ -629,3 +629,68 @@ bench trimmed carry errors of up to about 10 mV. The runs of bench trimmed
 for notes 40 and 41 that passed 1800 s were repeated in scratch copies of
 the same decks without the time-out of design note 37. Bench delay_codes
 and bench read_energy were not affected.
+
+42 Step grid of one breakpoint every 10 ps
+------------------------------------------
+
+The clean-clone CI run of commit 9b74b6a took 117 min 31 s on 8 cores, so
+on a slower machine it passes the two hours that CI allows. Bench trimmed
+took 3223 s to 3417 s a corner and bench spread 3107 s to 3620 s a sample,
+against about 25 and 20 minutes before the step grid of note 35.
+
+The grid's PWL source put a breakpoint every 10 ps through each measured
+read. At each breakpoint ngspice cuts its step to a tenth of the spacing
+and drops to first order, so a source alone on a resistor took 717 steps
+through one window of 1.6 ns, with a mean of 2.2 ps. A 15 GHz tone on 1 pF,
+switched on by a window whose four corners are the only breakpoints it
+adds, bounds the step through the capacitor's truncation error instead. The
+same source took 236 steps through a window of 1.55 ns, with a mean of
+6.6 ps and none over 10 ps.
+
+On scratch copies of the CI run's trim search at tt, run side by side with
+up to seven other simulations on 8 cores, the tone took 813 s of CPU against
+1185 s for the breakpoints. Its sixteen differentials at SE were within 0.7 mV of those of the
+breakpoints, and every read passed in both. The proof at tt took 2183 s
+with the breakpoints. With the tone and longer steps outside the windows,
+0.25 ns and 0.5 ns, it took 1689 s and 1501 s, and its worst read moved by
+0.5 mV. Those longer steps were not kept, because steps of 0.5 ns once
+flipped idle cells in bench hold (note 26), and the step of the near-trip
+probe stopped the trim search at 0.5 ns until the probe was made
+continuous.
+
+Fix: the grid is the windowed tone, a pytest case runs it alone in ngspice
+and holds its steps to 10 ps inside each window, bench spread runs its two
+decks at once, and bench trimmed_dice leaves out the step sweep, which only
+the nominal die's rows read.
+
+The clean-clone CI run of commit 6725d40 then took 95 min 29 s and 702 min
+of CPU, against 117 min 31 s and 734 min. Bench spread took 2202 s to 2526 s
+a sample with its decks at once. The other benches gained little, because
+with up to twelve simulations on eight cores each ran slower than in the
+scratch runs, and bench trimmed took 2993 s to 3218 s a corner. The
+nominal die's worst trimmed reads moved by 0.7 mV or less from the run of
+commit 9b74b6a at four corners and by 2.3 mV at ff_hot (112.0 mV against
+114.3 mV), and bench spread asked 128.5 mV at ss_cold against 128.3 mV.
+
+43 Model read linear in SE time with one decision margin
+--------------------------------------------------------
+
+The real-number model reads a bitline differential that grows linearly
+from an effective wordline start, and decides correctly when that
+differential plus one fixed decision margin exceeds the offset against the
+read. Scratch runs at tt of first cuts of bench model and bench
+model_decision, neither yet in this tree, showed both parts wrong.
+
+The whole macro with the extracted slice read 0.7, 21.5, 118.0 and 322.5 mV
+at codes 0, 1, 3 and 7. A line through codes 0 and 7 gives 43 and 135 mV at
+codes 1 and 3, because the wordline still rises at code 0, and the slope of
+that line, 1.10 mV/ps, lies 36% under the 1.50 mV/ps of the cell current
+over the measured bitline capacitance. With offsets from -66 to +60 mV
+planted in the amplifier, the column added 23 to 26 mV during the decision
+at code 0 and 39 to 44 mV at code 1, so no single margin gives the
+transistors' pass or fail at both codes.
+
+Fix, not yet built: the model's cell current rises with the wordline over
+a measured rise time, and its decision margin follows the bitline's slope
+at SE, before bench model and bench model_decision are joined to it.
+

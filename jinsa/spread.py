@@ -11,7 +11,8 @@ address 1, 0 and 1 after an idle cycle at code 3, and the last two reads are
 measured, with ngspice held to 10 ps steps through their timing as in bench
 trimmed. Forty more cells give the spread of the read current. A second run
 of the same deck, with mismatch left on the delay line's starved device
-alone, gives that device's share of the SE timing variance. The figures
+alone, gives that device's share of the SE timing variance. It runs beside
+the first in a folder of its own, so a sample takes two cores. The figures
 give the nominal differential that a die's worst read needs.
 """
 
@@ -20,6 +21,7 @@ import math
 import os
 import re
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 from statistics import NormalDist
 
@@ -467,8 +469,27 @@ def main(argv=None):
     stop = pattern().edge(MEASURED[-1]) + DECISION_LAG
     cells = kit_cells()
 
+    # mismatch on the starved device alone, in a deck of its own
+    if mismatch:
+        copies = folder / "starved"
+        copies.mkdir(exist_ok=True)
+        alone, switched, kept = starved_only(netlist)
+        if kept != 1:
+            raise SpreadError(f"found {kept} starved devices XSS in jinsa_delay, expected one")
+        kit, _, kit_kept = starved_only(cells.read_text())
+        if kit_kept:
+            raise SpreadError("the kit's standard cells hold a device kept with mismatch")
+        (copies / cells.name).write_text(kit)
+
+    # both decks at once
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        whole = pool.submit(simulate, header, netlist, cells, folder, "spread", args.dice, stop)
+        if mismatch:
+            starved = pool.submit(simulate, header, alone, copies / cells.name, copies, "starved", args.dice, stop, True)
+        waves = whole.result()
+        starved_waves = starved.result() if mismatch else None
+
     # all devices with their mismatch
-    waves = simulate(header, netlist, cells, folder, "spread", args.dice, stop)
     found = reads(waves, args.dice, vdd)
     currents = cell_currents(waves)
     del waves
@@ -500,19 +521,9 @@ def main(argv=None):
     report("cell_sigma_pct", cell_sigma_pct)
     report("read_sigma_mv", read_sigma_mv)
 
-    # mismatch on the starved device alone
+    # share of the starved device
     if mismatch:
-        copies = folder / "starved"
-        copies.mkdir(exist_ok=True)
-        alone, switched, kept = starved_only(netlist)
-        if kept != 1:
-            raise SpreadError(f"found {kept} starved devices XSS in jinsa_delay, expected one")
-        kit, _, kit_kept = starved_only(cells.read_text())
-        if kit_kept:
-            raise SpreadError("the kit's standard cells hold a device kept with mismatch")
-        (copies / cells.name).write_text(kit)
-        waves = simulate(header, alone, copies / cells.name, folder, "starved", args.dice, stop, starved=True)
-        starved_sigma, starved_per_die = timing_sigma(reads(waves, args.dice, vdd))
+        starved_sigma, starved_per_die = timing_sigma(reads(starved_waves, args.dice, vdd))
         if not se_sigma > 0:
             raise SpreadError("the dice show no spread of SE under mismatch")
         report("starved_switched_devices", switched)
