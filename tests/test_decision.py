@@ -1,16 +1,20 @@
 # ==============================================================================
-# test_decision.py : planted copies, stimulus and reads of model_decision
+# test_decision.py : planted copies, reads and model side of model_decision
 # ==============================================================================
 
+import sys
+import types
 from pathlib import Path
 
 import numpy as np
 import pytest
 
-from jinsa import decision, stimulus, trimmed
+import jinsa
+from jinsa import decision, icarus, stimulus, trimmed
 
-ROOT = Path(__file__).resolve().parents[1]
-VDD  = 1.2
+ROOT    = Path(__file__).resolve().parents[1]
+VDD     = 1.2
+EXAMPLE = ROOT / "tests" / "cases" / "model_parameters_tt.txt"
 
 EXTRACTED = """\
 * jinsa_slice, extracted by Magic
@@ -239,18 +243,10 @@ def test_mid_rail_fails_either_way():
         assert not any(decision.bit_passes(waves, {"sample": 1e-9, "data": data}, bit, VDD) for bit in range(4))
 
 
-@pytest.mark.parametrize("offset_mv, polarity, expected", [(30.0, 1, 30.0), (30.0, 0, -30.0), (-12.5, 0, 12.5)])
-def test_offset_against_the_read(offset_mv, polarity, expected):
-    assert decision.against(offset_mv, polarity) == expected
+@pytest.mark.parametrize("flip_mv, polarity, expected", [(30.0, 1, 30.0), (30.0, 0, -30.0), (-12.5, 0, 12.5)])
+def test_offset_against_the_read(flip_mv, polarity, expected):
+    assert decision.against(flip_mv, polarity) == expected
 
-
-# ------------------------------------------------------------------------------
-# Model
-# ------------------------------------------------------------------------------
-
-def test_comparison_with_the_model_is_not_joined():
-    with pytest.raises(NotImplementedError, match="not joined"):
-        decision.compare_with_model([], {})
 
 
 def test_plan_straddles_both_signs():
@@ -260,11 +256,237 @@ def test_plan_straddles_both_signs():
     assert sum(shift > 0 for shift in shifts) == sum(shift < 0 for shift in shifts) == 4
 
 
+def transistor_read(deck=1, cycle=3, bit=0, flip_mv=20.0, code=0, polarity=1, dv_mv=0.5, passed=True):
+    return {"deck": deck, "cycle": cycle, "bit": bit, "slice": "abcd"[bit], "flip_mv": flip_mv, "code": code,
+            "polarity": polarity, "against_mv": decision.against(flip_mv, polarity), "dv_mv": dv_mv,
+            "passed": passed}
+
+
 def test_table_orders_by_code_and_need():
-    reads = [{"slice": "a", "offset_mv": 20.0, "code": 1, "polarity": 1, "against_mv": 20.0, "dv_mv": 21.0, "passed": True},
-             {"slice": "b", "offset_mv": -30.0, "code": 0, "polarity": 0, "against_mv": 30.0, "dv_mv": 1.5, "passed": False},
-             {"slice": "a", "offset_mv": 20.0, "code": 0, "polarity": 1, "against_mv": 20.0, "dv_mv": -0.2, "passed": True}]
-    rows = [line.split() for line in decision.table(reads)[3:]]
-    assert rows == [["a", "+20.000", "0", "1", "+20.000", "-0.20", "+20.20", "pass"],
-                    ["b", "-30.000", "0", "0", "+30.000", "1.50", "+28.50", "fail"],
-                    ["a", "+20.000", "1", "1", "+20.000", "21.00", "-1.00", "pass"]]
+    reads = [transistor_read(code=1, dv_mv=21.0),
+             transistor_read(deck=2, bit=1, flip_mv=-30.0, polarity=0, dv_mv=1.5, passed=False),
+             transistor_read(dv_mv=-0.2)]
+    rows = [line.split() for line in decision.table(reads)[4:]]
+    assert rows == [["1", "a", "+20.000", "0", "1", "+20.000", "-0.20", "+20.20", "pass"],
+                    ["2", "b", "-30.000", "0", "0", "+30.000", "1.50", "+28.50", "fail"],
+                    ["1", "a", "+20.000", "1", "1", "+20.000", "21.00", "-1.00", "pass"]]
+
+
+# ------------------------------------------------------------------------------
+# Sign of the model's offset
+# ------------------------------------------------------------------------------
+
+@pytest.fixture
+def parameters():
+    return icarus.read_parameters(EXAMPLE)
+
+
+def model_against(parameters, die_offset, polarity, side="corner"):
+    """The offset against a read as the model takes it (interface, Revision 2)."""
+    reference = parameters["offset_sigma.reference"]
+    offset = parameters[f"offset_mean.{side}"] + die_offset * parameters[f"offset_sigma.{side}"] / reference
+    return -offset if polarity else offset
+
+
+@pytest.mark.parametrize("flip_mv", [20.471, -29.407, 51.746, -65.735, 0.0])
+@pytest.mark.parametrize("polarity", [0, 1])
+def test_model_meets_the_flip_point_against_each_read(parameters, flip_mv, polarity):
+    die_offset = decision.model_offset(flip_mv, parameters)
+    assert model_against(parameters, die_offset, polarity) == pytest.approx(1e-3 * decision.against(flip_mv, polarity))
+
+
+def test_flip_point_above_zero_favours_zero(parameters):
+    parameters = dict(parameters, **{"offset_mean.corner": 0.0, "offset_sigma.corner": parameters["offset_sigma.reference"]})
+    assert decision.model_offset(20.0, parameters) == pytest.approx(-0.020)
+
+
+def test_offset_mean_is_taken_out(parameters):
+    parameters = dict(parameters, **{"offset_mean.corner": -0.0054, "offset_sigma.corner": parameters["offset_sigma.reference"]})
+    assert decision.model_offset(20.0, parameters) == pytest.approx(-0.020 + 0.0054)
+
+
+def test_offset_is_held_at_the_reference(parameters):
+    parameters = dict(parameters, **{"offset_mean.corner": 0.0, "offset_sigma.reference": 0.008,
+                                     "offset_sigma.corner": 0.010})
+    assert decision.model_offset(-20.0, parameters) == pytest.approx(0.016)
+
+
+def test_die_has_offsets_alone(parameters):
+    die = decision.model_die([20.0, -30.0, 50.0, -60.0], parameters)
+    assert len(icarus.die_values(die)) == len(icarus.DIE_FIELDS)
+    assert die[4:] == [0.0] * 9
+    assert [value > 0 for value in die[:4]] == [False, True, False, True]
+    with pytest.raises(decision.DecisionError, match="3 flip points"):
+        decision.model_die([20.0, -30.0, 50.0], parameters)
+
+
+# ------------------------------------------------------------------------------
+# Model script
+# ------------------------------------------------------------------------------
+
+def test_script_writes_the_deck_state_and_reads_its_cycles():
+    steps = decision.pattern("decision1")
+    script = decision.model_script(steps, [0.0] * 13)
+    assert script[:2] == ["condition corner", "die " + " ".join(["0.0"] * 13)]
+    writes = [line.split() for line in script if line.startswith("write")]
+    assert len(writes) == 64
+    state = [[0] * 16 for _ in range(16)]
+    for _, address, data in writes:
+        row, column = int(address) >> 2, int(address) & 3
+        for bit in range(4):
+            state[row][4 * bit + column] = (int(data) >> bit) & 1
+    assert state == stimulus.worst_columns()
+    cycles = [line for line in script[2 + 64:] if not line.startswith("trim")]
+    assert cycles == ["idle" if cycle.op == "idle" else f"read {cycle.address}" for cycle in steps.cycles]
+
+
+def test_script_moves_trim_before_idle_cycles_alone():
+    script = decision.model_script(decision.pattern("decision1"), [0.0] * 13)
+    moves = [k for k, line in enumerate(script) if line.startswith("trim")]
+    assert [script[k] for k in moves] == [f"trim {code} 1000" for code in decision.CODES]
+    assert all(script[k + 1] == "idle" for k in moves)
+
+
+def test_script_refuses_a_trim_move_at_a_read():
+    Cycle = stimulus.Cycle
+    steps = stimulus.Stimulus("moved", [Cycle(trim=0), Cycle("read", 0, trim=0), Cycle("read", 1, trim=1)])
+    with pytest.raises(decision.DecisionError, match="cycle 2"):
+        decision.model_script(steps, [0.0] * 13)
+
+
+# ------------------------------------------------------------------------------
+# Model reads
+# ------------------------------------------------------------------------------
+
+def model_cycles(steps, dout="0000"):
+    """Records of the script bench for a deck, every read printing dout."""
+    records = [{"index": k, "kind": "write", "trim": 0, "dout": "xxxx"} for k in range(64)]
+    for k, cycle in enumerate(steps.cycles):
+        record = {"index": 64 + k, "kind": cycle.op, "trim": cycle.trim, "dout": dout}
+        record.update({f"dv{bit}": 0.001 * (bit + 1) for bit in range(4)})
+        record.update({f"decided{bit}": 0.01 * (bit + 1) for bit in range(4)})
+        records.append(record)
+    return records
+
+
+@pytest.mark.parametrize("dout, bit, level", [("0001", 0, 1), ("0001", 3, 0), ("1x00", 2, None), ("1000", 3, 1)])
+def test_model_bit_reads_the_most_significant_first(dout, bit, level):
+    assert decision.model_bit(dout, bit) == level
+
+
+def test_model_bit_needs_four_bits():
+    with pytest.raises(decision.DecisionError, match="DOUT"):
+        decision.model_bit(101, 0)
+
+
+def test_model_reads_judge_each_bit():
+    steps = decision.pattern("decision1")
+    cycles = model_cycles(steps, dout="0101")
+    found = decision.model_reads(cycles, steps, 2)
+    reads = steps.expectations()
+    assert len(found) == 4 * len(reads)
+    zero = next(read for read in reads if read["tag"] == "zero")
+    one = next(read for read in reads if read["tag"] == "one")
+    assert [found[2, zero["cycle"], bit]["passed"] for bit in range(4)] == [False, True, False, True]
+    assert [found[2, one["cycle"], bit]["passed"] for bit in range(4)] == [True, False, True, False]
+    assert found[2, one["cycle"], 3]["dv_mv"] == pytest.approx(4.0)
+    assert found[2, one["cycle"], 3]["decided_mv"] == pytest.approx(40.0)
+
+
+def test_unknown_dout_fails_both_polarities():
+    steps = decision.pattern("decision1")
+    found = decision.model_reads(model_cycles(steps, dout="xxxx"), steps, 1)
+    assert not any(read["passed"] for read in found.values())
+
+
+def test_model_reads_check_the_code():
+    steps = decision.pattern("decision1")
+    cycles = model_cycles(steps)
+    cycles[64 + steps.expectations()[-1]["cycle"]]["trim"] = 7
+    with pytest.raises(decision.DecisionError, match="code 7"):
+        decision.model_reads(cycles, steps, 1)
+
+
+def test_model_reads_check_the_count_of_cycles():
+    steps = decision.pattern("decision1")
+    with pytest.raises(decision.DecisionError, match="cycles"):
+        decision.model_reads(model_cycles(steps)[:-1], steps, 1)
+
+
+def test_model_reads_a_real_run(tmp_path, parameters):
+    steps = decision.pattern("decision1")
+    die = decision.model_die([0.0, 0.0, 0.0, 0.0], parameters)
+    cycles = icarus.run_script(tmp_path, EXAMPLE, decision.model_script(steps, die))
+    found = decision.model_reads(cycles, steps, 1)
+    code_one = [read for key, read in found.items() if steps.cycles[key[1]].trim == 1 and steps.cycles[key[1]].tag]
+    assert code_one and all(read["passed"] for read in code_one)
+    assert all(read["decided_mv"] >= read["dv_mv"] >= 0 for read in found.values())
+
+
+# ------------------------------------------------------------------------------
+# Comparison
+# ------------------------------------------------------------------------------
+
+def model_read(passed, dv_mv=1.0, decided_mv=20.0):
+    return {"passed": passed, "dv_mv": dv_mv, "decided_mv": decided_mv}
+
+
+def test_comparison_joins_by_deck_cycle_and_bit():
+    transistor = [transistor_read(deck=1, cycle=3, bit=0, passed=True),
+                  transistor_read(deck=2, cycle=3, bit=0, passed=True),
+                  transistor_read(deck=1, cycle=4, bit=2, passed=False)]
+    model = {(1, 3, 0): model_read(True), (2, 3, 0): model_read(False), (1, 4, 2): model_read(False, 2.0, 30.0)}
+    rows = decision.compare(transistor, model)
+    assert [row["agree"] for row in rows] == [True, False, True]
+    assert rows[2]["model_dv_mv"] == 2.0 and rows[2]["model_decided_mv"] == 30.0
+    assert decision.disagreements(rows) == 1
+
+
+def test_comparison_counts_both_directions():
+    transistor = [transistor_read(cycle=k, passed=k % 2 == 0) for k in range(4)]
+    model = {(1, k, 0): model_read(k % 2 == 1) for k in range(4)}
+    assert decision.disagreements(decision.compare(transistor, model)) == 4
+
+
+def test_comparison_needs_every_read_of_the_model():
+    with pytest.raises(decision.DecisionError, match="deck 1, cycle 3, bit 0"):
+        decision.compare([transistor_read()], {(1, 3, 1): model_read(True)})
+
+
+def test_no_reads_no_disagreements():
+    assert decision.disagreements(decision.compare([], {})) == 0
+
+
+def test_comparison_table_shows_the_model_sign():
+    rows = decision.compare([transistor_read(flip_mv=20.0, passed=False)], {(1, 3, 0): model_read(True, 0.0, 12.39)})
+    line = decision.comparison_table(rows)[-1].split()
+    assert line == ["1", "a", "-20.000", "0", "1", "+20.000", "0.50", "fail", "0.00", "12.39", "pass", "no"]
+
+
+# ------------------------------------------------------------------------------
+# Parameters and cost
+# ------------------------------------------------------------------------------
+
+def test_fit_names_the_missing_merge(monkeypatch):
+    bare = types.ModuleType("jinsa.model")
+    monkeypatch.setitem(sys.modules, "jinsa.model", bare)
+    monkeypatch.setattr(jinsa, "model", bare, raising=False)
+    with pytest.raises(decision.DecisionError, match="measure_blocks.*branch bench"):
+        decision.fitted_parameters("* header", Path("unused"), ROOT)
+
+
+def test_parameters_keep_the_interface_names(parameters):
+    measured = dict(parameters, **{"wordline_to_se.corner": 1e-10, "margin_zero.reference": 0.05})
+    assert decision.model_parameters(measured) == parameters
+
+
+def test_parameters_without_the_revision_raise(parameters):
+    measured = dict(parameters)
+    del measured["decision_window.corner"]
+    with pytest.raises(ValueError, match="decision_window.corner"):
+        decision.model_parameters(measured)
+
+
+def test_cost_sums_each_bisection():
+    costs = {"offset_p20mV_step00": 1.0, "offset_p20mV_step01": 1.5, "offset_m35mV_step00": 2.0, "decision1": 400.0}
+    assert decision.cost_groups(costs) == {"offset_p20mV": 2.5, "offset_m35mV": 2.0, "decision1": 400.0}
