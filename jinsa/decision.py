@@ -32,8 +32,18 @@ for each read its differential at SE, its decided differential at SE plus
 decision_window, and DOUT.
 
 A read disagrees when the model's pass or fail differs from the
-transistors'. The bench prints the count of disagreements beside the count
-of reads, and exits non-zero when a simulation or a model run fails.
+transistors'. The bench exits non-zero when a simulation or a model run
+fails.
+
+Figures. The flip points, transistor_passes, transistor_fails and
+near_trip_cells come from the transistors with the extracted slice, and so
+do the block figures that the fit prints (names ending in _reference or
+_corner). model_passes and the model's columns of the comparison table come
+from the model. decision_reads counts the reads compared and
+decision_disagreements those that the two decide differently. The CPU
+seconds are cpu_offset_<shift>_s for each bisection, cpu_decision1_s and
+cpu_decision2_s for the whole-macro decks, cpu_fit_s for the fit's
+simulations, cpu_model_s for the Icarus runs and cpu_total_s for their sum.
 """
 
 import os
