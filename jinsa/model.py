@@ -1088,13 +1088,14 @@ def macro_deck(header, pattern, root):
     return text
 
 
-def macro_reads(header, folder, root, vdd, codes=MACRO_CODES):
+def macro_reads(header, folder, root, vdd, codes=MACRO_CODES, name="macro"):
     """Differential at SE, SE time and access time of each measured read of the corner's whole macro.
 
-    Each read gives, by polarity, the mean differential of the slices that
-    read it and the latest DOUT of those slices.
+    The deck runs in the subfolder name of folder. Each read gives, by
+    polarity, the mean differential of the slices that read it and the
+    latest DOUT of those slices.
     """
-    folder = Path(folder)
+    folder = Path(folder) / name
     folder.mkdir(parents=True, exist_ok=True)
     pattern = macro_pattern(codes)
     pattern.write(folder)
@@ -1271,6 +1272,16 @@ def block_tasks(header, folder, vdd, side):
             (f"{side}_front", front_and_margin), (f"{side}_small", small_decks)]
 
 
+def measure_blocks(header, folder, vdd, side):
+    """Every block deck of one condition, two at a time, with its figures printed."""
+    values = {}
+    for found in run_pool(block_tasks(header, folder, vdd, side)).values():
+        values.update(found)
+    for name, value in values.items():
+        report_quantity(name, value, side)
+    return values
+
+
 def main():
     root = Path.cwd()
     folder = Path(os.environ.get("SIGNOFF_DIR", "build/model"))
@@ -1289,7 +1300,7 @@ def main():
     same = reference == header
 
     # transistor decks, two at a time
-    tasks = [("macro", lambda: macro_reads(header, folder / "macro", root, corner_vdd))]
+    tasks = [("macro", lambda: macro_reads(header, folder, root, corner_vdd))]
     tasks += block_tasks(reference, folder, REFERENCE_VDD, "reference")
     if not same:
         tasks += block_tasks(header, folder, corner_vdd, "corner")
@@ -1322,7 +1333,7 @@ def main():
         raise ModelError(f"the model rejects its nominal die at trim: {chosen.reason}")
     report("model_trim_code", chosen.code)
     if chosen.code not in MACRO_CODES:
-        more_results, more = macro_reads(header, folder / "macro_trimmed", root, corner_vdd, (chosen.code,))
+        more_results, more = macro_reads(header, folder, root, corner_vdd, (chosen.code,), "macro_trimmed")
         report("macro_trimmed_bit_errors", more_results["bit_errors"])
         reads += more
     codes = sorted({read["code"] for read in reads})
