@@ -20,7 +20,7 @@ QUANTITIES = (["cell_current", "cell_current_sigma", "cell_leakage", "bitline_ca
               + ["delay_sigma", "clock_to_wordline", "clock_to_launch", "dly_to_se",
                  "offset_mean", "offset_sigma", "decision_window", "se_to_decision",
                  "decision_to_dout", "wordline_start", "periphery_leakage", "wordline_rise",
-                 "regeneration_time"])
+                 "regeneration_time", "current_droop"])
 
 # wordline_start is fitted at the corner alone.
 REQUIRED = (list(CONDITIONS)

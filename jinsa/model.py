@@ -26,14 +26,20 @@ The decks are these.
 2. Bitline: the array and one extracted slice with column 0 selected and
    the precharge off. A 10 uA current step drawn from BL0 with BLB0
    floating gives the differential capacitance from the slope of
-   V(IN) - V(INB), so the coupling of BLB and INB to the falling line is in
-   it.
+   V(IN) - V(INB), which is printed only. A second deck reads row 0
+   with its worst-column state, every column of the slice discharging one
+   line, and the held current of one more cell over the slope of
+   V(INB) - V(IN) gives the capacitance that the model divides by. It is
+   about 20% above the step's, because the neighbouring columns and the
+   falling line pull INB down with IN.
 3. Delay: twenty repeated delay lines with mismatch at code 3, for the
    relative sigma of the delay.
 4. Front end: the control block, the delay line, the row decoder and four
    extracted slices with the macro's loads, CLK through a kit buffer, one
    read at each code with TRIM moved at the idle edge before it, then the
    clock stopped for the standby current of everything but the cells.
+   Each code's delay is its CLK to SE less the mean CLK to LAUNCH and the
+   mean DLY to SE, so it carries the SE driver's slower edge at high codes.
 5. Amplifier: twenty extracted slices with mismatch, a coarse staircase of
    input differentials, a fine staircase inside each slice's flipping
    stair, then reads at 10 mV and 100 mV beyond each slice's own flip.
@@ -89,6 +95,10 @@ READ_SAMPLE   = 2.9e-9
 STEP_CURRENT = 10e-6
 STEP_WINDOW  = (1.5e-9, 3.0e-9)
 STEP_LEVELS  = (0.03, 0.20)
+READ_WINDOW  = (1.2e-9, 2.2e-9)
+READ_LEVELS  = (0.05, 0.25)
+READ_SPAN    = 0.025
+SMALLEST_DROOP = 1e-6
 
 # delay line
 SLOT     = 4e-9
@@ -264,7 +274,7 @@ QUANTITIES = ["cell_current", "cell_current_sigma", "cell_leakage", "bitline_cap
 QUANTITIES += [f"delay_code{code}" for code in CODES]
 QUANTITIES += ["delay_sigma", "clock_to_wordline", "clock_to_launch", "dly_to_se", "wordline_rise",
                "offset_mean", "offset_sigma", "decision_window", "se_to_decision", "regeneration_time",
-               "decision_to_dout", "periphery_leakage"]
+               "decision_to_dout", "periphery_leakage", "current_droop"]
 CORNER_ONLY = ["wordline_start"]
 
 
@@ -323,10 +333,18 @@ def ramp(time, start, rise):
                     np.where(elapsed < rise, inside ** 2 / (2 * rise), elapsed - rise / 2))
 
 
-def model_dv(time, start, rise, current, leakage, capacitance, opposite=OPPOSITE):
+def droop_law(linear, droop):
+    """Differential whose cell current falls by the share droop for each volt of it."""
+    linear = np.asarray(linear, dtype=float)
+    if abs(droop) < SMALLEST_DROOP:
+        return linear
+    return -np.expm1(-droop * linear) / droop
+
+
+def model_dv(time, start, rise, current, leakage, capacitance, droop=0.0, opposite=OPPOSITE):
     """The model's differential of a nominal die at time, never below zero."""
     elapsed = np.maximum(np.asarray(time, dtype=float) - start, 0.0)
-    dv = (current * ramp(time, start, rise) - opposite * leakage * elapsed) / capacitance
+    dv = droop_law(current * ramp(time, start, rise) / capacitance, droop) - opposite * leakage * elapsed / capacitance
     return np.maximum(dv, 0.0)
 
 
@@ -334,7 +352,7 @@ def model_se(values, code, side="corner"):
     return values[f"clock_to_launch.{side}"] + values[f"delay_code{code}.{side}"] + values[f"dly_to_se.{side}"]
 
 
-def fit_start(points, rise, current, leakage, capacitance, span=3e-9, step=0.05e-12):
+def fit_start(points, rise, current, leakage, capacitance, droop=0.0, span=3e-9, step=0.05e-12):
     """wordline_start by least squares over (t_se, dv) points, one unknown.
 
     Every start from span before the earliest t_se to the latest is tried
@@ -346,7 +364,7 @@ def fit_start(points, rise, current, leakage, capacitance, span=3e-9, step=0.05e
     if len(points) < 2 or not np.all(np.diff(times) > 0) or not np.all(np.diff(measured) > 0):
         raise ModelError(f"the reads do not grow with the delay: {points}")
     starts = np.arange(times[0] - span, times[-1], step)
-    errors = np.array([np.sum((model_dv(times, start, rise, current, leakage, capacitance) - measured) ** 2)
+    errors = np.array([np.sum((model_dv(times, start, rise, current, leakage, capacitance, droop) - measured) ** 2)
                        for start in starts])
     best = int(np.argmin(errors))
     if best in (0, len(starts) - 1):
@@ -366,7 +384,8 @@ def fit_wordline_start(values, reads):
             raise ModelError(f"no whole-macro read at code {code}")
         points.append((model_se(values, code), float(np.mean(sensed))))
     return fit_start(points, values["wordline_rise.corner"], values["cell_current.corner"],
-                     values["cell_leakage.corner"], values["bitline_capacitance.corner"])
+                     values["cell_leakage.corner"], values["bitline_capacitance.corner"],
+                     values["current_droop.corner"])
 
 
 # ------------------------------------------------------------------------------
@@ -527,7 +546,70 @@ def measure_bitline(header, folder):
     capacitance = STEP_CURRENT * (late - early) / (STEP_LEVELS[1] - STEP_LEVELS[0])
     falls = [readback.at(time, readback.wave(waves, node), start) - readback.at(time, readback.wave(waves, node), late)
              for node in ("bl0", "blb0")]
-    return {"bitline_capacitance": capacitance, "blb_fall_pct": 100 * falls[1] / falls[0]}
+    return {"step_capacitance": capacitance, "blb_fall_pct": 100 * falls[1] / falls[0]}
+
+
+def read_deck(header):
+    """Row 0 of the array read through one extracted slice, every column of the slice discharging."""
+    state = stimulus.worst_columns()
+    bitlines = [f"bl{c}" if c < 4 else "supply" for c in range(16)]
+    complements = [f"blb{c}" if c < 4 else "supply" for c in range(16)]
+    rise_at = READ_WINDOW[0]
+    lines = ["* model read : row 0 read through the array and an extracted slice, and one cell held at VDD",
+             header,
+             "VSUP  supply 0 {vdd}",
+             f"VPRE  pre_n  0 {pwl([(0, 0), (1.0e-9, 0), (1.05e-9, '{vdd}')])}",
+             f"VWL   wl0    0 {pwl([(0, 0), (rise_at, 0), (rise_at + 50e-12, '{vdd}')])}",
+             "VOFF  off    0 0",
+             "XARRAY " + " ".join(bitlines),
+             "+ " + " ".join(complements),
+             "+ wl0 " + " ".join(["off"] * 15) + " supply 0 jinsa_array",
+             "XSLICE bl0 bl1 bl2 bl3 blb0 blb1 blb2 blb3 pre_n off supply supply supply",
+             "+ off off off off off off dout supply 0 jinsa_slice",
+             "XCDOUT dout 0 cparasitic c=15f",
+             "VHELD held 0 {vdd}",
+             "XHELD held supply wl0 supply 0 jinsa_bitcell",
+             ".ic v(xheld.q)=0 v(xheld.qb)={vdd}"]
+    for r in range(16):
+        for c in range(4):
+            q = state[r][c]
+            name = f"xarray.{cell(r, c)}"
+            lines.append(f".ic v({name}.q)={'{vdd}' if q else '0'} v({name}.qb)={'0' if q else '{vdd}'}")
+    lines += saves(["xslice.in", "xslice.inb", "i(vheld)"])
+    return "\n".join(lines + control(READ_WINDOW[1], "read"))
+
+
+def measure_read(header, folder):
+    """Slopes of V(INB) - V(IN) in a read once the wordline is up, and the held cell's current then.
+
+    The slope falls as the differential grows, about 10% from 50 mV to
+    250 mV at tt, and the model takes that as a cell current that falls
+    linearly with the differential. The slope at each level comes from
+    the time between READ_SPAN below and above it. The extrapolated slope
+    at 0 mV, divided into the held current, is the capacitance that the
+    model divides by, so the fall of INB and the pull of the neighbouring
+    columns, which the step deck does not move, are in it.
+    """
+    waves = waves_of(read_deck(header), folder, "read")
+    time = readback.wave(waves, "time")
+    start, stop = READ_WINDOW
+    differential = readback.wave(waves, "xslice.inb") - readback.wave(waves, "xslice.in")
+    differential = differential - readback.at(time, differential, start)
+    grown = {"differential": differential, "time": time}
+    slopes = []
+    for level in READ_LEVELS:
+        early = rise(grown, "differential", level - READ_SPAN, start, stop)
+        late = rise(grown, "differential", level + READ_SPAN, start, stop)
+        slopes.append(2 * READ_SPAN / (late - early))
+    low, high = READ_LEVELS
+    droop = (slopes[0] - slopes[1]) / (slopes[0] * high - slopes[1] * low)
+    initial = slopes[0] / (1 - droop * low)
+    middle = rise(grown, "differential", (low + high) / 2, start, stop)
+    current = -readback.at(time, readback.wave(waves, "i(vheld)"), middle)
+    if not current > 0:
+        raise ModelError(f"the held cell draws {current:.4g} A")
+    return {"bitline_capacitance": current / initial, "current_droop": droop, "read_slope_low": slopes[0],
+            "read_slope_high": slopes[1], "read_cell_current": current}
 
 
 # ------------------------------------------------------------------------------
@@ -689,7 +771,11 @@ def measure_front(header, folder, vdd):
     if not standby > 0:
         raise ModelError(f"the periphery draws {standby:.4g} A in standby")
     mean = lambda key: float(np.mean([found[code][key] for code in CODES]))
-    values = {f"delay_code{code}": found[code]["delay"] for code in CODES}
+    # DLY's edge slows with the trim load, so the SE driver's delay grows with
+    # the code (96 to 115 ps at tt). Each code's delay takes in that change,
+    # so that the model's t_se is the deck's CLK to SE at every code.
+    values = {f"delay_code{code}": found[code]["se"] - mean("launch") - mean("dly_to_se") for code in CODES}
+    values.update({f"line_delay_code{code}": found[code]["delay"] for code in CODES})
     values.update({"clock_to_wordline": mean("wordline"), "clock_to_launch": mean("launch"),
                    "dly_to_se": mean("dly_to_se"), "wordline_rise": mean("rise"), "periphery_leakage": standby,
                    "wordline_to_se": found[SIGMA_CODE]["se"] - found[SIGMA_CODE]["wordline"],
@@ -1238,6 +1324,8 @@ UNITS = {"cell_current": ("ua", 1e6), "cell_current_sigma": ("pct", 100), "cell_
          "offset_sigma": ("mv", 1e3), "decision_margin": ("mv", 1e3), "periphery_leakage": ("na", 1e9),
          "margin_zero": ("mv", 1e3), "margin_one": ("mv", 1e3), "margin_column_dv": ("mv", 1e3),
          "margin_column_slope": ("mv_per_ps", 1e-9), "blb_fall_pct": ("", 1),
+         "step_capacitance": ("ff", 1e15), "read_slope_low": ("mv_per_ps", 1e-9),
+         "read_slope_high": ("mv_per_ps", 1e-9), "read_cell_current": ("ua", 1e6), "current_droop": ("per_v", 1),
          "amplifier_disagreeing_decisions": ("", 1), "margin_runs": ("", 1)}
 
 
@@ -1265,6 +1353,7 @@ def block_tasks(header, folder, vdd, side):
     def small_decks():
         values = measure_cells(header, folder)
         values.update(measure_bitline(header, folder))
+        values.update(measure_read(header, folder))
         values.update(measure_delay(header, folder, vdd))
         return values
 
@@ -1332,6 +1421,7 @@ def main():
     if chosen.code is None:
         raise ModelError(f"the model rejects its nominal die at trim: {chosen.reason}")
     report("model_trim_code", chosen.code)
+    report("model_trimmed_dv_mv", 1e3 * records[chosen.code]["dv"])
     if chosen.code not in MACRO_CODES:
         more_results, more = macro_reads(header, folder, root, corner_vdd, (chosen.code,), "macro_trimmed")
         report("macro_trimmed_bit_errors", more_results["bit_errors"])

@@ -33,13 +33,15 @@
 //   R(t)      = 0                        t <= t0
 //               (t - t0)^2 / (2 t_rise)  t0 < t < t0 + t_rise
 //               t - t0 - t_rise / 2      after,  t0 = wordline_start
-//   dv(t)     = (I_cell (1 + e_cell) R(t) - n_opposite I_leak (t - t0)) / C_bitline
+//   linear    = I_cell (1 + e_cell) R(t) / C_bitline
+//   dv(t)     = (1 - exp(-k linear)) / k - n_opposite I_leak (t - t0) / C_bitline
 //   decided   = dv(t_se + decision_window)
 //   correct   = decided > offset against the stored value
 //   access    = t_se + se_to_decision + regeneration_time ln(0.1 V / effective)
 //               + decision_to_dout,  effective = max(decided - against, 1 mV)
 //
-// The cell current rises with the wordline over t_rise, and the selected
+// The cell current rises with the wordline over t_rise and falls by the
+// share k (current_droop) for each volt of differential, and the selected
 // column stays joined to the amplifier for decision_window after SE and adds
 // to what it decides on.
 
@@ -86,7 +88,8 @@ module jinsa_model #(
   localparam int PERIPHERY_LEAKAGE   = 22;
   localparam int WORDLINE_RISE       = 23;
   localparam int REGENERATION_TIME   = 24;
-  localparam int QUANTITIES          = 25;
+  localparam int CURRENT_DROOP       = 25;
+  localparam int QUANTITIES          = 26;
 
   localparam int CURRENT_LAW  = 0;
   localparam int DELAY_LAW    = 1;
@@ -100,6 +103,7 @@ module jinsa_model #(
   localparam int  SLICES          = 4;
   localparam real DECISION_INPUT  = 0.1;     // V at which se_to_decision is measured
   localparam real SMALLEST_INPUT  = 1.0e-3;  // V, floor of the regeneration law
+  localparam real SMALLEST_DROOP  = 1.0e-6;  // 1/V, under which the read is linear
 
   string name_of [QUANTITIES];
   int    law_of  [QUANTITIES];
@@ -258,6 +262,7 @@ module jinsa_model #(
     name_of[DECISION_WINDOW]     = "decision_window";
     name_of[WORDLINE_RISE]       = "wordline_rise";
     name_of[REGENERATION_TIME]   = "regeneration_time";
+    name_of[CURRENT_DROOP]       = "current_droop";
     name_of[SE_TO_DECISION]      = "se_to_decision";
     name_of[DECISION_TO_DOUT]    = "decision_to_dout";
     name_of[WORDLINE_START]      = "wordline_start";
@@ -390,11 +395,13 @@ module jinsa_model #(
   endfunction
 
   function automatic real differential(real instant, real current, int n_opposite);
-    real start, volts;
-    start = present[WORDLINE_START];
-    volts = (current * ramp(instant, start, present[WORDLINE_RISE])
-             - n_opposite * present[CELL_LEAKAGE] * (instant > start ? instant - start : 0.0))
-            / present[BITLINE_CAPACITANCE];
+    real start, linear, droop, volts;
+    start  = present[WORDLINE_START];
+    droop  = present[CURRENT_DROOP];
+    linear = current * ramp(instant, start, present[WORDLINE_RISE]) / present[BITLINE_CAPACITANCE];
+    volts  = magnitude(droop) < SMALLEST_DROOP ? linear : (1.0 - $exp(-droop * linear)) / droop;
+    volts  = volts - n_opposite * present[CELL_LEAKAGE] * (instant > start ? instant - start : 0.0)
+                     / present[BITLINE_CAPACITANCE];
     return volts < 0.0 ? 0.0 : volts;
   endfunction
 

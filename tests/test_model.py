@@ -54,8 +54,9 @@ def expected_dv(parameters, code, side, cell_error=0.0, delay_error=0.0, after_s
             + value["dly_to_se"])
     time = t_se + after_se * value["decision_window"]
     current = value["cell_current"] * (1 + cell_error * ratio["cell_current_sigma"])
-    dv = ((current * ramp(time, start, value["wordline_rise"]) - 15 * value["cell_leakage"] * max(time - start, 0))
-          / value["bitline_capacitance"])
+    linear = current * ramp(time, start, value["wordline_rise"]) / value["bitline_capacitance"]
+    droop = value["current_droop"]
+    dv = -math.expm1(-droop * linear) / droop - 15 * value["cell_leakage"] * max(time - start, 0) / value["bitline_capacitance"]
     return max(dv, 0.0), t_se
 
 

@@ -121,6 +121,7 @@ CURRENT     = 50e-6
 LEAKAGE     = 5e-12
 CAPACITANCE = 40e-15
 RISE        = 100e-12
+DROOP       = 0.4
 
 
 def test_ramp_is_quadratic_then_linear():
@@ -156,6 +157,22 @@ def test_fit_start_with_the_ramp_differs_from_a_line():
     assert line > start + 10e-12
 
 
+def test_droop_law_bends_the_line_and_keeps_its_start():
+    linear = np.array([0.0, 0.001, 0.3])
+    bent = model.droop_law(linear, DROOP)
+    assert bent[0] == 0.0
+    assert bent[1] == pytest.approx(0.001, rel=1e-3)
+    assert bent[2] == pytest.approx((1 - np.exp(-DROOP * 0.3)) / DROOP)
+    assert model.droop_law(linear, 0.0) == pytest.approx(linear)
+
+
+def test_fit_start_with_droop_recovers_a_known_start():
+    start = 0.93e-9
+    points = [(time, float(model.model_dv(time, start, RISE, CURRENT, LEAKAGE, CAPACITANCE, DROOP)))
+              for time in (0.97e-9, 1.26e-9)]
+    assert model.fit_start(points, RISE, CURRENT, LEAKAGE, CAPACITANCE, DROOP) == pytest.approx(start, abs=0.05e-12)
+
+
 def test_fit_start_needs_growing_reads():
     with pytest.raises(model.ModelError, match="grow"):
         model.fit_start([(1.0e-9, 0.10), (1.3e-9, 0.09)], RISE, CURRENT, LEAKAGE, CAPACITANCE)
@@ -165,9 +182,10 @@ def test_fit_wordline_start_uses_the_model_t_se():
     values = {"clock_to_launch.corner": 0.5e-9, "dly_to_se.corner": 0.1e-9,
               "delay_code0.corner": 0.35e-9, "delay_code7.corner": 0.65e-9,
               "wordline_rise.corner": RISE, "cell_current.corner": CURRENT,
-              "cell_leakage.corner": LEAKAGE, "bitline_capacitance.corner": CAPACITANCE}
+              "cell_leakage.corner": LEAKAGE, "bitline_capacitance.corner": CAPACITANCE,
+              "current_droop.corner": DROOP}
     start = 0.90e-9
-    dv = {code: float(model.model_dv(model.model_se(values, code), start, RISE, CURRENT, LEAKAGE, CAPACITANCE))
+    dv = {code: float(model.model_dv(model.model_se(values, code), start, RISE, CURRENT, LEAKAGE, CAPACITANCE, DROOP))
           for code in (0, 7)}
     reads = [{"code": 0, "sensed": [dv[0]] * 4}, {"code": 7, "sensed": [dv[7] - 0.001, dv[7] + 0.001]},
              {"code": 3, "sensed": [0.5]}]
