@@ -549,15 +549,16 @@ itself. On a machine with two cores the same run would take about six hours.
 12 Open items
 -------------
 
-The real-number model, model/jinsa_model.sv, runs in Icarus Verilog under
-pytest on a hand-written example parameter set, but bench model, which fits
-it to the transistors at each corner and runs the trim yield, and bench
-model_decision are not built. The test logic jinsa_bist with its flow, and
-the planted faults of the model and the logic are not built either. Row 4 is met on
-the nominal die at every corner but not over mismatch, where the spread
-predicts that about half of all dice read under 80 mV at ss_cold, and the
-design's rows die_margin_tt to die_margin_fs_hot that hold it are missed
-(section 4.5). The design's row sa_full_levels, the stretch row
-standby_leakage and the spread of the trim steps at one crossing are not
-met either, and signoff/pending lists every open item with its reason and
-best figure.
+Bench model fits the real-number model, model/jinsa_model.sv, to the
+transistors at every corner and runs its yield over 200 dice, and bench
+model_decision compares its decisions with reads against planted offsets.
+The model's differential misses its 5 mV at codes 1 and 3 (design note
+44), and its decision differs from the transistors' on 4 of 32 planted
+reads (design note 45). The test logic jinsa_bist with its flow and the
+planted fault of the logic are not built. Row 4 is met on the nominal die
+at every corner but not over mismatch, where the spread predicts that
+about half of all dice read under 80 mV at ss_cold, and the design's rows
+die_margin_tt to die_margin_fs_hot that hold it are missed (section 4.5).
+The design's row sa_full_levels, the stretch row standby_leakage and the
+spread of the trim steps at one crossing are not met either, and
+signoff/pending lists every open item with its reason and best figure.

@@ -700,3 +700,65 @@ that the model divides by is the differential one at the amplifier input,
 which takes in the fall of the opposite line. Bench model and bench
 model_decision, which fit these parameters, are not yet in this tree.
 
+
+44 Model differential against the whole macro
+---------------------------------------------
+
+The project's row model_differential holds the model's differential at SE
+within 5 mV of the transistors' at codes 1 and 3 and the trimmed code, each
+polarity, at every corner. Three recorded attempts at tt, each a run of
+``signoff sim signoff/jinsa.toml model --corner tt``, left it missed.
+
+The table below gives each attempt's largest error and its cause.
+
+=======  ==============================================  ========  ======================================
+Attempt  Model read                                      Error     Run
+=======  ==============================================  ========  ======================================
+1        wordline ramp, capacitance from a 10 uA step,   41.0 mV   commit 33d2ec1
+         delay from LAUNCH to DLY, mean DLY to SE
+2        capacitance from a read of the array, each      31.6 mV   scratch run before commit b071706
+         code's own SE driver delay
+3        as 2, with the cell current falling linearly    20.6 mV   commit b071706
+         with the differential
+=======  ==============================================  ========  ======================================
+
+In attempt 1 the differential at the amplifier input grew at 1.31 mV/ps in
+the model and about 1.05 to 1.13 mV/ps in the macro, and the model's SE
+step was 43.0 ps a code against the macro's 46.9 ps, because DLY's edge
+slows with the trim load and the SE driver's delay grows from 96 ps at code
+0 to 115 ps at code 7. In the read of the array the slope falls from
+1.19 mV/ps at 50 mV to 1.10 mV/ps at 250 mV, and attempt 3 takes that as a
+droop of 0.37 per volt.
+
+After attempt 3 the model gives 17.5 mV and 113.6 mV at codes 1 and 3
+against 22.1 mV and 126.3 mV, the mean of both polarities. The two
+polarities themselves read 118.4 mV and 134.2 mV at code 3, so a nominal
+die that reads both alike cannot come within 7.9 mV of both. A fourth
+attempt would give each polarity its own capacitance from a read of
+column 1. The row stays pending with its best figure, and the model's
+access time, which its locked row judges, agrees within 13.4% at tt.
+
+45 Model decision against planted offsets
+-----------------------------------------
+
+Bench model_decision at tt plants eight offsets from -65.7 mV to +59.8 mV
+in copies of the extracted slice and reads codes 0 and 1 in both
+polarities, 32 reads, of which the transistors passed 26. The model fitted
+by the same bench decided 4 of them otherwise (run of
+``signoff sim signoff/jinsa.toml model_decision --corner tt`` on commit
+b071706).
+
+The transistors pass code 0 against an offset of 25.8 mV and fail against
+29.4 mV, and pass code 1 against 59.8 mV and fail against 65.7 mV. So the
+column adds about 27 mV during the decision at code 0, where the
+differential at SE is under 2 mV, and about 41 mV at code 1, where it is
+about 21 mV. The model samples its own bitline a fixed decision window of
+53 ps after SE, fitted in the margin deck with the wordline fully up, and
+decides on 19.2 mV at code 0 and 68.7 mV at code 1, too little at the one
+and too much at the other. A latch whose input is small takes longer to
+decide and lets the column add for longer, so the window is not fixed.
+
+Fix, not yet built: the margin deck runs a second time with SE early on
+the wordline's rise, and the model's decision takes a fixed part and a part
+that follows the bitline's slope at SE from those two block runs. The row
+model_decision_disagreements stays pending with 4 reads.

@@ -23,15 +23,13 @@ The decks are these.
 1. Cells: twenty repeated bitcells with the kit's mismatch, each holding 0
    on its BL side with BL held at VDD, first with the wordline low
    (leakage) and then high (read current).
-2. Bitline: the array and one extracted slice with column 0 selected and
-   the precharge off. A 10 uA current step drawn from BL0 with BLB0
-   floating gives the differential capacitance from the slope of
-   V(IN) - V(INB), which is printed only. A second deck reads row 0
-   with its worst-column state, every column of the slice discharging one
-   line, and the held current of one more cell over the slope of
-   V(INB) - V(IN) gives the capacitance that the model divides by. It is
-   about 20% above the step's, because the neighbouring columns and the
-   falling line pull INB down with IN.
+2. Read: the array and one extracted slice with column 0 selected and
+   the precharge off read row 0 with its worst-column state, every column
+   of the slice discharging one line. The held current of one more cell
+   over the slope of V(INB) - V(IN) gives the capacitance that the model
+   divides by. It is about 8% above what a current step drawn from BL0
+   gives, because the neighbouring columns and the falling line pull INB
+   down with IN (design note 44).
 3. Delay: twenty repeated delay lines with mismatch at code 3, for the
    relative sigma of the delay.
 4. Front end: the control block, the delay line, the row decoder and four
@@ -92,10 +90,7 @@ WORDLINE_EDGE = 2.0e-9
 READ_SAMPLE   = 2.9e-9
 
 # bitline
-STEP_CURRENT = 10e-6
-STEP_WINDOW  = (1.5e-9, 3.0e-9)
-STEP_LEVELS  = (0.03, 0.20)
-READ_WINDOW  = (1.2e-9, 2.2e-9)
+READ_WINDOW  = (1.2e-9, 3.2e-9)
 READ_LEVELS  = (0.05, 0.25)
 READ_SPAN    = 0.025
 SMALLEST_DROOP = 1e-6
@@ -506,48 +501,6 @@ def measure_cells(header, folder):
 # ------------------------------------------------------------------------------
 # Bitline
 # ------------------------------------------------------------------------------
-
-def bitline_deck(header):
-    state = stimulus.worst_columns()
-    bitlines = [f"bl{c}" if c < 4 else "supply" for c in range(16)]
-    complements = [f"blb{c}" if c < 4 else "supply" for c in range(16)]
-    start, stop = STEP_WINDOW
-    lines = ["* model bitline : current step from the selected bitline, BLB floating, array and extracted slice",
-             header,
-             "VSUP  supply 0 {vdd}",
-             f"VPRE  pre_n  0 {pwl([(0, 0), (1.0e-9, 0), (1.05e-9, '{vdd}')])}",
-             "VOFF  off    0 0",
-             "XARRAY " + " ".join(bitlines),
-             "+ " + " ".join(complements),
-             "+ " + " ".join(["off"] * 16) + " supply 0 jinsa_array",
-             "XSLICE bl0 bl1 bl2 bl3 blb0 blb1 blb2 blb3 pre_n off supply supply supply",
-             "+ off off off off off off dout supply 0 jinsa_slice",
-             "XCDOUT dout 0 cparasitic c=15f",
-             f"ISTEP bl0 0 {pwl([(0, 0), (start, 0), (start + 20e-12, STEP_CURRENT), (stop, STEP_CURRENT)])}"]
-    for r in range(16):
-        for c in range(4):
-            q = state[r][c]
-            name = f"xarray.{cell(r, c)}"
-            lines.append(f".ic v({name}.q)={'{vdd}' if q else '0'} v({name}.qb)={'0' if q else '{vdd}'}")
-    lines += saves(["bl0", "blb0", "xslice.in", "xslice.inb"])
-    return "\n".join(lines + control(stop, "bitline"))
-
-
-def measure_bitline(header, folder):
-    """Differential capacitance at the amplifier input: step current over the slope of V(INB) - V(IN)."""
-    waves = waves_of(bitline_deck(header), folder, "bitline")
-    time = readback.wave(waves, "time")
-    start, stop = STEP_WINDOW
-    differential = readback.wave(waves, "xslice.inb") - readback.wave(waves, "xslice.in")
-    differential = differential - readback.at(time, differential, start)
-    grown = {"differential": differential}
-    early = rise(grown | {"time": time}, "differential", STEP_LEVELS[0], start, stop)
-    late = rise(grown | {"time": time}, "differential", STEP_LEVELS[1], start, stop)
-    capacitance = STEP_CURRENT * (late - early) / (STEP_LEVELS[1] - STEP_LEVELS[0])
-    falls = [readback.at(time, readback.wave(waves, node), start) - readback.at(time, readback.wave(waves, node), late)
-             for node in ("bl0", "blb0")]
-    return {"step_capacitance": capacitance, "blb_fall_pct": 100 * falls[1] / falls[0]}
-
 
 def read_deck(header):
     """Row 0 of the array read through one extracted slice, every column of the slice discharging."""
@@ -1323,8 +1276,7 @@ UNITS = {"cell_current": ("ua", 1e6), "cell_current_sigma": ("pct", 100), "cell_
          "bitline_capacitance": ("ff", 1e15), "delay_sigma": ("pct", 100), "offset_mean": ("mv", 1e3),
          "offset_sigma": ("mv", 1e3), "decision_margin": ("mv", 1e3), "periphery_leakage": ("na", 1e9),
          "margin_zero": ("mv", 1e3), "margin_one": ("mv", 1e3), "margin_column_dv": ("mv", 1e3),
-         "margin_column_slope": ("mv_per_ps", 1e-9), "blb_fall_pct": ("", 1),
-         "step_capacitance": ("ff", 1e15), "read_slope_low": ("mv_per_ps", 1e-9),
+         "margin_column_slope": ("mv_per_ps", 1e-9), "read_slope_low": ("mv_per_ps", 1e-9),
          "read_slope_high": ("mv_per_ps", 1e-9), "read_cell_current": ("ua", 1e6), "current_droop": ("per_v", 1),
          "amplifier_disagreeing_decisions": ("", 1), "margin_runs": ("", 1)}
 
@@ -1352,7 +1304,6 @@ def block_tasks(header, folder, vdd, side):
 
     def small_decks():
         values = measure_cells(header, folder)
-        values.update(measure_bitline(header, folder))
         values.update(measure_read(header, folder))
         values.update(measure_delay(header, folder, vdd))
         return values

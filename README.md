@@ -19,9 +19,9 @@ driver, sense amplifier and output latch is drawn by a short gdstk script,
 checked in KLayout, Magic and Netgen, and simulated from its extraction in
 every bench. The rest of the macro runs as schematic at transistor level in
 ngspice at five corners. The real-number model (model/jinsa_model.sv) runs
-in Icarus Verilog under pytest, but the bench that fits it to the
-transistors, its yield run and the test logic are not built yet, and
-signoff/pending lists them.
+in Icarus Verilog, fitted to the transistors at every corner by bench model,
+which also runs its trim yield over 200 dice. The test logic is not built
+yet, and signoff/pending lists it with every row still missed.
 
 ## 1 Block diagram
 
