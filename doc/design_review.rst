@@ -15,7 +15,7 @@ circuits were drawn, and each fix is covered by the test or run named in the
 last column. A second reading of the fixed plan added the cases S1 and S2,
 a reading of the first cut with its measured figures added D1 to D6, the
 redrawing of the slice added L1, and a third reading on the margin of row 4
-over mismatch and on the runs of CI added E2 and E4 and E7 to E9. Measuring
+over mismatch and on the runs of CI added E1 to E5 and E7 to E9. Measuring
 the spread for E2 added T1, and the time of CI added T2.
 
 .. list-table::
@@ -198,6 +198,22 @@ the spread for E2 added T1, and the time of CI added T2.
      - Row sa_offset_mean beside sa_offset_sigma. Bench trimmed prints
        each code's passes at every corner, which showed the failure, but
        no row gates a failed code 0 of a die without mismatch.
+   * - E1
+     - Both mismatch dice of bench trimmed_dice passed code 0 with 0.1 to
+       2.0 mV at SE, while the drawing with about 45 mV of systematic
+       offset failed code 0 on every process. The selected column stays
+       joined through the decision and adds to the differential, so a
+       model that decides at SE would set most dice one code slower than
+       the transistors.
+     - serious
+     - The model decides on its bitline a decision window after SE, and
+       that window, the offset and every other parameter come from block
+       runs (design note 43). With a fixed window the model still decides
+       4 of 32 planted reads otherwise than the transistors (design note
+       45).
+     - Bench model_decision at tt, which plants eight offsets in copies of
+       the extracted slice, and its row model_decision_disagreements,
+       pending with 4 reads.
    * - E2
      - Row 4 over mismatch. The nominal die read 82.7 mV at ss_cold, and the
        two mismatch dice lost about 20 mV at tt on their worst reads while
@@ -212,7 +228,23 @@ the spread for E2 added T1, and the time of CI added T2.
        tracking of the cell by the delay line (design notes 39 to 41).
      - Bench spread and its row spread_required_differential, the rows
        die_margin_tt to die_margin_fs_hot on the nominal die's trimmed
-       reads, and bench trimmed_dice at ss_cold.
+       reads, bench trimmed_dice at ss_cold, and the shares of the
+       model's 200 dice under 80 mV and over 250 mV at every corner in
+       bench model.
+   * - E3
+     - A line through codes 0 and 7 of the whole macro gave 43 mV and
+       135 mV at codes 1 and 3 at tt against 21.5 mV and 118.0 mV, because
+       the wordline still rises at code 0, and the cell current over the
+       bitline capacitance of a current step gave a slope 36% above the
+       macro's.
+     - serious
+     - The model's cell current rises with the wordline over its measured
+       rise and falls with the differential, its capacitance comes from a
+       read of the array through the extracted slice, and each code's SE
+       time takes in the SE driver's delay (design notes 43 and 44).
+     - Bench model at every corner and the row model_differential on codes
+       1 and 3 and the trimmed code, pending after three recorded attempts
+       that brought the error at tt from 41.0 mV to 20.6 mV.
    * - E4
      - A wafer-test controller on the same clock drives TRIM to k+1 at the
        edge that launches the read of code k. TRIM is not registered and
@@ -227,6 +259,19 @@ the spread for E2 added T1, and the time of CI added T2.
        unknown after TRIM moves 1 ns into a read or at the edge that starts
        it, and known after a move at an edge that finds EN low. The logic
        bench around the model is not built yet.
+   * - E5
+     - Bench model repeats the spreads of the block benches, because
+       benches share no results, and would cost 10 to 13 minutes of CPU a
+       corner with its planted fault rerunning it.
+     - moderate
+     - Each spread comes from one transient of twenty repeated instances
+       with the kit's mismatch, the amplifier's offset from a coarse and a
+       fine staircase, the whole macro from nine cycles with both
+       polarities in one read, two decks at a time. The decision-rule
+       bench runs at tt alone, and the model's fault aims at a row that
+       runs at ss_cold alone.
+     - The CPU seconds of bench model and bench model_decision in the
+       datasheet's table of simulation cost (section 11).
    * - E7
      - A die whose boundary lies at code 3 or 4 was trimmed to code 6 or 7,
        which read about 260 mV and 300 mV at tt, over the 250 mV ceiling.
