@@ -546,7 +546,233 @@ With up to twelve simulations on eight cores each run was slower than in
 the scratch runs of that note, so the windowed step grid saved little in CI
 itself. On a machine with two cores the same run would take about six hours.
 
-12 Open items
+Bench model and bench model_decision count the CPU seconds of their own
+ngspice runs, two of which run at once. The table below gives them from the
+clean-clone CI run of commit 51023eb, whose check of the planted faults
+reran bench model at ss_cold with the bitline fault. That run of
+``.ci/run`` took 96 min 32 s of wall time and 639 min of CPU, of which the
+check of the rows of signoff/jinsa.toml took 5248 s and the check of the
+faults 519 s. The wall times of the table above were not measured again in
+that run.
+
+=====================  ==========  ================================
+Bench                  Corner      CPU seconds
+=====================  ==========  ================================
+model                  tt          696
+model                  ss_cold     1205
+model                  ff_hot      1094
+model                  sf_cold     1211
+model                  fs_hot      1160
+model_decision         tt          1218
+model, bitline fault   ss_cold     1001
+=====================  ==========  ================================
+
+At tt the corner is the trim condition, so the block runs are made once,
+and elsewhere they run at both conditions. The nine-cycle whole-macro deck
+takes 195 s to 240 s of each corner, the front end about 160 s and the
+amplifier's coarse staircase about 115 s at each condition. Review finding
+E5 aims at about five minutes a corner, and bench model takes two to four
+times that.
+
+12 Real-number model
+--------------------
+
+The real-number model, model/jinsa_model.sv, has the macro's ports and runs
+in Icarus Verilog. It stores and returns data, and computes each read's
+differential at SE, its decision and its access time, and the standby
+current, from the supply, the temperature and the trim code. Bench model
+fits its parameters at every corner from block runs on the transistors,
+with the amplifier, its latch and the bitline load from the extracted
+slice, and compares it with a short whole-macro deck at the corner. The
+figures of this section come from the clean-clone CI run of commit 51023eb
+unless a paragraph names another run, and each says whether it comes from
+the model or from the transistors.
+
+12.1 Equations
+^^^^^^^^^^^^^^
+
+A read of one slice, with times counted from the rising edge of CLK, is
+the following. Here e_delay, e_cell and the offset's own error are the
+die's mismatch, and n_opposite counts the cells of the selected column
+that hold the opposite value.
+
+::
+
+    t_se      = clock_to_launch + delay_code[code] (1 + e_delay) + dly_to_se
+    R(t)      = 0                                  t <= t0
+                (t - t0)^2 / (2 wordline_rise)     t0 < t < t0 + wordline_rise
+                t - t0 - wordline_rise / 2         after,  t0 = wordline_start
+    linear    = cell_current (1 + e_cell) R(t) / bitline_capacitance
+    dv(t)     = (1 - exp(-current_droop linear)) / current_droop
+                - n_opposite cell_leakage (t - t0) / bitline_capacitance
+    decided   = dv(t_se + decision_window)
+    correct   = decided > offset against the stored value
+    access    = t_se + se_to_decision + decision_to_dout
+                + regeneration_time ln(0.1 V / max(|decided - against|, 1 mV))
+    standby   = 256 cell_leakage + periphery_leakage
+
+Each quantity is measured at the corner and at the trim condition, 27 C and
+1.2 V on the corner's process, and the model carries it between them with
+a law of supply and temperature whose two constants meet both values. Cell
+currents follow an alpha-power law, delays C V / I with the same form of
+current, leakages an exponential of temperature and supply, and the offset
+a line in the supply. DOUT goes unknown when TRIM moves during an access.
+
+12.2 Parameters
+^^^^^^^^^^^^^^^
+
+The table below gives the fitted value of each parameter at the corner's
+own supply and temperature (transistors, extracted slice for the
+amplifier, the latch and the bitline load). At tt the corner is the trim
+condition. wordline_start is the one parameter fitted from the
+whole-macro reads, through codes 0 and 7.
+
+====================  =====  ========  ========  ========  ========  ========
+Parameter             Unit   tt        ss_cold   ff_hot    sf_cold   fs_hot
+====================  =====  ========  ========  ========  ========  ========
+cell_current          uA     53.66     28.86     74.14     33.15     40.02
+cell_current_sigma    %      5.80      8.94      3.99      8.39      5.99
+cell_leakage          pA     4.52      0.0211    1.93e+03  0.0462    718
+bitline_capacitance   fF     44.15     42.35     45.04     42.09     43.77
+current_droop         1/V    0.371     1.033     0.074     0.624     0.646
+wordline_rise         ps     98.5      142.2     74.0      101.2     135.1
+delay_code0           ps     276.6     464.4     192.8     368.9     354.9
+delay_code3           ps     418.6     671.4     298.2     558.7     531.3
+delay_code7           ps     603.9     940.7     416.7     811.5     753.3
+delay_sigma           %      1.88      2.65      1.41      2.75      1.88
+clock_to_wordline     ps     928.0     1510.7    668.3     1178.7    1192.3
+clock_to_launch       ps     552.0     907.4     391.8     700.6     705.5
+dly_to_se             ps     106.2     166.6     79.0      128.7     139.0
+offset_mean           mV     -5.16     -0.96     -20.76    -1.08     -6.60
+offset_sigma          mV     9.92      8.49      11.42     9.13      10.62
+decision_window       ps     53.2      79.0      28.8      79.6      53.9
+se_to_decision        ps     109.9     180.5     82.8      147.5     136.2
+regeneration_time     ps     5.8       17.3      2.5       13.0      5.7
+decision_to_dout      ps     511.7     892.7     357.5     631.0     680.7
+periphery_leakage     nA     30.2      12.1      2.59e+03  14.8      406
+wordline_start        ps     932.2     1523.5    658.1     1193.9    1187.8
+====================  =====  ========  ========  ========  ========  ========
+
+The trim condition of each process gives the figures below, on which the
+model's trim search runs.
+
+====================  =====  ========  ========  ========  ========  ========
+Parameter             Unit   tt        ss        ff        sf        fs
+====================  =====  ========  ========  ========  ========  ========
+cell_current          uA     53.66     42.47     65.67     47.71     59.37
+cell_current_sigma    %      5.80      6.42      5.19      6.09      5.47
+bitline_capacitance   fF     44.15     44.26     43.93     43.16     45.44
+delay_code0           ps     276.6     345.7     222.5     275.2     278.1
+delay_code3           ps     418.6     515.5     342.0     426.5     415.0
+delay_sigma           %      1.88      2.01      1.75      2.02      1.73
+offset_mean           mV     -5.16     -0.24     -8.04     -5.64     -4.20
+offset_sigma          mV     9.92      9.98      10.37     10.01     9.81
+decision_window       ps     53.2      65.9      38.0      57.9      48.3
+====================  =====  ========  ========  ========  ========  ========
+
+12.3 Agreement with the transistors
+^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^
+
+The whole-macro deck reads the worst columns at codes 0, 1, 3 and 7, with
+slices 0 and 2 reading one polarity while slices 1 and 3 read the other.
+The model's nominal die sets code 3 at every corner, so no further read is
+needed. The table below gives the differential at SE, the mean of the two
+polarities, and the access time at code 3, from the model and from the
+transistors, with the largest access error over every read and the
+largest error of the differential at codes 1 and 3 in either polarity.
+
+=======  ==============  ==============  ==============  =========  ============
+Corner   Code 1 (mV)     Code 3 (mV)     Access (ps)     Access     Differential
+         model / trans.  model / trans.  model / trans.  error (%)  error (mV)
+=======  ==============  ==============  ==============  =========  ============
+tt       17.5 / 22.1     113.6 / 126.3   1695 / 1834     13.4       20.6
+ss_cold  18.9 / 16.7     97.5 / 98.6     2812 / 3049     13.5       6.7
+ff_hot   22.6 / 24.0     121.1 / 129.9   1208 / 1295     10.9       17.9
+sf_cold  19.2 / 22.8     109.1 / 118.5   2160 / 2341     13.1       16.4
+fs_hot   19.0 / 21.1     106.2 / 113.4   2191 / 2369     13.1       14.5
+=======  ==============  ==============  ==============  =========  ============
+
+The access time agrees within the specification's 15% at every corner,
+with 1.5 points to spare at the worst. The model's access is short at
+every read, about 20 ps of it in the time to SE and the rest after SE,
+where the block run's amplifier, whose bitlines are held by sources
+through 5 kOhm and whose SE comes from its own kit buffer, decides and
+drives DOUT sooner than the macro's. The differential misses
+the project's 5 mV, by up to 20.6 mV at tt, because the two polarities of
+the macro differ by up to 15.8 mV at code 3 and the model reads both alike
+(design note 44). The row model_differential stands pending.
+
+12.4 Decision rule
+^^^^^^^^^^^^^^^^^^
+
+Bench model_decision plants eight offsets from -65.7 mV to +59.8 mV in
+copies of the extracted slice, measured by bisection on each copy, and
+reads codes 0 and 1 in both polarities at tt, 32 reads. It fits the model
+from its own block runs and gives the model the same offsets. The table
+below gives the boundary between pass and fail of each code, as offsets
+against the read, and the differential on which the model decides.
+
+=====  ========================  ========================  =================
+Code   Transistors pass against  Transistors fail against  Model decides on
+=====  ========================  ========================  =================
+0      25.8 mV                   29.4 mV                   19.2 mV
+1      59.8 mV                   65.7 mV                   68.7 mV
+=====  ========================  ========================  =================
+
+The model decides 4 of the 32 reads otherwise than the transistors, three
+at code 0 that it fails and one at code 1 that it passes. Its fixed window
+of 53 ps after SE gives too little at code 0 and too much at code 1 (design
+note 45), and the row model_decision_disagreements stands pending.
+
+12.5 Trim yield
+^^^^^^^^^^^^^^^
+
+Each of 200 dice draws, with a fixed seed, four amplifier offsets, eight
+worst-column cell currents and one delay-line error from the sigmas of the
+trim condition. The model runs the trim search of jinsa/trim.py at the
+trim condition and proves the die at the corner. A die is good when its
+trim is accepted and every read at the corner is correct with a
+differential at SE between 80 mV and 250 mV. The table below gives the
+yield, the trimmed codes, the shares of dice outside that range and the
+nominal die's trimmed differential at the corner, all from the model.
+
+=======  ======  ======  ======  ======  ========  =========  ==========  =======
+Corner   Yield   Code 3  Code 4  Other   Rejected  Under      Over        Nominal
+         (%)     (dice)  (dice)  codes   (dice)    80 mV (%)  250 mV (%)  (mV)
+=======  ======  ======  ======  ======  ========  =========  ==========  =======
+tt       100.0   128     72      0       0         0.0        0.0         113.6
+ss_cold  80.0    152     48      0       0         20.0       0.0         97.5
+ff_hot   100.0   166     34      0       0         0.0        0.0         121.1
+sf_cold  98.5    125     75      0       0         1.5        0.0         109.1
+fs_hot   99.0    143     57      0       0         1.0        0.0         106.2
+=======  ======  ======  ======  ======  ========  =========  ==========  =======
+
+No die was rejected, none was set above code 4, and none read over 250 mV,
+so no die of the model falls under the top-code reject of review finding
+E7, and each is trimmed to code 3 or 4. The yield misses the stretch
+row's 99% at ss_cold and sf_cold. The figure below, made by jinsa/plots.py
+from the logs of bench model in the same run, shows the trimmed codes at
+every corner.
+
+.. image:: model_yield.png
+
+The model's spreads stand beside those of the transistor benches as
+follows. Its offset sigma of 9.92 mV at tt, from twenty extracted slices,
+lies beside 8.41 mV from the forty samples of bench sa_offset. Its delay
+sigma of 1.88% of code 3 at tt, about 7.9 ps, lies beside the 7.2 ps to
+7.6 ps of SE timing of bench spread (section 4.5), and 2.65% at ss_cold,
+about 17.8 ps, beside 14.1 ps to 14.8 ps. Its cell-current sigma of 5.8% at
+tt and 8.9% at ss_cold lies above the 4.0% to 5.1% and 5.7% to 7.7% of the
+spread bench. The model puts 20% of dice under 80 mV at ss_cold where the
+spread bench predicts 54%. The two differ mainly in the nominal die, whose
+worst read the model puts at 97.5 mV at ss_cold against the 87.2 mV of
+bench trimmed, a difference not traced yet, though bench model's deck
+reads the two polarities in other slices with other neighbours than bench
+trimmed's. They differ also in the trim, which in the model
+moves 24% of the dice at ss to code 4, where the spread bench keeps every
+die at code 3.
+
+13 Open items
 -------------
 
 Bench model fits the real-number model, model/jinsa_model.sv, to the

@@ -321,7 +321,7 @@ def sigma_over_mean(values):
 
 
 def ramp(time, start, rise):
-    """Integral of the wordline's share of the cell current, in seconds (Revision 2 of the interface)."""
+    """Integral of the wordline's share of the cell current, in seconds."""
     elapsed = np.asarray(time, dtype=float) - start
     inside = np.clip(elapsed, 0.0, rise)
     return np.where(elapsed <= 0, 0.0,

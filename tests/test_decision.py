@@ -282,7 +282,7 @@ def parameters():
 
 
 def model_against(parameters, die_offset, polarity, side="corner"):
-    """The offset against a read as the model takes it (interface, Revision 2)."""
+    """The offset against a read as the model takes it."""
     reference = parameters["offset_sigma.reference"]
     offset = parameters[f"offset_mean.{side}"] + die_offset * parameters[f"offset_sigma.{side}"] / reference
     return -offset if polarity else offset

@@ -66,11 +66,11 @@ names its bench.
 | sa_offset_sigma | amplifier offset sigma, 40 samples (extracted slice) | at most 10 mV | 8.41 mV | tt | sa_offset | met |
 | read_snm | read static noise margin | at least 120 mV | 164 mV | fs_hot | read_snm | met |
 | read_energy | energy of one read (extracted slice) | at most 2 pJ | 1.98 pJ | tt | read_energy | met |
-| model_access_agreement | model against transistors, access time | at most 15% |  |  |  | not built |
+| model_access_agreement | model against transistors, access time (model and extracted slice) | at most 15% | 13.5% | ss_cold | model | met |
 | logic_bench, logic_reset | logic bench and reset test | 0 failures, 0 unknown |  |  |  | not built |
 | flow rows | slack and route violations of the logic | 0 ns, 0 violations |  |  |  | not built |
 | standby_leakage (stretch) | standby current at ff_hot | at most 0.5 uA | 4.22 uA | ff_hot | standby | missed |
-| model_yield (stretch) | trim yield over 200 dice | at least 99% |  |  |  | not built |
+| model_yield (stretch) | trim yield over 200 dice (model) | at least 99% | 80% | ss_cold | model | missed |
 | sense_code0 | differential at SE at code 0 in the trim search | 0 to 15 mV | 2.11 mV | fs process | trimmed | met |
 | trimmed_dice_errors | two mismatch dice, each after its own trim | at most 0 errors | 0 | ss_cold | trimmed_dice | met |
 | sa_offset_mean | mean offset of the same 40 samples | -5 to 5 mV | 4.28 mV | tt | sa_offset | met |
@@ -93,10 +93,14 @@ names its bench.
 | die_margin_tt to die_margin_fs_hot | nominal die's worst trimmed read against the spread's need | at least 120 mV (tt, ff_hot), 131 mV (1.08 V corners) | 87.2 mV against 131 mV | ss_cold | trimmed | missed |
 | spread_required_differential | nominal differential that a die's worst read needs | at most 250 mV | 128.3 mV | ss_cold | spread | met |
 | hold_capture | inputs launched by kit flops on the same edge | at most 0 errors | 0 | every corner | hold | met |
+| model_differential | model's differential at SE against the macro's, codes 1 and 3 (model and extracted slice) | at most 5 mV | 20.6 mV | tt | model | missed |
+| model_trimmed_slow | model's nominal die after trim at the slowest corner (model) | at least 80 mV | 97.5 mV | ss_cold | model | met |
+| model_decision_disagreements | planted-offset reads the model decides otherwise | at most 0 | 4 of 32 | tt | model_decision | missed |
 | read_energy_free_state (stretch) | read energy with no initial state in the cells | at most 2 pJ | 1.92 pJ | tt | read_energy_free | met |
 
 The first twelve lines hold the specification's rows, the rest the design's.
-The figures come from the CI run of commit 9b74b6a, which ended
+The rows of the model come from the CI run of commit 51023eb, the
+others from the CI run of commit 9b74b6a, which ended
 signoff/jinsa.toml with SIGNOFF OPEN and signoff/slice.toml with SIGNOFF
 PASS. Every binding row that is built is met on the nominal die, and the
 sense amplifier misses the design's full-level target. Row 4 is not met
