@@ -480,7 +480,7 @@ def test_parameters_keep_the_interface_names(parameters):
     assert decision.model_parameters(measured) == parameters
 
 
-def test_parameters_without_the_revision_raise(parameters):
+def test_parameters_without_the_decision_window_raise(parameters):
     measured = dict(parameters)
     del measured["decision_window.corner"]
     with pytest.raises(ValueError, match="decision_window.corner"):
