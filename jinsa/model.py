@@ -80,19 +80,15 @@ OPPOSITE       = 15
 PARAMETERS     = "model_parameters.txt"
 WORKERS        = 2
 
-# step grid
-GRID_TONE     = trimmed.GRID_TONE
-GRID_RAMP     = 50e-12
-
 # cells
 LEAK_WINDOW   = (1.0e-9, 2.0e-9)
 WORDLINE_EDGE = 2.0e-9
 READ_SAMPLE   = 2.9e-9
 
-# bitline
-READ_WINDOW  = (1.2e-9, 3.2e-9)
-READ_LEVELS  = (0.05, 0.25)
-READ_SPAN    = 0.025
+# read of the array
+READ_WINDOW    = (1.2e-9, 3.2e-9)
+READ_LEVELS    = (0.05, 0.25)
+READ_SPAN      = 0.025
 SMALLEST_DROOP = 1e-6
 
 # delay line
@@ -101,7 +97,6 @@ LAUNCHES = 2
 
 # front end
 FRONT_WINDOWS  = ((-0.05e-9, 0.25e-9), (0.45e-9, 2.4e-9))
-FRONT_TONE     = GRID_TONE
 FRONT_MAXIMUM  = "0.5n"
 RISE_LEVELS    = (0.3, 0.9)
 STANDBY_WINDOW = 5e-9
@@ -233,25 +228,6 @@ def pwl(points):
 def level(volts):
     """The supply less volts, as a parameter expression."""
     return "{vdd}" if volts <= 0 else f"{{vdd-{volts:.7f}}}"
-
-
-def window_source(windows, tone=GRID_TONE):
-    """A windowed tone that holds ngspice's steps to about 10 ps inside each (start, stop) window.
-
-    As the step grid of bench trimmed: the tone bounds the step through its
-    capacitor's truncation error, and outside the windows the deck's own
-    maximum step holds, so idle stretches cost few steps.
-    """
-    corners = ["0 0"]
-    for start, stop in sorted(windows):
-        for time, value in ((start - GRID_RAMP, 0), (start, 1), (stop, 1), (stop + GRID_RAMP, 0)):
-            corners.append(f"{time * 1e9:.4f}n {value}")
-    lines = ["VWINDOW grid_window 0 PWL("]
-    lines += [f"+ {' '.join(corners[i:i + 8])}" for i in range(0, len(corners), 8)]
-    lines += ["+ )", "RWINDOW grid_window 0 1meg",
-              f"BGRID grid 0 V=v(grid_window)*sin({2 * math.pi * tone:.6e}*time)",
-              "CGRID grid 0 1p", "RGRID grid 0 1meg"]
-    return "\n".join(lines)
 
 
 def run_pool(tasks):
@@ -440,23 +416,23 @@ def bisect_pair(decide, low, high, steps):
 # Waveforms
 # ------------------------------------------------------------------------------
 
-def rise(waves, name, level_v, start, stop=math.inf):
-    """The first rising crossing of level_v in [start, stop)."""
+def crossing(waves, name, level_v, start, stop, rising):
+    """The first crossing of level_v in [start, stop), rising or falling."""
     time = readback.wave(waves, "time")
-    times = readback.crossings(time, readback.wave(waves, name), level_v, True)
+    times = readback.crossings(time, readback.wave(waves, name), level_v, rising)
     times = times[(times >= start) & (times < stop)]
     if not len(times):
-        raise ModelError(f"{name} never rises through {level_v:.3f} V between {start:.4g} and {stop:.4g} s")
+        raise ModelError(f"{name} never {'rises' if rising else 'falls'} through {level_v:.3f} V "
+                         f"between {start:.4g} and {stop:.4g} s")
     return float(times[0])
+
+
+def rise(waves, name, level_v, start, stop=math.inf):
+    return crossing(waves, name, level_v, start, stop, True)
 
 
 def fall(waves, name, level_v, start, stop=math.inf):
-    time = readback.wave(waves, "time")
-    times = readback.crossings(time, readback.wave(waves, name), level_v, False)
-    times = times[(times >= start) & (times < stop)]
-    if not len(times):
-        raise ModelError(f"{name} never falls through {level_v:.3f} V between {start:.4g} and {stop:.4g} s")
-    return float(times[0])
+    return crossing(waves, name, level_v, start, stop, False)
 
 
 def mean_between(waves, name, start, stop):
@@ -577,7 +553,7 @@ def delay_deck(header):
              "VSUP   supply 0 {vdd}",
              "VBENCH bench  0 {vdd}",
              f"VLAUNCH launch_source 0 PULSE(0 {{vdd}} {launches[0] * 1e9:.4f}n 50p 50p 1n {SLOT * 1e9:.4f}n)",
-             window_source([(start - 0.1e-9, start + 1.5e-9) for start in launches])]
+             trimmed.window_grid([(start - 0.1e-9, start + 1.5e-9) for start in launches])]
     for bit in range(3):
         lines.append(f"VTRIM{bit} trim{bit} 0 {code[bit]}")
     for k in range(REPEATS):
@@ -659,7 +635,7 @@ def front_deck(header):
     for bit in range(3):
         lines += [f"VTRIM{bit}  trim{bit}_source 0 {binary_pwl(trim_waveform(held, bit))}",
                   f"XBTRIM{bit} trim{bit} trim{bit}_source vdd_bench 0 sg13g2_buf_1"]
-    lines += ["", window_source(windows, FRONT_TONE), "",
+    lines += ["", trimmed.window_grid(windows), "",
               "XCTRL clk en low low low low low low low low low low low dly",
               "+ ra0 ra1 ra2 ra3 ran0 ran1 ran2 ran3 yselb0 yselb1 yselb2 yselb3 wsel0 wsel1 wsel2 wsel3",
               "+ d0 d1 d2 d3 launch wlen pre_n se vdd_ctrl 0 jinsa_ctrl",
@@ -768,7 +744,7 @@ def amplifier_deck(header, inputs, name):
              "VLOW   low    0 0",
              "VCLOCK clock  0 0",
              f"VSE  se_source 0 {pwl(se)}",
-             window_source(windows)]
+             trimmed.window_grid(windows)]
     for k in range(1 if shared else REPEATS):
         bl, blb = [(0, "{vdd}")], [(0, "{vdd}")]
         for value, start in zip(inputs[k], starts):

@@ -75,12 +75,26 @@ def grid_source(edges):
     corner every 10 ps would cut ngspice's step to 1 ps and its order to one
     at each, which cost three times the steps of the tone.
     """
-    corners = ["0 0"]
+    corners = []
     for edge in sorted(edges):
         for time, level in ((GRID_START - GRID_RAMP, 0), (GRID_START, 1), (GRID_STOP, 1), (GRID_STOP + GRID_RAMP, 0)):
-            corners.append(f"{(edge + time) * 1e9:.4f}n {level}")
+            corners.append((edge + time, level))
+    return tone_source(corners)
+
+
+def window_grid(windows):
+    """The same tone, open over each (start, stop) window."""
+    corners = []
+    for start, stop in sorted(windows):
+        corners += [(start - GRID_RAMP, 0), (start, 1), (stop, 1), (stop + GRID_RAMP, 0)]
+    return tone_source(corners)
+
+
+def tone_source(corners):
+    """The grid's tone on its capacitor, switched by a PWL window through (time, level) corners."""
+    points = ["0 0"] + [f"{time * 1e9:.4f}n {level}" for time, level in corners]
     lines = ["VWINDOW grid_window 0 PWL("]
-    lines += [f"+ {' '.join(corners[i:i + 8])}" for i in range(0, len(corners), 8)]
+    lines += [f"+ {' '.join(points[i:i + 8])}" for i in range(0, len(points), 8)]
     lines += ["+ )", "RWINDOW grid_window 0 1meg",
               f"BGRID grid 0 V=v(grid_window)*sin({2 * math.pi * GRID_TONE:.6e}*time)",
               "CGRID grid 0 1p", "RGRID grid 0 1meg"]
