@@ -762,3 +762,29 @@ Fix, not yet built: the margin deck runs a second time with SE early on
 the wordline's rise, and the model's decision takes a fixed part and a part
 that follows the bitline's slope at SE from those two block runs. The row
 model_decision_disagreements stays pending with 4 reads.
+
+46 Planted cell faults that the model row did not see
+-----------------------------------------------------
+
+The planted circuit fault had to move a figure of the model so that its
+row model_trimmed_slow, the nominal die's trimmed read at ss_cold against
+80 mV, fails. Three slips in the bitcell were run with bench model at
+ss_cold (``signoff sim`` on a patched copy of commit b071706) and dropped.
+The table below gives each and its trimmed read by the model, against
+97.5 mV with no fault.
+
+===========================================  ============  ==============
+Slip                                         Cell current  Model's read
+===========================================  ============  ==============
+pull-down XPD1 at 0.15 um in place of 0.30   26.5 uA       99.6 mV
+both pass gates at 0.15 um in place of 0.20  29.7 uA       111.2 mV
+both pass gates at l=0.26u in place of 0.13  28.3 uA       91.3 mV
+===========================================  ============  ==============
+
+The cell current at ss_cold is 28.9 uA with no fault. It hardly moves with
+these sizes, and the narrower pass gates even raise it, as the cell's own
+comment on leakage hints. The fit of the wordline's start to the
+whole-macro reads also carries part of any change into the model. The kept
+fault types the bitline wire estimate as 2 fF/um in place of 0.2 fF/um,
+80 fF in place of 8 fF on each bitline, and the CI run of commit 51023eb
+caught it at 30.3 mV.
