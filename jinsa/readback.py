@@ -155,6 +155,19 @@ def supply(waves, start, stop):
     return currents
 
 
+def energies(waves, summary, vdd):
+    """Supply energy of every read from its rising CLK edge to the next, with each block's mean current."""
+    period = summary["period"]
+    reads = []
+    for read in summary["reads"]:
+        currents = supply(waves, read["edge"], read["edge"] + period)
+        reads.append({"cycle": read["cycle"], "address": read["address"], "data": read["data"],
+                      "currents": currents, "energy_pj": 1e12 * vdd * period * sum(currents.values())})
+    if not reads:
+        raise WaveError("the summary holds no read")
+    return reads
+
+
 def report(figures, rows, out=sys.stdout):
     print("cycle address trim expected read wordline_pulses se_pulses bitline_low_V se_to_wordline_fall_ps", file=out)
     for row in rows:
@@ -182,11 +195,16 @@ def main(arguments):
 
     figures, rows = analyse(waves, summary, vdd)
     if arguments[1:] == ["--energy"]:
-        last = summary["reads"][-1]["edge"]
-        currents = supply(waves, last, last + summary["period"])
-        for block, current in currents.items():
+        reads = energies(waves, summary, vdd)
+        print("cycle address data energy_pj")
+        for read in reads:
+            print(f"{read['cycle']:5d} {read['address']:7d} {read['data']:4x} {read['energy_pj']:9.4f}")
+        worst = max(reads, key=lambda read: read["energy_pj"])
+        for block, current in worst["currents"].items():
             print(f"current_{block}_ua = {1e6 * current:.6g}")
-        figures["energy_pj"] = 1e12 * vdd * summary["period"] * sum(currents.values())
+        figures["energy_pj"] = float(np.mean([read["energy_pj"] for read in reads]))
+        figures["worst_read_pj"] = worst["energy_pj"]
+        figures["worst_read_cycle"] = worst["cycle"]
     report({name: value for name, value in figures.items() if not np.isnan(value)}, rows)
 
 

@@ -269,12 +269,23 @@ def access():
     return Stimulus("access", cycles, worst_columns())
 
 
+ENERGY_WORDS = {0b010110: 0b0101, 0b101001: 0b1010, 0b000000: 0b0000, 0b111111: 0b1111}
+
+
 def read_energy():
-    """Reads whose address and data both change; the last read is the one measured."""
+    """Reads that move every address and data bit, the last four between 0000 and 1111, each one measured.
+
+    The reads of 1111 raise every DOUT bit, and the last read is the one
+    that make account breaks down.
+    """
+    state = worst_columns()
+    for address, data in ENERGY_WORDS.items():
+        for bit in range(4):
+            state[address >> 2][4 * bit + (address & 3)] = (data >> bit) & 1
     cycles = [Cycle()]
-    cycles += [Cycle("read", address, trim=NOMINAL) for address in (0, 1, 6, 9)]
+    cycles += [Cycle("read", address, trim=NOMINAL) for address in (0b010110, 0b101001) * 2 + (0b000000, 0b111111) * 2]
     cycles += [Cycle()]
-    return Stimulus("read_energy", cycles, worst_columns())
+    return Stimulus("read_energy", cycles, state)
 
 
 def read_energy_free():

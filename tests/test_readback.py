@@ -152,3 +152,46 @@ def test_missing_waveform_fails():
     del waves[f"v({CORE}.wl3)"]
     with pytest.raises(readback.WaveError):
         readback.analyse(waves, summary, VDD)
+
+
+def supplies_of(pattern, levels):
+    """Waveforms of the five supplies, drawing levels[k] amperes in all during read k's cycle."""
+    time = np.arange(0, pattern.stop() + STEP, STEP)
+    drawn = np.zeros_like(time)
+    for read, level in zip(pattern.expectations(), levels):
+        drawn[(time >= read["edge"]) & (time < read["edge"] + PERIOD)] = level
+    waves = {"time": time}
+    for block in readback.BLOCKS:
+        waves[f"i(v{block})"] = -drawn / len(readback.BLOCKS)
+    return waves
+
+
+ENERGY_CYCLES = [Cycle(), Cycle("read", 0), Cycle("read", 63), Cycle("read", 0), Cycle()]
+
+
+def test_read_energy_is_vdd_times_charge_of_each_cycle():
+    pattern, summary = summary_of(ENERGY_CYCLES)
+    reads = readback.energies(supplies_of(pattern, [50e-6, 80e-6, 60e-6]), summary, VDD)
+    expected = [1e12 * VDD * PERIOD * level for level in (50e-6, 80e-6, 60e-6)]
+    assert [read["energy_pj"] for read in reads] == pytest.approx(expected, rel=2e-3)
+    assert [read["address"] for read in reads] == [0, 63, 0]
+    assert reads[1]["currents"]["slice"] == pytest.approx(80e-6 / len(readback.BLOCKS), rel=2e-3)
+
+
+@pytest.mark.parametrize("levels", [(50e-6, 80e-6, 60e-6), (80e-6, 50e-6, 60e-6), (60e-6, 50e-6, 80e-6)])
+def test_worst_read_is_the_largest_in_any_order(levels):
+    pattern, summary = summary_of(ENERGY_CYCLES)
+    reads = readback.energies(supplies_of(pattern, levels), summary, VDD)
+    worst = max(reads, key=lambda read: read["energy_pj"])
+    assert worst["cycle"] == 1 + levels.index(80e-6)
+    assert worst["energy_pj"] == pytest.approx(1e12 * VDD * PERIOD * 80e-6, rel=2e-3)
+
+
+def test_read_energy_needs_reads_and_supplies():
+    pattern, summary = summary_of(ENERGY_CYCLES)
+    waves = supplies_of(pattern, [50e-6, 80e-6, 60e-6])
+    with pytest.raises(readback.WaveError):
+        readback.energies(waves, dict(summary, reads=[]), VDD)
+    del waves["i(vdelay)"]
+    with pytest.raises(readback.WaveError):
+        readback.energies(waves, summary, VDD)

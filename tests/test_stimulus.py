@@ -103,3 +103,12 @@ def test_hold_moves_every_address_bit():
     for before, after in zip(reads, reads[1:]):
         assert bin(before["address"] ^ after["address"]).count("1") >= 3
         assert bin(before["data"] ^ after["data"]).count("1") >= 2
+
+
+def test_read_energy_moves_every_bit_and_raises_every_output():
+    reads = stimulus.read_energy().expectations()
+    moved = [(before["address"] ^ after["address"], before["data"] ^ after["data"]) for before, after in zip(reads, reads[1:])]
+    assert moved.count((0b111111, 0b1111)) >= 4
+    before, last = reads[-2:]
+    assert (before["data"], last["data"]) == (0, 0b1111)
+    assert before["address"] ^ last["address"] == 0b111111
