@@ -60,14 +60,14 @@ XBTRIM2 trim2 trim2_source vdd_bench 0 sg13g2_buf_1
 
 XCTRL clk en we addr0 addr1 addr2 addr3 addr4 addr5 din0 din1 din2 din3 dly
 + ra0 ra1 ra2 ra3 ran0 ran1 ran2 ran3 yselb0 yselb1 yselb2 yselb3 wsel0 wsel1 wsel2 wsel3
-+ d0 d1 d2 d3 launch wlen pre_n se vdd 0 jinsa_ctrl
-XDELAY launch trim0 trim1 trim2 dly vdd 0 jinsa_delay
++ d0 d1 d2 d3 launch wlen pre_n se se_b vdd 0 jinsa_ctrl
+XDELAY launch se_b trim0 trim1 trim2 dly vdd 0 jinsa_delay
 
 * output loads
 XCWLEN  wlen  0 cparasitic c=43f   $ 16 NAND3 inputs (37 fF) and 30 um (6 fF)
 XCLNCH  launch 0 cparasitic c=2f   $ 10 um to the delay line
 XCPRE   pre_n 0 cparasitic c=25f   $ 50 um and four slices' precharge gates
-XCSE    se    0 cparasitic c=45f   $ 50 um and four slices' SE gates
+XCSE    se    0 cparasitic c=35f   $ 50 um and four slices' SE gates
 XCDLY   dly   0 cparasitic c=2f    $ 10 um
 XCYSEL0 yselb0 0 cparasitic c=24f  $ 50 um and eight read mux gates
 XCYSEL1 yselb1 0 cparasitic c=24f  $ 50 um and eight read mux gates
@@ -120,7 +120,7 @@ XHOLD clk en we held_addr0 held_addr1 held_addr2 held_addr3 held_addr4 held_addr
 + din0 din1 din2 din3 0
 + held_ra0 held_ra1 held_ra2 held_ra3 held_ran0 held_ran1 held_ran2 held_ran3
 + held_yselb0 held_yselb1 held_yselb2 held_yselb3 held_wsel0 held_wsel1 held_wsel2 held_wsel3
-+ held_d0 held_d1 held_d2 held_d3 held_launch held_wlen held_pre_n held_se vdd 0 jinsa_ctrl
++ held_d0 held_d1 held_d2 held_d3 held_launch held_wlen held_pre_n held_se held_se_b vdd 0 jinsa_ctrl
 XCHELD0 held_ra0 0 cparasitic c=8f
 XCHELD1 held_ra1 0 cparasitic c=8f
 XCHELD2 held_ra2 0 cparasitic c=8f

@@ -31,7 +31,8 @@ XBTRIM2 trim2 trim2_source vdd_bench 0 sg13g2_buf_1
 * Delay line and its loads
 * ------------------------------------------------------------------------------
 
-XDELAY launch trim0 trim1 trim2 dly vdd 0 jinsa_delay
+* STOP_B stays high, as it does in the macro until SE has fired.
+XDELAY launch vdd trim0 trim1 trim2 dly vdd 0 jinsa_delay
 
 XCLAUNCH launch 0 cparasitic c=2f   $ 10 um from the control block
 XCDLY  dly  0 cparasitic c=2f    $ 10 um to the control block

@@ -788,3 +788,79 @@ whole-macro reads also carries part of any change into the model. The kept
 fault types the bitline wire estimate as 2 fF/um in place of 0.2 fF/um,
 80 fF in place of 8 fF on each bitline, and the CI run of commit 51023eb
 caught it at 30.3 mV.
+
+47 Read energy over 2 pJ on reads that move every bit
+-----------------------------------------------------
+
+Bench read_energy measured one read, address 9 after address 6, in which
+four of the six address bits and two DOUT bits fell and none rose, and gave
+1.98 pJ at tt. Its sequence now reads word 22 (0101) and word 41 (1010) in
+turn and then word 0 (0000) and word 63 (1111) in turn, so that every
+address and data bit moves and the reads of word 63 raise every DOUT bit,
+and every read is measured. With the circuit as it was, the eight reads
+took 1.94 pJ to 2.22 pJ, a mean of 2.12 pJ, and the worst was address 63
+after address 0 (``signoff sim`` of bench read_energy at tt on commit
+519f4f1, extracted slice).
+
+The net-by-net account of that read, taken as in ``make account``, gave
+0.97 pJ to the control block, 0.94 pJ to the slices, 0.19 pJ to the delay
+line and 0.12 pJ to the row decoder. Against address 0 after address 41,
+the read spent 70 fJ more on the selected YSELB, 50 fJ on the four row
+address lines, 37 fJ on the column flops, and in each slice 33 fJ on DOUT
+and 17 fJ on the output latch. Scratch runs of the same read with groups of
+extracted capacitors removed showed that the wiring of the amplifier's
+completion delay, three inverters from SE in the bottom rows of the slice
+with their coupling to SE, took about 0.13 pJ a read.
+
+Fix, with what each part saved on the worst read in scratch runs at tt:
+
+1. The completion delay is one inverter from SE whose long NMOS
+   (0.15 um by 0.50 um) sets the delay, so the slice carries one switched
+   net in place of three (about 80 fJ).
+2. In the control block, the held latch is built on the flops' clock phases
+   in place of a kit latch that buffered its own gate, the flops'
+   transmission gates are 0.2 um, YSELB and WSEL come from single-strength
+   gates, CLOCK from a buf_1, and the PMOS that only hold LAUNCH_B, WLEN_B
+   and PRE_N high are 0.5 um (about 85 fJ).
+3. The delay line's starved NMOS takes its gate from SE_B, so once SE has
+   fired the starved node and the trim units stop near DLY's trip point
+   instead of falling to VSS (about 21 fJ).
+4. The DOUT driver is half as wide, which its 20 fF load allows.
+5. In the row decoder, the predecoders' input devices are 0.4 um and
+   0.3 um in place of 0.6 um and 0.45 um, and the NAND3's address inputs
+   0.6 um in place of 0.9 um, with the delay line's replica NAND3 matched,
+   because every row address line and two predecode lines move in the
+   worst read (14 fJ and 8 fJ).
+6. The two bottom rows of the slice were reordered, and the slice's wiring
+   keeps the risers of switched nets two tracks from those of IN and INB,
+   because SE beside INB split the two polarities at code 0 by about
+   20 mV.
+
+The worst read then took 1.989 pJ and the mean 1.898 pJ (``signoff sim`` of
+bench read_energy at tt on the scratch tree, extracted slice).
+
+Five more parts were tried and not kept. The first form of part 1 took
+DONEB from a NOR of the output latch's set and reset inputs, so that the
+bypass of the latch resistance waited for the decision. It read 1.99 pJ,
+but the latch resistance then acted through the slow decisions near the
+trip point, and the offset sigma of the extracted slice over 200 mismatch
+samples rose from 8.89 mV to 10.44 mV (bench sa_offset at tt,
+``--samples 200``, on commit 519f4f1 and on the scratch tree). On the
+schematic the two forms gave the same sigma, 8.25 mV and 8.34 mV over 80
+samples, because there the chain fired at 100 ps. A replica wordline of
+half the devices and half the load saved 30 fJ, but its rise at ss_cold
+shortened the delay line's first step and spread the steps by 21.1%
+against 20% (bench delay_codes), and no wire load or driver width tried
+brought it back under 20%. Stopping the starved stage from a chain of
+inverters on DLY saved 9 fJ but slowed the last part of DLY's rise and
+moved SE about 6 ps later. Smaller clock phase drivers saved 10 fJ and
+moved the differential at SE by 8 mV. Removing the amplifier's input
+precharge devices, since the selected column's own precharge restores IN
+and INB, saved 20 fJ, but the reordered wiring then gave IN 2.25 fF of
+coupling to WDB that INB did not have, so they were kept.
+
+The waveforms of the worst read in that run show what the fix left alone.
+After SE the selected column's two bitlines both fall by about 0.4 V, as
+the input pair's channels form from the bitline charge, and each of the
+twelve half-selected columns loses about 0.75 V on one side before the
+wordline closes. The precharge restores both in every read.

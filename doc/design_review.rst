@@ -16,7 +16,8 @@ last column. A second reading of the fixed plan added the cases S1 and S2,
 a reading of the first cut with its measured figures added D1 to D6, the
 redrawing of the slice added L1, and a third reading on the margin of row 4
 over mismatch and on the runs of CI added E1 to E5 and E7 to E9. Measuring
-the spread for E2 added T1, and the time of CI added T2.
+the spread for E2 added T1, the time of CI added T2, and measuring every
+read of bench read_energy added D7.
 
 .. list-table::
    :header-rows: 1
@@ -35,7 +36,7 @@ the spread for E2 added T1, and the time of CI added T2.
      - Outputs and gate nodes are held at VDD while SE is low, regeneration
        pulls down through an NMOS input pair, the series NMOS only pass
        falling levels, and a PMOS across each completes the latch about
-       100 ps after SE.
+       300 ps after SE at tt.
      - Bench sa_decision at all five corners, row sa_full_levels.
    * - R2
      - Any die at tt. The trim added parallel starving devices, so code 7
@@ -143,10 +144,10 @@ the spread for E2 added T1, and the time of CI added T2.
        block, the row closes from DLY, and the SE driver was sized for the
        redrawn slice (design notes 27 to 31). The slice's rows were then
        faced and joined to shorten its wiring, with the amplifier's outputs
-       kept balanced (design notes 33 and 34), and the read takes 1.98 pJ
-       at tt on the extracted slice. The control block's
+       kept balanced (design notes 33 and 34). The control block's
        switched nets explain its measured energy to within a few percent,
-       so no crowbar path was found there.
+       so no crowbar path was found there. Finding D7 gives the read
+       energy now.
      - Row read_energy, with each block's current printed beside the total,
        and the net-by-net account of ``make account`` in the datasheet.
    * - D3
@@ -186,6 +187,13 @@ the spread for E2 added T1, and the time of CI added T2.
      - The measured split is given in the datasheet, and the stretch row
        stays unmet.
      - Bench standby, which prints each block's current.
+   * - D7
+     - Address 63 after address 0 took 2.22 pJ at tt, a read the bench
+       did not measure.
+     - serious
+     - Lighter completion delay, control block, delay line, DOUT driver
+       and row decoder (design note 47). Worst read 1.99 pJ.
+     - Row read_energy_worst_read.
    * - L1
      - Bench sa_offset on the slice with faced and joined rows. Its 40
        samples lay between -59 mV and -33 mV, and every process failed

@@ -558,7 +558,7 @@ def delay_deck(header):
         lines.append(f"VTRIM{bit} trim{bit} 0 {code[bit]}")
     for k in range(REPEATS):
         lines += [f"XBLAUNCH{k:02d} launch{k:02d} launch_source bench 0 sg13g2_buf_2",
-                  f"XDELAY{k:02d} launch{k:02d} trim0 trim1 trim2 dly{k:02d} supply 0 jinsa_delay",
+                  f"XDELAY{k:02d} launch{k:02d} supply trim0 trim1 trim2 dly{k:02d} supply 0 jinsa_delay",
                   f"XCLAUNCH{k:02d} launch{k:02d} 0 cparasitic c=2f",
                   f"XCDLY{k:02d} dly{k:02d} 0 cparasitic c=2f",
                   f"XLDLY{k:02d} load{k:02d} dly{k:02d} supply 0 sg13g2_inv_2"]
@@ -638,8 +638,8 @@ def front_deck(header):
     lines += ["", trimmed.window_grid(windows), "",
               "XCTRL clk en low low low low low low low low low low low dly",
               "+ ra0 ra1 ra2 ra3 ran0 ran1 ran2 ran3 yselb0 yselb1 yselb2 yselb3 wsel0 wsel1 wsel2 wsel3",
-              "+ d0 d1 d2 d3 launch wlen pre_n se vdd_ctrl 0 jinsa_ctrl",
-              "XDELAY launch trim0 trim1 trim2 dly vdd_delay 0 jinsa_delay",
+              "+ d0 d1 d2 d3 launch wlen pre_n se se_b vdd_ctrl 0 jinsa_ctrl",
+              "XDELAY launch se_b trim0 trim1 trim2 dly vdd_delay 0 jinsa_delay",
               f"XROWDEC ra0 ra1 ra2 ra3 ran0 ran1 ran2 ran3 wlen {' '.join(wordlines)} vdd_rowdec 0 jinsa_rowdec"]
     for bit in range(4):
         lines += [f"XSLICE{bit} bl{bit}_0 bl{bit}_1 bl{bit}_2 bl{bit}_3 blb{bit}_0 blb{bit}_1 blb{bit}_2 blb{bit}_3",
@@ -657,7 +657,7 @@ def front_deck(header):
         lines.append(f"XG{c:02d}A 0 wl0 0 0 sg13_lv_nmos w=0.20u l=0.13u ng=1")
         lines.append(f"XG{c:02d}B vdd_cells wl0 vdd_cells 0 sg13_lv_nmos w=0.20u l=0.13u ng=1")
     lines += [f"XCWL{r} wl{r} 0 cparasitic c=12f" for r in range(16)]
-    wires = [("pre_n", 10), ("se", 10), ("wlen", 6), ("dly", 2), ("launch", 2)]
+    wires = [("pre_n", 10), ("se", 10), ("wlen", 6), ("dly", 2), ("launch", 2), ("se_b", 2)]
     wires += [(f"{name}{c}", 10) for c in range(4) for name in ("yselb", "wsel")]
     wires += [(f"{name}{bit}", 4) for bit in range(4) for name in ("ra", "ran")]
     lines += [f"XCW{name} {name} 0 cparasitic c={value}f" for name, value in wires]

@@ -90,10 +90,10 @@ def dummy(w, l, rail):
 # both needs no riser there. The bitlines meet the precharge drains and the
 # read mux gates in one channel and the drains of both muxes in the next,
 # and the input pair's gates share the write mux's gate channel, where SE
-# and IN run. The latch and the load, and the two rows of the completion
-# delay, keep a channel each, as their stubs would cross in a shared one.
-# The facings give the least read-weighted extracted wiring found that
-# leaves the amplifier of a die without mismatch within 3 mV of balance.
+# and IN run. The latch and the load keep a channel each, as their stubs
+# would cross in a shared one. The facings, and the order of the two bottom
+# rows, give the least read-weighted extracted wiring found that leaves the
+# amplifier of a die without mismatch within 3 mV of balance.
 ROWS = [
     ("p", "precharge", [
         mos(0.15, 0.13, "VDD BL0 BLB0 VDD BL1 BLB1 VDD BL2 BLB2 VDD BL3 BLB3 VDD", " ".join(["PRE_N"] * 12)),
@@ -138,21 +138,19 @@ ROWS = [
         mos(0.50, 0.13, "PGB OUT", "DONEB"),
         mos(0.30, 0.13, "OUT PGB", "SE")], "mirror", "down", True),
     ("p", "completion delay and output latch", [
-        mos(0.30, 0.13, "SEB1 VDD SED2", "SE SEB1"),
-        mos(0.60, 0.13, "DONEB VDD", "SED2"),
+        mos(0.30, 0.13, "VDD DONEB", "SE"),
         mos(0.60, 0.13, "VDD QBM QB", "SET Q"),
         mos(0.30, 0.13, "SET VDD RESET", "OUTB OUT"),
         mos(0.60, 0.13, "Q QM VDD", "QB RESET"),
-        mos(1.0, 0.13, "VDD DOUT VDD", "QB QB"),
-        tap()], 3, "down", False),
+        mos(0.50, 0.13, "VDD DOUT VDD", "QB QB"),
+        tap()], 2, "down", False),
     ("n", "completion delay and output latch", [
-        mos(0.15, 0.13, "SEB1 VSS SED2", "SE SEB1"),
-        mos(0.30, 0.13, "DONEB VSS", "SED2"),
+        mos(0.15, 0.50, "DONEB VSS", "SE"),
         mos(0.40, 0.13, "QB VSS Q", "SET RESET"),
         mos(0.60, 0.13, "SET VSS RESET", "OUTB OUT"),
         mos(0.30, 0.13, "QB VSS Q", "Q QB"),
-        mos(1.0, 0.13, "DOUT VSS", "QB"),
-        tap()], 3, "up", True),
+        mos(0.50, 0.13, "DOUT VSS", "QB"),
+        tap()], 2, "up", True),
     ("n", "write driver", [
         mos(1.0, 0.13, "VSS WD VSS WDB VSS", "DB1 DB1 D2 D2"),
         mos(0.60, 0.13, "DB1 VSS D2", "D DB1"),
@@ -172,9 +170,13 @@ MIRRORED  = [("IN", "INB"), ("DA", "DB"), ("OUTB", "OUT"), ("PG", "PGB")]
 GUARDED   = ["OUT", "OUTB"]
 
 # A control that moves while the bitlines float keeps its riser one slot
-# clear of every bitline. PRE_N beside one bitline of a pair put 1.5 fF on
-# it alone and about 35 mV of offset into that column's reads.
+# clear of every bitline, and two clear of the amplifier's inputs and one
+# clear of their stubs, because they float with the bitlines. PRE_N beside
+# one bitline of a pair put 1.5 fF on it alone and about 35 mV of offset into
+# that column's reads, and SE beside INB alone about 20 mV between the
+# polarities at code 0.
 SWITCHING = {"PRE_N", "SE"}
+FLOATING  = ["IN", "INB"]
 
 
 # ------------------------------------------------------------------------------
@@ -369,6 +371,14 @@ def plan(rows):
                            + weight * fit(x, low, high))
             if net in SWITCHING and high >= bitline_low:
                 order = [x for x in order if min(abs(x - b) for b in BITLINES.values()) > RISER + 1e-6]
+            if net in SWITCHING:
+                near = []
+                for name in FLOATING:
+                    if name in risers and not (high < span(name)[0] or low > span(name)[1]):
+                        near.append((risers[name][0] - 2 * RISER, risers[name][0] + 2 * RISER))
+                        near += [(min(xs) - RISER, max(xs) + RISER) for channel, xs in uses[name].items()
+                                 if low <= channel <= high]
+                order = [x for x in order if not any(left - 1e-6 <= x <= right + 1e-6 for left, right in near)]
             order = [x for x in order
                      if not any(abs(x - guard_x) < RISER + 1e-6 and not (high < guard_low or low > guard_high)
                                 for guard_x, guard_low, guard_high in guards)]

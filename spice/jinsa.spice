@@ -21,9 +21,9 @@ XCORE CLK EN WE ADDR0 ADDR1 ADDR2 ADDR3 ADDR4 ADDR5 DIN0 DIN1 DIN2 DIN3 DOUT0 DO
 
 XCTRL CLK EN WE ADDR0 ADDR1 ADDR2 ADDR3 ADDR4 ADDR5 DIN0 DIN1 DIN2 DIN3 DLY
 + RA0 RA1 RA2 RA3 RAN0 RAN1 RAN2 RAN3 YSELB0 YSELB1 YSELB2 YSELB3 WSEL0 WSEL1 WSEL2 WSEL3
-+ D0 D1 D2 D3 LAUNCH WLEN PRE_N SE VDD_CTRL VSS jinsa_ctrl
++ D0 D1 D2 D3 LAUNCH WLEN PRE_N SE SE_B VDD_CTRL VSS jinsa_ctrl
 
-XDELAY LAUNCH TRIM0 TRIM1 TRIM2 DLY VDD_DELAY VSS jinsa_delay
+XDELAY LAUNCH SE_B TRIM0 TRIM1 TRIM2 DLY VDD_DELAY VSS jinsa_delay
 
 * ------------------------------------------------------------------------------
 * Rows and array
@@ -75,5 +75,6 @@ XCRA3    RA3    VSS cparasitic c=4f   $ to the predecoders, 20 um
 XCRAN3   RAN3   VSS cparasitic c=4f   $ to the predecoders, 20 um
 XCDLY    DLY    VSS cparasitic c=2f   $ delay line to control, 10 um
 XCLAUNCH LAUNCH VSS cparasitic c=2f   $ control to delay line, 10 um
+XCSEB    SE_B   VSS cparasitic c=2f   $ control to delay line, 10 um
 
 .ends jinsa_core

@@ -6,7 +6,7 @@
 
 .subckt jinsa_ctrl CLK EN WE ADDR0 ADDR1 ADDR2 ADDR3 ADDR4 ADDR5 DIN0 DIN1 DIN2 DIN3 DLY
 + RA0 RA1 RA2 RA3 RAN0 RAN1 RAN2 RAN3 YSELB0 YSELB1 YSELB2 YSELB3 WSEL0 WSEL1 WSEL2 WSEL3
-+ D0 D1 D2 D3 LAUNCH WLEN PRE_N SE VDD VSS
++ D0 D1 D2 D3 LAUNCH WLEN PRE_N SE SE_B VDD VSS
 
 * ------------------------------------------------------------------------------
 * Input flops
@@ -16,7 +16,7 @@
 * kit flop on the same edge (bench hold). Wider phase drivers cut this to
 * 110 ps but cost 19 fJ a read.
 
-XCLKBN  CLKB  CLK  VSS VSS sg13_lv_nmos w=1.00u l=0.13u ng=1   $ 13 flops, 12 fF of gate and 10 fF of wire
+XCLKBN  CLKB  CLK  VSS VSS sg13_lv_nmos w=1.00u l=0.13u ng=1   $ 13 flops and the held latch, 10 fF of gate and 10 fF of wire
 XCLKBP  CLKB  CLK  VDD VDD sg13_lv_pmos w=2.00u l=0.13u ng=2
 XCLKPN  CLKP  CLKB VSS VSS sg13_lv_nmos w=1.00u l=0.13u ng=1
 XCLKPP  CLKP  CLKB VDD VDD sg13_lv_pmos w=2.00u l=0.13u ng=2
@@ -39,11 +39,12 @@ XFEN    EN    CLKP CLKB ENABLED ENABLED_B VDD VSS jinsa_flop
 * column decoder
 * YSELB drives the read mux gates of the four slices directly, low on the
 * selected column, so no slice holds a select inverter whose output would
-* toggle at every column change.
-XYSELB0 YSELB0 COLUMN1_B COLUMN0_B VDD VSS sg13g2_nand2_2   $ eight 1.5 um mux gates and 50 um
-XYSELB1 YSELB1 COLUMN1_B COLUMN0   VDD VSS sg13g2_nand2_2
-XYSELB2 YSELB2 COLUMN1   COLUMN0_B VDD VSS sg13g2_nand2_2
-XYSELB3 YSELB3 COLUMN1   COLUMN0   VDD VSS sg13g2_nand2_2
+* toggle at every column change. A single-strength NAND settles it within
+* the predecode allowance and halves the load on the column flops.
+XYSELB0 YSELB0 COLUMN1_B COLUMN0_B VDD VSS sg13g2_nand2_1   $ eight 1.5 um mux gates and 50 um
+XYSELB1 YSELB1 COLUMN1_B COLUMN0   VDD VSS sg13g2_nand2_1
+XYSELB2 YSELB2 COLUMN1   COLUMN0_B VDD VSS sg13g2_nand2_1
+XYSELB3 YSELB3 COLUMN1   COLUMN0   VDD VSS sg13g2_nand2_1
 
 * ------------------------------------------------------------------------------
 * Clock and flop replica
@@ -53,11 +54,25 @@ XYSELB3 YSELB3 COLUMN1   COLUMN0   VDD VSS sg13g2_nand2_2
 * flop delay after the edge, so the timing below starts when the registered
 * address moves, at every corner, and needs no reset at power-up.
 
-XBCLOCK  CLOCK   CLK VDD VSS sg13g2_buf_2
+XBCLOCK  CLOCK   CLK VDD VSS sg13g2_buf_1   $ five NAND inputs, each ahead of MOVED at the rising edge
 
 XFTOGGLE TOGGLE_B CLKP CLKB TOGGLE TOGGLE_B VDD VSS jinsa_flop
-XLHELD   HELD    TOGGLE   CLK   VDD VDD VSS sg13g2_dllrq_1   $ closes from the pin, well before TOGGLE moves
 XCTOGGLE TOGGLE  VSS cparasitic c=4f   $ loaded like a row address line
+
+* held latch, open while CLK is low
+* Its gate closes from the pin, well before CLKP lets TOGGLE move. It shares
+* the flops' CLKB, where a kit latch buffered its own gate at every edge.
+XHTN     TOGGLE  CLKB    HELD_M VSS sg13_lv_nmos w=0.30u l=0.13u ng=1
+XHTP     TOGGLE  CLK     HELD_M VDD sg13_lv_pmos w=0.30u l=0.13u ng=1
+XHIN     HELD_B  HELD_M  VSS    VSS sg13_lv_nmos w=0.30u l=0.13u ng=1
+XHIP     HELD_B  HELD_M  VDD    VDD sg13_lv_pmos w=0.45u l=0.13u ng=1
+XHKN1    HKN     HELD_B  VSS    VSS sg13_lv_nmos w=0.15u l=0.13u ng=1   $ keeper, minimum so the gate overrides it
+XHKN2    HELD_M  CLK     HKN    VSS sg13_lv_nmos w=0.15u l=0.13u ng=1
+XHKP1    HKP     HELD_B  VDD    VDD sg13_lv_pmos w=0.15u l=0.13u ng=1
+XHKP2    HELD_M  CLKB    HKP    VDD sg13_lv_pmos w=0.15u l=0.13u ng=1
+XHON     HELD    HELD_B  VSS    VSS sg13_lv_nmos w=0.30u l=0.13u ng=1
+XHOP     HELD    HELD_B  VDD    VDD sg13_lv_pmos w=0.60u l=0.13u ng=1
+
 XMOVED   MOVED   TOGGLE HELD VDD VSS sg13g2_xor2_1
 
 XDDECODED DECODED MOVED VDD VSS sg13g2_dlygate4sd1_1   $ predecode allowance, 150 ps at tt
@@ -77,8 +92,8 @@ XDLYN DLY_B DLY VSS VSS sg13_lv_nmos w=0.30u l=0.13u ng=1
 
 * PRE_N = not (PRECHARGE_B and DLY_B and SE_B)
 XPREP1 PRE_N  PRECHARGE_B VDD    VDD sg13_lv_pmos w=3.00u l=0.13u ng=2   $ 10 fF of wire and 15 fF of precharge gates
-XPREP2 PRE_N  DLY_B       VDD    VDD sg13_lv_pmos w=1.00u l=0.13u ng=1   $ holds only
-XPREP3 PRE_N  SE_B        VDD    VDD sg13_lv_pmos w=1.00u l=0.13u ng=1
+XPREP2 PRE_N  DLY_B       VDD    VDD sg13_lv_pmos w=0.50u l=0.13u ng=1   $ holds only
+XPREP3 PRE_N  SE_B        VDD    VDD sg13_lv_pmos w=0.50u l=0.13u ng=1   $ holds only
 XPREN1 PRE_N  PRECHARGE_B STACK1 VSS sg13_lv_nmos w=1.50u l=0.13u ng=1
 XPREN2 STACK1 DLY_B       STACK2 VSS sg13_lv_nmos w=1.50u l=0.13u ng=1
 XPREN3 STACK2 SE_B        VSS    VSS sg13_lv_nmos w=1.50u l=0.13u ng=1
@@ -90,9 +105,9 @@ XPREN3 STACK2 SE_B        VSS    VSS sg13_lv_nmos w=1.50u l=0.13u ng=1
 * ahead of WLEN, through a gate like WLEN's, so SE at code 0 comes as the
 * selected wordline rises. It falls with CLK.
 * LAUNCH_B = not (MOVED and CLOCK and ENABLED)
-XLAUNCHP1 LAUNCH_B      MOVED   VDD           VDD sg13_lv_pmos w=1.00u l=0.13u ng=1
+XLAUNCHP1 LAUNCH_B      MOVED   VDD           VDD sg13_lv_pmos w=0.50u l=0.13u ng=1   $ CLOCK ends the pulse, so this only holds
 XLAUNCHP2 LAUNCH_B      CLOCK   VDD           VDD sg13_lv_pmos w=1.50u l=0.13u ng=1
-XLAUNCHP3 LAUNCH_B      ENABLED VDD           VDD sg13_lv_pmos w=1.00u l=0.13u ng=1
+XLAUNCHP3 LAUNCH_B      ENABLED VDD           VDD sg13_lv_pmos w=0.50u l=0.13u ng=1
 XLAUNCHN1 LAUNCH_B      MOVED   LAUNCH_STACK1 VSS sg13_lv_nmos w=1.50u l=0.13u ng=1
 XLAUNCHN2 LAUNCH_STACK1 CLOCK   LAUNCH_STACK2 VSS sg13_lv_nmos w=1.50u l=0.13u ng=1
 XLAUNCHN3 LAUNCH_STACK2 ENABLED VSS           VSS sg13_lv_nmos w=1.50u l=0.13u ng=1
@@ -112,9 +127,9 @@ XCLOSEN1 CLOSE_B DLY     CLOSE_STACK VSS sg13_lv_nmos w=1.00u l=0.13u ng=1   $ D
 XCLOSEN2 CLOSE_STACK READING VSS     VSS sg13_lv_nmos w=1.00u l=0.13u ng=1
 
 * WLEN_B = not (DECODED and CLOCK and ENABLED and CLOSE_B)
-XWLENP1 WLEN_B DECODED VDD   VDD sg13_lv_pmos w=1.00u l=0.13u ng=1
+XWLENP1 WLEN_B DECODED VDD   VDD sg13_lv_pmos w=0.50u l=0.13u ng=1   $ CLOCK or CLOSE_B ends the pulse, so this only holds
 XWLENP2 WLEN_B CLOCK   VDD   VDD sg13_lv_pmos w=1.50u l=0.13u ng=1   $ closes the row at once when CLK falls
-XWLENP3 WLEN_B ENABLED VDD   VDD sg13_lv_pmos w=1.00u l=0.13u ng=1
+XWLENP3 WLEN_B ENABLED VDD   VDD sg13_lv_pmos w=0.50u l=0.13u ng=1
 XWLENP4 WLEN_B CLOSE_B VDD   VDD sg13_lv_pmos w=2.00u l=0.13u ng=2   $ closes the row in a read
 XWLENN1 WLEN_B DECODED GATE1 VSS sg13_lv_nmos w=1.50u l=0.13u ng=1
 XWLENN2 GATE1  CLOCK   GATE2 VSS sg13_lv_nmos w=1.50u l=0.13u ng=1
@@ -125,10 +140,10 @@ XIWLEN  WLEN   WLEN_B  VDD VSS sg13g2_inv_4   $ 16 NAND3 inputs and 6 fF of wire
 XNWRITE  WRITE_B  DECODED CLOCK ENABLED WRITING VDD VSS sg13g2_nand4_1
 
 * write select, WSEL = YSEL and WRITE
-XWSEL0   WSEL0    YSELB0 WRITE_B                VDD VSS sg13g2_nor2_2   $ eight 1.5 um write mux gates and 50 um
-XWSEL1   WSEL1    YSELB1 WRITE_B                VDD VSS sg13g2_nor2_2
-XWSEL2   WSEL2    YSELB2 WRITE_B                VDD VSS sg13g2_nor2_2
-XWSEL3   WSEL3    YSELB3 WRITE_B                VDD VSS sg13g2_nor2_2
+XWSEL0   WSEL0    YSELB0 WRITE_B                VDD VSS sg13g2_nor2_1   $ eight 1.5 um write mux gates and 50 um, with half a period to rise
+XWSEL1   WSEL1    YSELB1 WRITE_B                VDD VSS sg13g2_nor2_1
+XWSEL2   WSEL2    YSELB2 WRITE_B                VDD VSS sg13g2_nor2_1
+XWSEL3   WSEL3    YSELB3 WRITE_B                VDD VSS sg13g2_nor2_1
 
 XNACTIVE ACTIVE_B DECODED CLOCK ENABLED         VDD VSS sg13g2_nand3_1
 XIACTIVE ACTIVE   ACTIVE_B                      VDD VSS sg13g2_inv_1
@@ -151,6 +166,6 @@ XLP4 SENSE_B ACTIVE  RESET VDD sg13_lv_pmos w=0.50u l=0.13u ng=1
 * sense enable driver
 XSEP SE   SENSE_B VDD VDD sg13_lv_pmos w=6.00u l=0.13u ng=4   $ 100 fF of drawn slice wire and gates, sets SE at code 0
 XSEN SE   SENSE_B VSS VSS sg13_lv_nmos w=1.50u l=0.13u ng=1
-XISE SE_B SE      VDD VSS sg13g2_inv_1
+XISE SE_B SE      VDD VSS sg13g2_inv_1   $ also stops the delay line once SE has fired
 
 .ends jinsa_ctrl

@@ -19,15 +19,15 @@ XC  VSS  LOAD     VSS  VSS sg13_lv_nmos w=1.65u l=0.50u ng=1   $ about 9 fF, a s
 * Delay line
 * ------------------------------------------------------------------------------
 
-.subckt jinsa_delay LAUNCH TRIM0 TRIM1 TRIM2 DLY VDD VSS
+.subckt jinsa_delay LAUNCH STOP_B TRIM0 TRIM1 TRIM2 DLY VDD VSS
 
 * replica wordline driver
 * LAUNCH rises one predecode allowance ahead of WLEN, so the replica wordline
 * leads the rows by about the fixed delay of the SE path, and code 0 fires SE
 * as the selected wordline rises. LAUNCH and the replica fall with CLK.
 XRN3 REPLICA_B LAUNCH N2  VSS sg13_lv_nmos w=0.90u l=0.13u ng=1   $ the row decoder's NAND3, LAUNCH nearest the output
-XRN2 N2        VDD  N1  VSS sg13_lv_nmos w=0.90u l=0.13u ng=1
-XRN1 N1        VDD  VSS VSS sg13_lv_nmos w=0.90u l=0.13u ng=1
+XRN2 N2        VDD  N1  VSS sg13_lv_nmos w=0.60u l=0.13u ng=1
+XRN1 N1        VDD  VSS VSS sg13_lv_nmos w=0.60u l=0.13u ng=1
 XRP3 REPLICA_B LAUNCH VDD VDD sg13_lv_pmos w=0.90u l=0.13u ng=1
 XRP2 REPLICA_B VDD  VDD VDD sg13_lv_pmos w=0.45u l=0.13u ng=1
 XRP1 REPLICA_B VDD  VDD VDD sg13_lv_pmos w=0.45u l=0.13u ng=1
@@ -74,9 +74,11 @@ XCWL REPLICA_WL VSS cparasitic c=9f    $ 14 fF of wordline less the next stages'
 
 * starved stage
 * The reset PMOS takes LAUNCH, which turns it off before the replica wordline
-* starts to rise, so it never fights the starved pull-down.
+* starts to rise, so it never fights the starved pull-down. STOP_B holds the
+* starved NMOS's gate at VDD until SE has fired, and then stops the starved
+* node and the trim units near DLY's trip point instead of at VSS.
 XSP STARVED LAUNCH     VDD  VDD sg13_lv_pmos w=1.00u l=0.13u ng=1   $ seven units back to 90% in 1.1 ns at ss_cold
-XSS STARVED VDD        FOOT VSS sg13_lv_nmos w=0.60u l=0.13u ng=1   $ gate at VDD, sets the current, 44 mV of bitline a step at tt
+XSS STARVED STOP_B     FOOT VSS sg13_lv_nmos w=0.60u l=0.13u ng=1   $ gate at VDD while timing, sets the current, 44 mV of bitline a step at tt
 XSN FOOT    REPLICA_WL VSS  VSS sg13_lv_nmos w=2.00u l=0.13u ng=1   $ wide, so the current is the starving device's
 
 * output stage

@@ -37,7 +37,7 @@ XQP2    Q     QB    QM  VDD sg13_lv_pmos w=0.60u l=0.13u ng=1
 * Output driver
 * ------------------------------------------------------------------------------
 
-XDON    DOUT  QB    VSS VSS sg13_lv_nmos w=1.0u l=0.13u ng=1   $ 20 fF in about 60 ps at ss_cold
-XDOP    DOUT  QB    VDD VDD sg13_lv_pmos w=2.0u l=0.13u ng=2   $ rise equal to the fall
+XDON    DOUT  QB    VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1   $ 20 fF in about 120 ps at ss_cold
+XDOP    DOUT  QB    VDD VDD sg13_lv_pmos w=1.0u l=0.13u ng=2   $ rise equal to the fall
 
 .ends jinsa_dout

@@ -11,8 +11,8 @@
 * Master, open while CLKP is low
 * ------------------------------------------------------------------------------
 
-XMTN    D      CLKB   MASTER  VSS sg13_lv_nmos w=0.30u l=0.13u ng=1
-XMTP    D      CLKP   MASTER  VDD sg13_lv_pmos w=0.30u l=0.13u ng=1
+XMTN    D      CLKB   MASTER  VSS sg13_lv_nmos w=0.20u l=0.13u ng=1
+XMTP    D      CLKP   MASTER  VDD sg13_lv_pmos w=0.20u l=0.13u ng=1
 XMIN    MASTER_B MASTER VSS   VSS sg13_lv_nmos w=0.30u l=0.13u ng=1
 XMIP    MASTER_B MASTER VDD   VDD sg13_lv_pmos w=0.45u l=0.13u ng=1
 XMKN1   MKN    MASTER_B VSS   VSS sg13_lv_nmos w=0.15u l=0.13u ng=1   $ keeper, minimum so the gate overrides it
@@ -24,8 +24,8 @@ XMKP2   MASTER CLKB   MKP     VDD sg13_lv_pmos w=0.15u l=0.13u ng=1
 * Slave, open while CLKP is high
 * ------------------------------------------------------------------------------
 
-XSTN    MASTER_B CLKP SLAVE   VSS sg13_lv_nmos w=0.30u l=0.13u ng=1
-XSTP    MASTER_B CLKB SLAVE   VDD sg13_lv_pmos w=0.30u l=0.13u ng=1
+XSTN    MASTER_B CLKP SLAVE   VSS sg13_lv_nmos w=0.20u l=0.13u ng=1
+XSTP    MASTER_B CLKB SLAVE   VDD sg13_lv_pmos w=0.20u l=0.13u ng=1
 XSIN    SLAVE_B SLAVE VSS     VSS sg13_lv_nmos w=0.30u l=0.13u ng=1
 XSIP    SLAVE_B SLAVE VDD     VDD sg13_lv_pmos w=0.45u l=0.13u ng=1
 XSKN1   SKN    SLAVE_B VSS    VSS sg13_lv_nmos w=0.15u l=0.13u ng=1

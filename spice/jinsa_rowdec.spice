@@ -7,10 +7,10 @@
 * ------------------------------------------------------------------------------
 
 .subckt jinsa_rowdec_predecode A B P VDD VSS
-XNA  N1 A VSS VSS sg13_lv_nmos w=0.60u l=0.13u ng=1   $ two in series, rise and fall alike
-XNB  NB B N1  VSS sg13_lv_nmos w=0.60u l=0.13u ng=1
-XPA  NB A VDD VDD sg13_lv_pmos w=0.45u l=0.13u ng=1
-XPB  NB B VDD VDD sg13_lv_pmos w=0.45u l=0.13u ng=1
+XNA  N1 A VSS VSS sg13_lv_nmos w=0.40u l=0.13u ng=1   $ small, as every row address line moves in a read
+XNB  NB B N1  VSS sg13_lv_nmos w=0.40u l=0.13u ng=1
+XPA  NB A VDD VDD sg13_lv_pmos w=0.30u l=0.13u ng=1   $ rise and fall alike on 4 fF
+XPB  NB B VDD VDD sg13_lv_pmos w=0.30u l=0.13u ng=1
 XNP  P  NB VSS VSS sg13_lv_nmos w=0.60u l=0.13u ng=1   $ drives four NAND3 gates and 15 um of wire
 XPP  P  NB VDD VDD sg13_lv_pmos w=1.20u l=0.13u ng=1
 XCP  P  VSS cparasitic c=3f                            $ 15 um along the driver column
@@ -23,9 +23,9 @@ XCP  P  VSS cparasitic c=3f                            $ 15 um along the driver 
 * follows WLEN with one stack delay once the address is settled.
 
 .subckt jinsa_rowdec_driver LOW HIGH WLEN WL VDD VSS
-XN1 N1 LOW  VSS VSS sg13_lv_nmos w=0.90u l=0.13u ng=1   $ three in series, pull-down near an inverter's
-XN2 N2 HIGH N1  VSS sg13_lv_nmos w=0.90u l=0.13u ng=1
-XN3 WB WLEN N2  VSS sg13_lv_nmos w=0.90u l=0.13u ng=1
+XN1 N1 LOW  VSS VSS sg13_lv_nmos w=0.60u l=0.13u ng=1   $ small on the predecode lines, the delay line's replica matches
+XN2 N2 HIGH N1  VSS sg13_lv_nmos w=0.60u l=0.13u ng=1
+XN3 WB WLEN N2  VSS sg13_lv_nmos w=0.90u l=0.13u ng=1   $ nearest the output, it switches last
 XP1 WB LOW  VDD VDD sg13_lv_pmos w=0.45u l=0.13u ng=1
 XP2 WB HIGH VDD VDD sg13_lv_pmos w=0.45u l=0.13u ng=1
 XP3 WB WLEN VDD VDD sg13_lv_pmos w=0.90u l=0.13u ng=1   $ wordline falls within 0.3 ns of SE at ss_cold

@@ -49,8 +49,8 @@ XRPGB   PGB  INB  OUT  VSS sg13_lv_nmos w=1.0u l=0.13u ng=1   $ mirror of XRPG
 * Bypass of the latch resistance
 * ------------------------------------------------------------------------------
 * The bypass conducts while SE is low and again once DONEB falls, about
-* 100 ps after SE, so a PMOS gate can follow its output back up to VDD. The
-* NMOS alone stops a threshold below the bitline.
+* 300 ps after SE at tt, so a PMOS gate can follow its output back up to
+* VDD. The NMOS alone stops a threshold below the bitline.
 
 XBRPG   PG   SE    OUTB VDD sg13_lv_pmos w=0.30u l=0.13u ng=1 $ reset phase, off early in the SE edge
 XBCPG   PG   DONEB OUTB VDD sg13_lv_pmos w=0.50u l=0.13u ng=1 $ completion, 1.2 fF of gate in 30 ps
@@ -72,13 +72,12 @@ XSDB    DB   SE   VDD  VDD sg13_lv_pmos w=0.30u l=0.13u ng=1  $ mirror of XSOUT
 * ------------------------------------------------------------------------------
 * Completion delay
 * ------------------------------------------------------------------------------
-* Three inverters give DONEB, an inverted copy of SE about 100 ps late at tt.
+* DONEB is SE inverted by one gate whose long NMOS sets the delay, so the
+* bypass ends the latch resistance at a fixed time, decided or not. A
+* completion that waits for the decision keeps the latch resistance through
+* the slow decisions near the trip point, and raises the offset sigma.
 
-XD1N    SEB1  SE    VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 $ minimum, keeps the SE load small
-XD1P    SEB1  SE    VDD VDD sg13_lv_pmos w=0.30u l=0.13u ng=1
-XD2N    SED2  SEB1  VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1
-XD2P    SED2  SEB1  VDD VDD sg13_lv_pmos w=0.30u l=0.13u ng=1
-XD3N    DONEB SED2  VSS VSS sg13_lv_nmos w=0.30u l=0.13u ng=1 $ drives both completion gates
-XD3P    DONEB SED2  VDD VDD sg13_lv_pmos w=0.60u l=0.13u ng=1
+XDN     DONEB SE    VSS VSS sg13_lv_nmos w=0.15u l=0.50u ng=1 $ long, so DONEB falls about 300 ps after SE at tt
+XDP     DONEB SE    VDD VDD sg13_lv_pmos w=0.30u l=0.13u ng=1
 
 .ends jinsa_sa
