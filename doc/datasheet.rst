@@ -199,12 +199,15 @@ reads are measured with ngspice held to 10 ps steps through their timing,
 as in bench trimmed. The common term is the sigma of the delay from the
 wordline to SE over the dice times the slope of the differential at SE. The
 read-by-read term is the sigma of the read current of forty more cells over
-its mean, times the mean differential. A second run of the same deck with
-mismatch on the starved device XSS alone gives that device's share of the
-timing variance. A die's worst read is its common shift plus the lowest of
-eight reads, and the bench solves for the nominal differential at which
-that read falls under 80 mV with a probability of 0.135%. The sign-off run
-takes two mismatch samples at tt and at ss_cold.
+its mean, times the mean differential. A die's worst read is its common
+shift plus the lowest of eight reads, and the bench solves for the nominal
+differential at which that read falls under 80 mV with a probability of
+0.135%. The sign-off run takes two mismatch samples at tt and at ss_cold.
+Bench spread_starved runs a second deck beside the first, with mismatch on
+the starved device XSS alone, for that device's share of the timing
+variance. No row reads it, so the sign-off run leaves it out, and its
+figures below come from the run of commit 9b74b6a, when bench spread still
+ran both decks.
 
 The table below gives each sample in the clean-clone CI run of commit
 9b74b6a. Its columns are the sigma of the wordline-to-SE delay, the slope
@@ -513,7 +516,7 @@ the slice, meets 0.5 ns at ss, 1.08 V and 125 C with 0.25 ns to spare.
 Each simulation below took one thread. The seconds a run are wall times of
 the clean-clone CI run of commit 6725d40 on 8 cores, from the times of the
 files in each run folder, so they include the wait for a core. Bench spread
-runs its two decks at once, so a sample holds two cores. That run of
+ran its two decks at once, so a sample held two cores. That run of
 ``.ci/run`` took 95 min 29 s of wall time and 702 min of CPU, of which the
 check of the rows of signoff/jinsa.toml took 5701 s. The table below gives
 each bench.
@@ -541,7 +544,7 @@ block benches         five        none      3 or less
 The runs add up to 40,400 s, of which bench trimmed takes 15,600 s, bench
 spread 9,300 s and bench trimmed_dice 7,100 s. Against the CI run of commit
 9b74b6a, the wall time fell by 22 minutes and the CPU time by 4%. Most of
-the gain is bench spread, whose two decks now run at once (design note 42).
+the gain is bench spread, whose two decks then ran at once (design note 42).
 With up to twelve simulations on eight cores each run was slower than in
 the scratch runs of that note, so the windowed step grid saved little in CI
 itself. On a machine with two cores the same run would take about six hours.

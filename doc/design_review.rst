@@ -326,9 +326,12 @@ read of bench read_energy added D7.
        cut its step to 1 ps and its order to one.
      - serious
      - The grid is a windowed tone that bounds the step through a
-       capacitor's truncation error, bench spread runs its two decks at
+       capacitor's truncation error, bench spread ran its two decks at
        once, and bench trimmed_dice leaves out the step sweep (design
        note 42).
      - tests/test_trimmed.py, which runs the grid alone in ngspice and
        holds its steps to 10 ps, and the clean-clone CI run of commit
-       6725d40, which took 95 min 29 s.
+       6725d40, which took 95 min 29 s. The CI run of commit 519f4f1 passed
+       two hours again, so bench spread now leaves its second deck, for
+       the starved device's share, to bench spread_starved, which no row
+       reads and the sign-off run leaves out.

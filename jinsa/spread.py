@@ -9,11 +9,14 @@ block, delay line, row decoder, extracted slice and four columns of sixteen
 cells, driven from common sources through kit buffers. Each die reads
 address 1, 0 and 1 after an idle cycle at code 3, and the last two reads are
 measured, with ngspice held to 10 ps steps through their timing as in bench
-trimmed. Forty more cells give the spread of the read current. A second run
-of the same deck, with mismatch left on the delay line's starved device
-alone, gives that device's share of the SE timing variance. It runs beside
-the first in a folder of its own, so a sample takes two cores. The figures
+trimmed. Forty more cells give the spread of the read current. The figures
 give the nominal differential that a die's worst read needs.
+
+With --starved a second run of the same deck, with mismatch left on the
+delay line's starved device alone, gives that device's share of the SE
+timing variance. It runs beside the first in a folder of its own, so a
+sample takes two cores. Bench spread_starved runs it, and no row reads it,
+so the sign-off run leaves it out.
 """
 
 import argparse
@@ -452,6 +455,8 @@ def simulate(header, netlist, cells, folder, name, count, stop, starved=False):
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m jinsa.spread", description=__doc__.splitlines()[0])
     parser.add_argument("--dice", type=int, default=DICE, help="read paths in the deck")
+    parser.add_argument("--starved", action="store_true",
+                        help="also run the deck with mismatch on the delay line's starved device alone")
     args = parser.parse_args(argv)
     if args.dice < 2:
         raise SpreadError("the spread needs two dice or more")
@@ -466,11 +471,12 @@ def main(argv=None):
     folder.mkdir(parents=True, exist_ok=True)
     vdd = float(os.environ["SIGNOFF_VDD"])
     mismatch = bool(re.search(r"(?im)^\s*\.lib\s.*_mismatch\s*$", header))
+    starved_run = mismatch and args.starved
     stop = pattern().edge(MEASURED[-1]) + DECISION_LAG
     cells = kit_cells()
 
     # mismatch on the starved device alone, in a deck of its own
-    if mismatch:
+    if starved_run:
         copies = folder / "starved"
         copies.mkdir(exist_ok=True)
         alone, switched, kept = starved_only(netlist)
@@ -481,13 +487,13 @@ def main(argv=None):
             raise SpreadError("the kit's standard cells hold a device kept with mismatch")
         (copies / cells.name).write_text(kit)
 
-    # both decks at once
+    # both decks at once, where asked
     with ThreadPoolExecutor(max_workers=2) as pool:
         whole = pool.submit(simulate, header, netlist, cells, folder, "spread", args.dice, stop)
-        if mismatch:
+        if starved_run:
             starved = pool.submit(simulate, header, alone, copies / cells.name, copies, "starved", args.dice, stop, True)
         waves = whole.result()
-        starved_waves = starved.result() if mismatch else None
+        starved_waves = starved.result() if starved_run else None
 
     # all devices with their mismatch
     found = reads(waves, args.dice, vdd)
@@ -522,7 +528,7 @@ def main(argv=None):
     report("read_sigma_mv", read_sigma_mv)
 
     # share of the starved device
-    if mismatch:
+    if starved_run:
         starved_sigma, starved_per_die = timing_sigma(reads(starved_waves, args.dice, vdd))
         if not se_sigma > 0:
             raise SpreadError("the dice show no spread of SE under mismatch")
