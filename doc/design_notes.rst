@@ -864,3 +864,33 @@ After SE the selected column's two bitlines both fall by about 0.4 V, as
 the input pair's channels form from the bitline charge, and each of the
 twelve half-selected columns loses about 0.75 V on one side before the
 wordline closes. The precharge restores both in every read.
+
+48 CI over two hours
+--------------------
+
+The clean-clone CI run of commit 519f4f1 did not finish within CI's two
+hours, where the runs of commits 6725d40 and 51023eb had taken about 96
+minutes. The sign-off run starts the benches of the locked rows first, and
+the design's own long benches only as cores come free, so bench
+trimmed_dice started late and then ran its trim search and its 71-cycle
+checkerboard one after the other, about 90 whole-macro cycles on one
+thread, while the run's end waited on it. Bench spread also ran a second
+deck beside each sample, for a figure that no row reads.
+
+Fix:
+
+1. Bench spread runs its deck with mismatch on the starved device alone
+   only as bench spread_starved, which no row names, so the sign-off run
+   leaves it out.
+2. Bench trimmed runs its trim search beside its step sweep, and the
+   checkerboard as two halves beside each other. The inverse half starts
+   with the first half's words in its cells, so each of its writes still
+   flips its cells, and its warm read leaves DOUT where the first half's
+   last read does. The longest chain of bench trimmed_dice falls from 90
+   cycles to 58, and that of bench trimmed from 99 to 58, for three more
+   cycles of CPU in each.
+
+Bench trimmed at tt gave the same figures with the two halves as with one
+deck, to the last printed digit, with one more read, the inverse half's
+warm read (``signoff sim`` of bench trimmed at tt on the scratch tree,
+against the clean-clone CI run of commit fca27be).

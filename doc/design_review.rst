@@ -334,4 +334,5 @@ read of bench read_energy added D7.
        6725d40, which took 95 min 29 s. The CI run of commit 519f4f1 passed
        two hours again, so bench spread now leaves its second deck, for
        the starved device's share, to bench spread_starved, which no row
-       reads and the sign-off run leaves out.
+       reads and the sign-off run leaves out, and bench trimmed runs its
+       decks two at a time (design note 48).

@@ -240,25 +240,37 @@ def step_sweep():
     return Stimulus("step_sweep", cycles, worst_columns())
 
 
-def checkerboard(code):
-    """Worst columns, then 0101 in even rows and 1010 in odd rows with the column cycling, then the inverse.
+def checkerboard(code, inverse=False):
+    """Worst columns, then 0101 in even rows and 1010 in odd rows with the column cycling; with inverse, the inverse.
 
-    Each polarity of the worst columns is read once in an even and once in
-    an odd cycle, because the control block's toggle flop starts the
-    timing through a different input of its XOR in each. Runs with fine
-    steps showed no difference above 0.5 ps, so the second reads only
-    cover it.
+    The proof runs the two halves as two decks at once. Each polarity of the
+    worst columns is read once in an even and once in an odd cycle of the
+    first half, because the control block's toggle flop starts the timing
+    through a different input of its XOR in each. Runs with fine steps
+    showed no difference above 0.5 ps, so the second reads only cover it.
+
+    The inverse half starts with the first half's words in its cells, so
+    every write flips its cells, and is written and read from the top row
+    down. Its warm read leaves DOUT at 1010, as the first half's last read
+    does, so its first read also moves DOUT, and its cycles keep the parity
+    that they have in one sequence of both halves.
     """
+    words = [0b0101 if r % 2 == 0 else 0b1010 for r in range(ROWS)]
+    state = worst_columns()
     cycles = [Cycle(), warm(code)]
-    cycles += [Cycle("read", address, trim=code, tag=tag) for address, tag in ((0, "zero"), (1, "one"), (1, "one"), (0, "zero"))]
-    # The inverse is read from the top row down, so its first read also moves DOUT.
-    for inverse in (0, 1):
-        pattern = [(0b0101 if r % 2 == 0 else 0b1010) ^ (0b1111 * inverse) for r in range(ROWS)]
-        order = range(ROWS - 1, -1, -1) if inverse else range(ROWS)
-        cycles += [Cycle("write", 4 * r + r % 4, pattern[r], trim=code) for r in order]
-        cycles += [Cycle("read", 4 * r + r % 4, trim=code, tag="checkerboard") for r in order]
+    if inverse:
+        for r in range(ROWS):
+            for bit in range(4):
+                state[r][4 * bit + r % 4] = (words[r] >> bit) & 1
+        words = [word ^ 0b1111 for word in words]
+        order = range(ROWS - 1, -1, -1)
+    else:
+        cycles += [Cycle("read", address, trim=code, tag=tag) for address, tag in ((0, "zero"), (1, "one"), (1, "one"), (0, "zero"))]
+        order = range(ROWS)
+    cycles += [Cycle("write", 4 * r + r % 4, words[r], trim=code) for r in order]
+    cycles += [Cycle("read", 4 * r + r % 4, trim=code, tag="checkerboard") for r in order]
     cycles += [Cycle()]
-    return Stimulus("checkerboard", cycles, worst_columns())
+    return Stimulus("checkerboard_inverse" if inverse else "checkerboard", cycles, state)
 
 
 def access():

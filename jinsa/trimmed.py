@@ -7,6 +7,7 @@ import math
 import os
 import re
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -174,7 +175,7 @@ def worst_reads(waves, pattern, vdd):
 # ------------------------------------------------------------------------------
 
 def trim_die(header, folder, root):
-    """Trim search at 27 C and 1.2 V: the code, and the table of reads and differentials."""
+    """Trim search at 27 C and 1.2 V: the code, its reason, and the lines that report the search."""
     search = stimulus.trim_search()
     _, waves = simulate(conditions(header, TRIM_VDD, TRIM_TEMP), search, folder / "trim", root)
     _, _, worst = worst_reads(waves, search, TRIM_VDD)
@@ -186,17 +187,17 @@ def trim_die(header, folder, root):
         sensed_mv[key] = 1e3 * min(row["sensed"])
     code, reason = trim.search([passed[c, "zero"] for c in range(8)], [passed[c, "one"] for c in range(8)])
 
-    print("trim search at 27 C and 1.2 V, differential at SE in mV, worst of four slices")
-    print("code pass_zero pass_one dv_zero_mv dv_one_mv")
+    lines = ["trim search at 27 C and 1.2 V, differential at SE in mV, worst of four slices",
+             "code pass_zero pass_one dv_zero_mv dv_one_mv"]
     for c in range(8):
-        print(f"{c:4d} {int(passed[c, 'zero']):9d} {int(passed[c, 'one']):8d} "
-              f"{sensed_mv[c, 'zero']:10.1f} {sensed_mv[c, 'one']:9.1f}")
-    print(f"trim outcome: {reason}")
+        lines.append(f"{c:4d} {int(passed[c, 'zero']):9d} {int(passed[c, 'one']):8d} "
+                     f"{sensed_mv[c, 'zero']:10.1f} {sensed_mv[c, 'one']:9.1f}")
+    lines.append(f"trim outcome: {reason}")
     code_zero = [1e3 * value for row in worst if row["trim"] == 0 for value in row["sensed"]]
-    print(f"dv_code0_max_mv = {max(code_zero):.6g}")
-    print(f"dv_code0_min_mv = {min(code_zero):.6g}")
-    print(f"fails_code0 = {int(not (passed[0, 'zero'] and passed[0, 'one']))}")
-    return code, reason
+    lines.append(f"dv_code0_max_mv = {max(code_zero):.6g}")
+    lines.append(f"dv_code0_min_mv = {min(code_zero):.6g}")
+    lines.append(f"fails_code0 = {int(not (passed[0, 'zero'] and passed[0, 'one']))}")
+    return code, reason, lines
 
 
 def corner_step(header, folder, root, vdd):
@@ -210,10 +211,40 @@ def corner_step(header, folder, root, vdd):
                             for code in (0, 7))
         steps += [(slow - fast) / 7 for fast, slow in zip(fastest[0], slowest[0])]
     top = [value for row in worst if row["trim"] == trim.TOP_CODE for value in row["sensed"]]
-    print(f"step_mv = {1e3 * min(steps):.6g}")
-    print(f"step_max_mv = {1e3 * max(steps):.6g}")
-    print(f"dv_code{trim.TOP_CODE}_min_mv = {1e3 * min(top):.6g}")
-    print(f"dv_code{trim.TOP_CODE}_max_mv = {1e3 * max(top):.6g}")
+    return [f"step_mv = {1e3 * min(steps):.6g}",
+            f"step_max_mv = {1e3 * max(steps):.6g}",
+            f"dv_code{trim.TOP_CODE}_min_mv = {1e3 * min(top):.6g}",
+            f"dv_code{trim.TOP_CODE}_max_mv = {1e3 * max(top):.6g}"]
+
+
+def merged(results):
+    """Figures of the proof's two halves as of one run."""
+    return {
+        "bit_errors": sum(result["bit_errors"] for result in results),
+        "reads": sum(result["reads"] for result in results),
+        "pulse_faults": sum(result["pulse_faults"] for result in results),
+        "bitline_low_v": min(result["bitline_low_v"] for result in results),
+        "se_to_wordline_fall_ps": max(result["se_to_wordline_fall_ps"] for result in results),
+        "t_access_ns": max(result["t_access_ns"] for result in results),
+    }
+
+
+def proof(header, folder, root, vdd, code):
+    """Both halves of the checkerboard at the corner, as two decks at once."""
+    halves = [stimulus.checkerboard(code, inverse) for inverse in (False, True)]
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        runs = [pool.submit(simulate, header, half, folder / half.name, root) for half in halves]
+        outcomes = [run.result() for run in runs]
+    results, rows, worst, near_trip = [], [], [], 0
+    offset = 0
+    for half, (figures, waves) in zip(halves, outcomes):
+        found, half_rows, half_worst = worst_reads(waves, half, vdd)
+        results.append(found)
+        rows += [dict(row, cycle=row["cycle"] + offset) for row in half_rows]
+        worst += half_worst
+        near_trip += figures["near_trip_cells"]
+        offset += len(half.cycles)
+    return merged(results), rows, worst, near_trip
 
 
 def main(argv=None):
@@ -226,23 +257,24 @@ def main(argv=None):
     vdd = float(os.environ["SIGNOFF_VDD"])
     header = ngspice.header()
 
-    # trim at 27 C and 1.2 V
-    code, reason = trim_die(header, folder, root)
+    # trim at 27 C and 1.2 V, and the step at the corner beside it
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        search = pool.submit(trim_die, header, folder, root)
+        step = None if args.die else pool.submit(corner_step, header, folder, root, vdd)
+        code, reason, lines = search.result()
+        step_lines = step.result() if step else []
+    print("\n".join(lines))
     if code is None:
         raise SystemExit(f"the trim rejects this die: {reason}")
     print(f"trim_code = {code}")
-
-    # step at the corner
-    if not args.die:
-        corner_step(header, folder, root, vdd)
+    if step_lines:
+        print("\n".join(step_lines))
 
     # proof at the corner
-    proof = stimulus.checkerboard(code)
-    figures, waves = simulate(header, proof, folder / "proof", root)
-    results, rows, worst = worst_reads(waves, proof, vdd)
+    results, rows, worst, near_trip = proof(header, folder, root, vdd, code)
     differences = [value for row in worst for value in row["sensed"]]
     readback.report(results, rows)
-    print(f"near_trip_cells = {figures['near_trip_cells']:.6g}")
+    print(f"near_trip_cells = {near_trip:.6g}")
     print(f"dv_sense_mv = {1e3 * min(differences):.6g}")
     print(f"dv_sense_max_mv = {1e3 * max(differences):.6g}")
 

@@ -48,11 +48,43 @@ def test_cos4_starts_inverted_and_reads_the_window():
 
 
 def test_every_checkerboard_read_moves_every_output():
-    reads = [read for read in stimulus.checkerboard(2).expectations() if read["tag"] == "checkerboard"]
-    assert len(reads) == 32
-    assert {read["address"] >> 2 for read in reads} == set(range(16))
-    for before, after in zip(reads, reads[1:]):
-        assert before["data"] ^ after["data"] == 0b1111
+    for inverse in (False, True):
+        reads = [read for read in stimulus.checkerboard(2, inverse).expectations() if read["tag"] in ("warm", "checkerboard")]
+        assert len(reads) == 17
+        assert {read["address"] >> 2 for read in reads[1:]} == set(range(16))
+        for before, after in zip(reads[1:], reads[2:]):
+            assert before["data"] ^ after["data"] == 0b1111
+    first = [read for read in stimulus.checkerboard(2).expectations() if read["tag"] == "checkerboard"]
+    inverse = stimulus.checkerboard(2, True).expectations()
+    assert inverse[0]["data"] == first[-1]["data"]
+    assert inverse[1]["data"] ^ first[-1]["data"] == 0b1111
+
+
+def test_checkerboard_halves_read_each_word_and_its_inverse():
+    first, second = (stimulus.checkerboard(3, inverse) for inverse in (False, True))
+    written = {c.address: c.data for c in first.cycles if c.op == "write"}
+    inverted = {c.address: c.data for c in second.cycles if c.op == "write"}
+    assert len(written) == 16
+    assert inverted == {address: data ^ 0b1111 for address, data in written.items()}
+
+
+def test_inverse_half_starts_from_the_first_half_s_words():
+    first, second = (stimulus.checkerboard(3, inverse) for inverse in (False, True))
+    written = {c.address: c.data for c in first.cycles if c.op == "write"}
+    base = stimulus.worst_columns()
+    for row in range(16):
+        for column in range(16):
+            address = 4 * row + column % 4
+            expected = (written[address] >> (column // 4)) & 1 if address in written else base[row][column]
+            assert second.state[row][column] == expected
+
+
+def test_inverse_half_keeps_the_parity_of_one_sequence():
+    first, second = (stimulus.checkerboard(3, inverse) for inverse in (False, True))
+    first_write = [k for k, c in enumerate(first.cycles) if c.op == "write"][0]
+    inverse_write = [k for k, c in enumerate(second.cycles) if c.op == "write"][0]
+    whole = first_write + 32
+    assert inverse_write % 2 == whole % 2
 
 
 def test_worst_columns_hold_one_cell_against_fifteen():
@@ -70,7 +102,8 @@ def test_trim_search_alternates_polarity():
     assert [read["data"] for read in reads] == [0, 15] * 8
 
 
-@pytest.mark.parametrize("pattern", [stimulus.trim_search(), stimulus.step_sweep(), stimulus.checkerboard(3)])
+@pytest.mark.parametrize("pattern", [stimulus.trim_search(), stimulus.step_sweep(), stimulus.checkerboard(3),
+                                     stimulus.checkerboard(3, True)])
 def test_no_worst_column_read_comes_first(pattern):
     reads = pattern.expectations()
     assert reads[0]["tag"] == "warm"

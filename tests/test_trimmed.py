@@ -154,3 +154,12 @@ def test_grid_holds_steps_to_ten_picoseconds(tmp_path):
         assert step[inside].max() <= trimmed.GRID_STEP * 1.01
     outside = (time[:-1] > 20e-9) & (time[1:] < 30e-9)
     assert step[outside].max() > 50e-12
+
+
+def test_proof_halves_merge_as_one_run():
+    halves = [{"bit_errors": 0, "reads": 20, "pulse_faults": 1, "bitline_low_v": 0.52,
+               "se_to_wordline_fall_ps": 171.0, "t_access_ns": 1.86},
+              {"bitline_low_v": 0.50, "bit_errors": 2, "reads": 17, "pulse_faults": 0,
+               "se_to_wordline_fall_ps": 174.0, "t_access_ns": 1.80}]
+    assert trimmed.merged(halves) == {"bit_errors": 2, "reads": 37, "pulse_faults": 1, "bitline_low_v": 0.50,
+                                      "se_to_wordline_fall_ps": 174.0, "t_access_ns": 1.86}
