@@ -59,6 +59,11 @@ write WSEL joins the selected column to the write driver, the wordline
 stays open until CLK falls, and the driver pulls one bitline low. PRE_N
 falls only after the wordline is low.
 
+A read takes at most 1.989 pJ at tt, for address 63 (1111) after address 0
+(0000), the costliest read of bench read_energy, in which every address
+bit and every DOUT bit rises. Section 7 gives every read of the bench and
+each block's share.
+
 3 Timing
 --------
 
@@ -71,14 +76,15 @@ bench access_time at ss_cold and 1.08 V. The specification's limit is 5 ns.
 Corner     Access at code 3 (ns)   Access at code 7 (ns)
 =========  ======================  ==================================
 tt         1.86
-ss_cold    3.10                    3.31 at -40 C, 3.26 at 125 C
+ss_cold    3.13                    3.37 at -40 C, 3.33 at 125 C
 ff_hot     1.31
-sf_cold    2.38
-fs_hot     2.40
+sf_cold    2.40
+fs_hot     2.41
 =========  ======================  ==================================
 
 The access time at code 7 was 2.87 ns in the first cut, whose slice was
-schematic, and 3.41 ns on the first drawn slice.
+schematic, and 3.41 ns on the first drawn slice. The lighter circuits of
+design note 47 moved it from 3.31 ns to 3.37 ns.
 
 4 Trim
 ------
@@ -88,19 +94,21 @@ schematic, and 3.41 ns on the first drawn slice.
 
 The delay line's first stage copies a wordline driver and its load and is
 launched with the rows' own kind of gate. One current-starved stage
-follows, whose NMOS has its gate at VDD so that its current tracks the
-cell's, and TRIM switches binary-weighted MOS capacitors onto the starved
-node. The table below gives the delay from the replica wordline at 50% to
-DLY at 50% (bench delay_codes, schematic).
+follows, whose NMOS has its gate at VDD while it times, so that its current
+tracks the cell's, and TRIM switches binary-weighted MOS capacitors onto
+the starved node. Once SE has fired, SE_B turns the starved NMOS off, so
+the starved node stops near DLY's trip point. The table below gives the
+delay from the replica wordline at 50% to DLY at 50% (bench delay_codes,
+schematic).
 
 =========  ======  ======  ======  ==============  ==========
 Corner     Code 0  Code 3  Code 7  Mean step (ps)  Step spread
 =========  ======  ======  ======  ==============  ==========
-tt         140     264     436     42.4            11.9%
-ss_cold    258     432     679     60.2            18.4%
-ff_hot     85      177     289     29.1            17.6%
-sf_cold    202     369     610     58.3            17.9%
-fs_hot     169     322     530     51.5            8.3%
+tt         141     265     437     42.3            12.4%
+ss_cold    260     434     681     60.1            17.0%
+ff_hot     85      177     289     29.1            18.2%
+sf_cold    204     372     612     58.3            17.9%
+fs_hot     170     322     530     51.5            8.0%
 =========  ======  ======  ======  ==============  ==========
 
 4.2 Trim search
@@ -118,16 +126,16 @@ the timing of each measured read is simulated with steps of at most 10 ps.
 The table below gives the differential at the amplifier inputs when SE
 crosses VDD/2, the lower of the two polarities and the worst of the four
 slices, in mV, from the trim search of bench trimmed on each corner's
-process in the clean-clone CI run of commit 9b74b6a.
+process in the clean-clone CI run of commit fca27be.
 
 =======  =====  =====  =====  =====  =====  =====  =====  =====
 Process  0      1      2      3      4      5      6      7
 =======  =====  =====  =====  =====  =====  =====  =====  =====
-tt       -0.2   19.7   61.3   111.3  161.9  212.0  260.3  305.3
-ss       -0.4   18.3   56.8   103.5  150.6  198.1  243.8  286.8
-ff       0.1    22.4   68.1   120.8  172.7  223.7  271.8  316.7
-sf       -0.5   21.8   65.5   114.9  164.1  212.3  258.8  302.8
-fs       0.3    19.8   60.5   111.6  163.2  215.3  264.4  309.2
+tt       -5.9   18.1   64.4   117.1  166.3  217.2  263.9  309.3
+ss       -6.5   15.7   58.5   108.1  155.7  202.3  248.2  289.7
+ff       -5.0   21.4   72.4   125.3  178.5  227.6  276.3  319.9
+sf       -6.0   20.3   68.5   120.5  168.4  217.2  262.2  306.4
+fs       -5.5   17.2   64.1   117.3  167.8  220.3  268.4  313.1
 =======  =====  =====  =====  =====  =====  =====  =====  =====
 
 Every code passed on every process without mismatch, so each trim set code
@@ -147,11 +155,14 @@ process fail code 0 in its reads of 0 until the outputs were balanced
 
 The trimmed code is proven at each corner's own supply and temperature.
 Each polarity of the worst columns is read twice after a read of column 2,
-and the checkerboard is then written and read back. The same bench reads
-the worst columns at codes 0, 5 and 7 at the corner, and the table gives
-the smallest step over the four slices and both polarities, and the largest
-read at code 5, the slowest code that the trim sets, from the clean-clone
-CI run of commit 9b74b6a. The specification's
+and the checkerboard is then written and read back. The bench runs the
+checkerboard's inverse as a second deck beside the first, whose cells
+start with the first deck's words, so that each write still flips its
+cells (design note 48). The same bench reads the worst columns at codes 0,
+5 and 7 at the corner, and the table gives the smallest step over the four
+slices and both polarities, and the largest read at code 5, the slowest
+code that the trim sets, from the clean-clone CI run of commit fca27be,
+which still ran the checkerboard as one deck. The specification's
 row bitline_differential asks for at least 80 mV at SE, and the project's
 rows bitline_differential_high and top_code_differential for at most
 250 mV.
@@ -159,33 +170,34 @@ rows bitline_differential_high and top_code_differential for at most
 =========  ====  ======  ==============  =========  ===========  =============  =============
 Corner     Code  Errors  At SE (mV)      Step (mV)  Code 5 (mV)  SE to WL (ps)  Lowest BL (V)
 =========  ====  ======  ==============  =========  ===========  =============  =============
-tt         3     0       110.5 to 121.8  43.4       229.2        173            0.52
-ss_cold    3     0       87.2 to 94.7    34.1       177.0        280            0.53
-ff_hot     3     0       114.3 to 130.5  42.8       227.3        126            0.53
-sf_cold    3     0       104.7 to 114.1  38.6       205.5        224            0.50
-fs_hot     3     0       98.9 to 109.4   38.3       204.4        219            0.45
+tt         3     0       116.1 to 122.5  43.7       229.3        174            0.51
+ss_cold    3     0       92.2 to 97.0    33.8       176.6        280            0.52
+ff_hot     3     0       111.6 to 120.0  42.1       221.0        127            0.53
+sf_cold    3     0       109.5 to 115.2  38.7       205.3        223            0.50
+fs_hot     3     0       102.9 to 109.0  38.5       203.4        220            0.44
 =========  ====  ======  ==============  =========  ===========  =============  =============
 
 4.4 Mismatch dice
 ^^^^^^^^^^^^^^^^^
 
 Bench trimmed_dice runs the same trim and proof, without the step sweep,
-on two mismatch samples with fixed seeds, each die trimmed at 27 C and 1.2 V on the ss process on
-its own reads and proven at ss_cold. The table below gives each die's trim
-and proof in the clean-clone CI run of commit 9b74b6a.
+on two mismatch samples with fixed seeds, each die trimmed at 27 C and
+1.2 V on the ss process on its own reads and proven at ss_cold. The table
+below gives each die's trim and proof in the clean-clone CI run of commit
+fca27be.
 
 ======  ====  ======  ======  ==============  ==============
 Die     Code  Code 0  Errors  Code 0 (mV)     At SE (mV)
 ======  ====  ======  ======  ==============  ==============
-seed 1  3     yes     0       -1.1 to 1.4     78.3 to 104.1
-seed 2  3     yes     0       -1.1 to 1.2     67.0 to 93.9
+seed 1  3     yes     0       -8.9 to 2.1     61.3 to 84.1
+seed 2  3     yes     0       -5.5 to 7.0     88.7 to 127.4
 ======  ====  ======  ======  ==============  ==============
 
-Both dice passed code 0 and kept code 3, and both read without error, but
-their worst reads at ss_cold fell to 78.3 mV and 67.0 mV, 8.9 mV and
-20.2 mV under the nominal die's 87.2 mV, so neither keeps row 4's 80 mV.
-Two dice cannot show the 0.135% point that row 4 needs, so no row gates
-their differential, and section 4.5 gives the spread that it must cover.
+Both dice passed code 0 and kept code 3, and both read without error.
+Their worst reads at ss_cold were 61.3 mV and 88.7 mV, 30.9 mV and 3.5 mV
+under the nominal die's 92.2 mV, so seed 1 misses row 4's 80 mV. Two dice
+cannot show the 0.135% point that row 4 needs, so no row gates their
+differential, and section 4.5 gives the spread that it must cover.
 
 4.5 Spread and margin
 ^^^^^^^^^^^^^^^^^^^^^
@@ -205,39 +217,38 @@ differential at which that read falls under 80 mV with a probability of
 0.135%. The sign-off run takes two mismatch samples at tt and at ss_cold.
 Bench spread_starved runs a second deck beside the first, with mismatch on
 the starved device XSS alone, for that device's share of the timing
-variance. No row reads it, so the sign-off run leaves it out, and its
-figures below come from the run of commit 9b74b6a, when bench spread still
-ran both decks.
+variance. No row reads it, so the sign-off run leaves it out. In the
+clean-clone CI run of commit 9b74b6a, when bench spread still ran both
+decks, the share of XSS in the timing variance came out between 81% and
+140% over the four samples. It is the ratio of two variances of eight dice
+each, whose 90% range spans a factor of about 3.8 either way, so it says
+only that XSS carries most of the common term.
 
 The table below gives each sample in the clean-clone CI run of commit
-9b74b6a. Its columns are the sigma of the wordline-to-SE delay, the slope
+fca27be. Its columns are the sigma of the wordline-to-SE delay, the slope
 of the differential at SE, the common sigma, the cell-current sigma, the
-read-by-read sigma, the share of XSS in the timing variance, the mean of
-the sixteen measured reads and the nominal differential that a die needs.
+read-by-read sigma, the mean of the sixteen measured reads and the nominal
+differential that a die needs.
 
-=======  ======  =========  =======  ======  ======  ======  =====  ======  ======
-Corner   Sample  SE sigma   Slope    Common  Cell    Read    XSS    Mean    Need
-                 (ps)       (mV/ps)  (mV)    (%)     (mV)    (%)    (mV)    (mV)
-=======  ======  =========  =======  ======  ======  ======  =====  ======  ======
-tt       1       7.6        1.23     9.3     5.1     6.0     102    116.4   119.2
-tt       2       7.2        1.23     8.9     4.0     4.9     81     123.0   114.5
-ss_cold  1       14.1       0.66     9.3     7.7     7.1     140    92.2    128.3
-ss_cold  2       14.8       0.65     9.7     5.7     5.6     104    98.1    122.0
-=======  ======  =========  =======  ======  ======  ======  =====  ======  ======
+=======  ======  =========  =======  ======  ======  ======  ======  ======
+Corner   Sample  SE sigma   Slope    Common  Cell    Read    Mean    Need
+                 (ps)       (mV/ps)  (mV)    (%)     (mV)    (mV)    (mV)
+=======  ======  =========  =======  ======  ======  ======  ======  ======
+tt       1       9.2        1.22     11.2    4.2     5.1     121.3   122.3
+tt       2       7.0        1.22     8.6     5.2     6.2     120.2   116.9
+ss_cold  1       17.9       0.64     11.5    5.9     5.7     97.3    128.5
+ss_cold  2       13.6       0.65     8.8     7.3     6.9     93.4    125.3
+=======  ======  =========  =======  ======  ======  ======  ======  ======
 
-The timing sigma doubles from tt to ss_cold while the slope halves, so the
-common term stays near 9.5 mV at both. The cell-current sigma grows from
-4.0% to 5.1% at tt to 5.7% to 7.7% at ss_cold, where the cells draw
-28.7 uA against 53.2 uA. The share of XSS is the ratio of two variances of
-eight dice each, whose 90% range spans a factor of about 3.8 either way, so
-it says only that XSS carries most of the common term. The two runs draw
-different mismatch for the same device, because switching the other 291
-devices off moves the kit's random draws, so their per-die delays do not
-correlate and cannot split the term further. Every read of the 64 was
-correct, and the lowest were 71.9 mV and 70.7 mV at ss_cold.
+The timing sigma about doubles from tt to ss_cold while the slope halves,
+so the common term stays between 8.6 mV and 11.5 mV at both. The
+cell-current sigma is 4.2% to 5.2% at tt and 5.9% to 7.3% at ss_cold,
+where the cells draw 29.2 uA to 29.6 uA against 53.9 uA to 54.5 uA. Every
+read of the 64 was correct, and the lowest were 70.8 mV and 68.1 mV at
+ss_cold.
 
-The nominal differential that the spread asks for is 119.2 mV at tt and
-128.3 mV at ss_cold, the larger sample of each. The table below sets it
+The nominal differential that the spread asks for is 122.3 mV at tt and
+128.5 mV at ss_cold, the larger sample of each. The table below sets it
 beside the nominal die's worst trimmed read of section 4.3 at every corner,
 with the spread of tt for tt and ff_hot and that of ss_cold for the
 three corners at 1.08 V, and gives the share of dice whose worst read falls
@@ -247,16 +258,16 @@ samples, and every read of a die at the nominal die's worst read.
 =========  =========  =========  ============  ====================
 Corner     Spread of  Need (mV)  Nominal (mV)  Dice under 80 mV (%)
 =========  =========  =========  ============  ====================
-tt         tt         119.2      110.5         0.78
-ff_hot     tt         119.2      114.3         0.28
-ss_cold    ss_cold    128.3      87.2          54
-sf_cold    ss_cold    128.3      104.7         7.9
-fs_hot     ss_cold    128.3      98.9          18
+tt         tt         122.3      116.1         0.34
+ff_hot     tt         122.3      111.6         1.0
+ss_cold    ss_cold    128.5      92.2          37
+sf_cold    ss_cold    128.5      109.5         4.2
+fs_hot     ss_cold    128.5      102.9         11
 =========  =========  =========  ============  ====================
 
-Row 4 over mismatch is therefore not met. At ss_cold about half of all dice
-read a worst column under 80 mV, although every read of the spread bench
-and of the dice was still correct. The project rows die_margin_tt to
+Row 4 over mismatch is therefore not met. At ss_cold about a third of all
+dice read a worst column under 80 mV, although every read of the spread
+bench and of the dice was still correct. The project rows die_margin_tt to
 die_margin_fs_hot hold the nominal die's worst trimmed read to 120 mV at
 tt and ff_hot and to 131 mV at the three corners at 1.08 V. The 131 mV
 came from runs of the same bench by hand with ngspice's long steps, which
@@ -264,10 +275,11 @@ asked for 130.2 mV at ss_cold, and is kept as the stricter figure. Every
 one of the five rows is missed and stands in signoff/pending.
 
 The two dice of section 4.4 compare with this spread as follows. Taking the
-mean sigmas at ss_cold, a die's worst read lies on average 8.3 mV under the
-nominal die's worst read, with a sigma of 10.1 mV. The dice lost 8.9 mV and
-20.2 mV, 0.06 and 1.17 sigma beyond that mean, so they agree with the
-spread.
+mean sigmas at ss_cold, a die's worst read lies on average 8.7 mV under the
+nominal die's worst read, with a sigma of 10.8 mV. The dice lost 30.9 mV
+and 3.5 mV, 2.1 sigma beyond that mean and 0.5 sigma short of it. About
+one die in fifty lies 2.1 sigma out, so two dice can neither confirm the
+spread nor show it wrong.
 
 Three recorded attempts to raise the differential at ss_cold without
 raising the read energy at tt are in design notes 39 to 41. Linear trim
@@ -277,7 +289,7 @@ starved stage copied from the cell's read path and wider cell devices took
 it over 2 pJ, to 2.002 pJ and 2.058 pJ. None was kept. The best figure at
 ss_cold, 111.2 mV with the wider cells, came from runs with ngspice's long
 steps and is still under the 128.3 mV that the spread asks for. A guard of
-four codes would cost 40 fJ to 45 fJ, which the read energy of 1.98 pJ
+four codes would cost 40 fJ to 45 fJ, which the worst read of 1.989 pJ
 cannot take.
 
 5 Sense amplifier
@@ -287,7 +299,8 @@ The amplifier is a latch whose NMOS pair is cross-coupled directly and whose
 PMOS gates reach the opposite output through series NMOS gated by the
 bitlines. The selected column stays joined to its inputs through the
 decision. Its outputs and gate nodes are held at VDD while SE is low, and a
-PMOS across each series NMOS completes the latch about 100 ps after SE. The
+PMOS across each series NMOS completes the latch once DONEB, SE inverted
+by one gate with a long NMOS, falls about 300 ps after SE at tt. The
 table below gives the block runs of bench sa_decision, where each decision
 follows the opposite one with 10, 80 and 250 mV on the inputs (schematic
 amplifier alone).
@@ -296,11 +309,11 @@ amplifier alone).
 Corner     Wrong decisions  Worst rail error at  Slowest time to full
                             250 ps (%)           levels (ps)
 =========  ===============  ===================  ==========================
-tt         0                46.9                 338
-ss_cold    0                51.6                 599
-ff_hot     0                19.6                 261
-sf_cold    0                52.9                 466
-fs_hot     0                56.6                 446
+tt         0                45.9                 337
+ss_cold    0                51.7                 599
+ff_hot     0                19.5                 260
+sf_cold    0                52.8                 465
+fs_hot     0                56.2                 446
 =========  ===============  ===================  ==========================
 
 The project's row sa_full_levels asks for 10% and is not met, and three
@@ -313,18 +326,18 @@ same 40 seeds as bench sa_offset. The table below gives both.
 Amplifier                                      Sigma, 40       Largest paired
                                                samples (mV)    difference (mV)
 =============================================  ==============  ==============
-As built, series NMOS gated by the bitlines    8.41
-Series NMOS gates at VDD                       8.58            4.04
+As built, series NMOS gated by the bitlines    9.57
+Series NMOS gates at VDD                       9.64            5.71
 =============================================  ==============  ==============
 
 The sigmas come from bench sa_offset and bench sa_offset_reference on this
 tree, and the paired difference is the largest difference between the two
 offsets of one seed. The 40 samples of bench sa_offset have a mean of
-4.28 mV, held by the project's row sa_offset_mean to 5 mV, because a
-difference in the wiring of the two outputs shifts every die alike (design
-note 34). In this form the latch resistance brings no measurable benefit,
-0.17 mV on 8.58 mV, because the series NMOS conduct only after the
-decision (design note 10). A form that
+-4.47 mV, held by the project's row sa_offset_mean to 5 mV, against
+-0.26 mV with the series gates at VDD, so the shift comes with the series
+NMOS and their wiring and moves every die alike. In this form the latch
+resistance brings no measurable benefit, 0.07 mV on 9.64 mV, because the
+series NMOS conduct only after the decision (design note 10). A form that
 holds the gate nodes a threshold below VDD was tried and gave 9.76 mV against
 9.43 mV for its own comparison on the schematic, so it was not kept (design
 note 11).
@@ -350,35 +363,61 @@ fs_hot     164           0.28         40.1
 7 Power
 -------
 
-The table below gives each block's mean current over one read cycle at tt
-at code 3, for a read whose address and data both change (bench
-read_energy), and in standby at ff_hot with CLK stopped low and EN low
-(bench standby). The array's read current is drawn through the bitlines, so
-it appears in the slices' column.
+Bench read_energy reads word 22 (0101) and word 41 (1010) in turn, then
+word 0 (0000) and word 63 (1111) in turn, at tt and code 3 after an idle
+cycle, with the four words stored in the cells from the start. It takes the
+energy of each read as VDD times the macro's supply charge from its rising
+CLK edge to the next. The reads of words 22 and 41 move every address and
+data bit, and the reads of word 63 raise every DOUT bit. The table below
+gives each read.
+
+=====  =======  ====  ===========
+Cycle  Address  Data  Energy (pJ)
+=====  =======  ====  ===========
+1      22       0x5   1.884
+2      41       0xA   1.924
+3      22       0x5   1.910
+4      41       0xA   1.924
+5      0        0x0   1.740
+6      63       0xF   1.980
+7      0        0x0   1.835
+8      63       0xF   1.989
+=====  =======  ====  ===========
+
+The worst read, address 63 (1111) after address 0 (0000), takes 1.989 pJ
+against the specification's 2 pJ (row read_energy_worst_read), and the
+mean of the eight reads, which the locked row read_energy holds, is
+1.898 pJ. The table below gives each block's mean current over that worst
+read, and in standby at ff_hot with CLK stopped low and EN low (bench
+standby). The array's read current is drawn through the bitlines, so it
+appears in the slices' column.
 
 ============  =====================  ============================
-Block         Read at tt (uA)        Standby at ff_hot (nA)
+Block         Worst read at tt (uA)  Standby at ff_hot (nA)
 ============  =====================  ============================
-jinsa_ctrl    29.3                   1108
-jinsa_delay   6.1                    209
-jinsa_rowdec  2.7                    539
+jinsa_ctrl    28.1                   948
+jinsa_delay   5.4                    208
+jinsa_rowdec  3.4                    519
 jinsa_array   0.0                    1271
-jinsa_slice   25.3                   1093
-total         63.3, 1.98 pJ          4220
+jinsa_slice   26.7                   1113
+total         63.7, 1.989 pJ         4060
 ============  =====================  ============================
 
-The read energy of 1.98 pJ meets the specification's 2 pJ, and the standby
-current of 4.22 uA misses the stretch limit of 0.5 uA. The read took
-3.04 pJ on the first drawn slice. Flops on shared clock phases in place of
-the kit flops, the column selects decoded in the control block, the row
-closed from DLY, an SE driver sized for the redrawn slice and the slice's
-rows faced and joined to shorten its wiring brought it down (design notes
-27 to 31, 33 and 34). The same read from cells given no initial state
-takes 1.92 pJ (bench read_energy_free), which meets the 2 pJ of the stretch
-row read_energy_free_state.
+The standby current of 4.06 uA misses the stretch limit of 0.5 uA. The
+same eight reads from cells given no initial state take 1.81 pJ on
+average (bench read_energy_free), against the 2 pJ of the stretch row
+read_energy_free_state. The read took 3.04 pJ on the first drawn slice.
+Flops on shared clock phases in place of the kit flops, the column selects
+decoded in the control block, the row closed from DLY, an SE driver sized
+for the redrawn slice and the slice's rows faced and joined to shorten its
+wiring brought a read whose address and data change to 1.98 pJ (design
+notes 27 to 31, 33 and 34). Measured over every read, the worst then took
+2.22 pJ, and the lighter completion delay, control block, delay line, DOUT
+driver and row decoder of design note 47 brought it to 1.989 pJ.
 
 The table below gives the account of ``make account`` (jinsa/account.py)
-for the same read. It reruns the deck with every net of the five blocks
+for the same worst read, run on the read_energy folder of the clean-clone
+CI run of commit fca27be. It reruns the deck with every net of the five blocks
 saved, gives each net the wire capacitance of the netlist and the gate and
 junction capacitance of its devices, from a characterisation of the kit's
 models at tt, and sums VDD C dV over each net's rises in the cycle. The
@@ -388,29 +427,29 @@ measured figure is VDD times the charge of the block's supply.
 Block         Measured (fJ)  C V squared      Left over (fJ)
                              account (fJ)
 ============  =============  ===============  ===============
-jinsa_ctrl    915            953              -39
-jinsa_delay   190            171              20
-jinsa_rowdec  83             107              -24
+jinsa_ctrl    880            907              -27
+jinsa_delay   168            158              10
+jinsa_rowdec  106            133              -27
 jinsa_array   0              5                -5
-jinsa_slice   789            1346             -557
+jinsa_slice   836            1396             -560
 ============  =============  ===============  ===============
 
-The control block and the delay line are explained to within 5% and 11%,
+The control block and the delay line are explained to within 4% and 6%,
 so no crowbar path was found in them. The largest nets of the control block
-are SE, WLEN, the selected YSELB and PRE_N, and its two clock phases take
-about 0.1 pJ together. The account of the slices, the row decoder and the
+are SE, WLEN, PRE_N and the selected YSELB, and its two clock phases take
+about 0.09 pJ together. The account of the slices, the row decoder and the
 array is larger than the measured charge, because charge that moves between
 two nets without passing a supply, as in the equalizers, the amplifier's
 drains and the cells' read disturbance, counts on both nets. So the slices'
 account cannot show a crowbar current, and none is claimed for them. The
-largest nets of a slice are the amplifier output that falls, its input node
-with the selected bitline, and the input pair's drains.
+largest nets of a slice in this read are the amplifier output that falls,
+DOUT with its load, and the input node with the selected bitline.
 
 8 Layout and area
 -----------------
 
 The slice is drawn by layout/jinsa_slice.py at an assumed bitcell pitch of
-2.70 um, so it is 10.80 um wide and 52.84 um tall, 571 um2. Its devices sit
+2.70 um, so it is 10.80 um wide and 51.92 um tall, 561 um2. Its devices sit
 in rows of one polarity. Each row has a Metal2 channel for its gates on one
 side and one for its sources and drains on the other, reached by vertical
 Metal1, and most neighbouring rows share the channel between them, so that
@@ -425,12 +464,15 @@ centre line, with shorted dummies at the ends of the input-pair and latch
 rows. Each net of the amplifier and its mirror image take the same lane of
 a channel where both fit, and no other riser runs beside the risers of the
 outputs OUT and OUTB, because about 1 fF more on one output moves the
-amplifier's offset by about 20 mV (design note 34). Configuration slice
-finds no DRC error in the kit's KLayout deck, an LVS match of 76 devices in
-Magic and Netgen, and a write within 0.23 ns at ss_cold on the extracted
-slice, timed from WSEL at the slice (bench slice_write, limit 0.5 ns). The
-extraction carries 150 fF of wiring, against 180 fF before the rows were
-faced and joined (design note 33).
+amplifier's offset by about 20 mV (design note 34). The risers of switched
+nets keep two tracks from those of IN and INB, because SE beside INB split
+the two polarities at code 0 by about 20 mV (design note 47).
+Configuration slice finds no DRC error in the kit's KLayout deck, an LVS
+match of 72 devices in Magic and Netgen, and a write within 0.23 ns at
+ss_cold on the extracted slice, timed from WSEL at the slice (bench
+slice_write, limit 0.5 ns). The extraction carries 142 fF of wiring,
+against 150 fF before the completion delay became one inverter (design
+note 47) and 180 fF before the rows were faced and joined (design note 33).
 
 .. figure:: slice_layout.png
 
@@ -443,10 +485,10 @@ densities for the parts that are not drawn.
 ==============  ==================================================  ===========
 Part            Basis                                               Area (um2)
 ==============  ==================================================  ===========
-4 slices        drawn, 43.2 um by 52.8 um                           2280
+4 slices        drawn, 43.2 um by 51.9 um                           2240
 16 x 16 cells   a logic-rule cell of 2.7 um by 1.8 um               1240
 row decoder     about 160 transistors at 1.5 um2 each, 60% used     400
-control         13 flops of 20 devices, 14 kit gates, 40 devices    1000
+control         13 flops of 20 devices, 13 kit gates, 50 devices    1000
 delay line      about 50 devices and 7 trim capacitors              250
 total           with 10% to 15% for rails and edges                 about 5800
 ==============  ==================================================  ===========
@@ -458,9 +500,10 @@ two to three times denser.
 -------------------------------
 
 The rows that the specification judges on the extracted slice were also
-run on this tree with the slice as schematic (``signoff sim
-signoff/jinsa.toml BENCH --schematic``), without its wire loads. The table
-below gives both. The differential is that of the code-3 reads in the trim
+run with the slice as schematic (``signoff sim signoff/jinsa.toml BENCH
+--schematic``), without its wire loads, on the tree of the CI run of
+commit 9b74b6a, and were not run again for the circuits of design note 47.
+The table below gives both from that tree. The differential is that of the code-3 reads in the trim
 search of bench trimmed at tt, the worst of four slices and both
 polarities, which is the same read in both runs.
 
@@ -576,6 +619,21 @@ takes 195 s to 240 s of each corner, the front end about 160 s and the
 amplifier's coarse staircase about 115 s at each condition. Review finding
 E5 aims at about five minutes a corner, and bench model takes two to four
 times that.
+
+The clean-clone CI run of commit fca27be on this machine took 2 h 44 min
+of wall time and 915 min of CPU, of which the check of the rows of
+signoff/jinsa.toml took 8977 s and the check of the faults 816 s. It
+shared its eight cores with scratch runs of up to six more simulations for
+part of its time, and benches model and model_decision counted 1.41 to
+1.59 times the CPU seconds of the run of commit 51023eb, so this machine is
+slower, and its times are not set against the runs above. At that speed
+the whole run needs more CPU than eight cores give in CI's two hours. It was the first to run bench
+read_energy and bench read_energy_free with ten cycles each and bench
+spread with one deck a sample, and it still ran bench trimmed's decks one
+after the other. Bench trimmed now runs them two at a time, so the
+longest chain of decks in bench trimmed and bench trimmed_dice is 58
+whole-macro cycles (design note 48). No clean-clone CI run of that form
+was made here.
 
 12 Real-number model
 --------------------

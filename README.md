@@ -8,8 +8,8 @@ sense-enable delay code, trimmed at wafer test. Its sense amplifier is a latch
 whose PMOS gates reach the opposite output through series NMOS gated by the
 bitlines, the adaptive latch resistance of the design. Its benefit is a measured
 figure. On the same 40 mismatch seeds at tt, the extracted
-slice's amplifier has an offset sigma of 8.41 mV, and the same amplifier with
-the series devices' gates at VDD has 8.58 mV (benches sa_offset and
+slice's amplifier has an offset sigma of 9.57 mV, and the same amplifier with
+the series devices' gates at VDD has 9.64 mV (benches sa_offset and
 sa_offset_reference in the run of `.ci/run`), so in this form the latch
 resistance brings no measurable benefit.
 
@@ -61,26 +61,26 @@ names its bench.
 |---|---|---|---|---|---|---|
 | cos4_readback | cos4 window written to all 64 words and read back | at most 0 errors | 0 | tt | cos4_window | met |
 | checkerboard_trimmed | checkerboard and inverse on 16 words after trim | at most 0 errors | 0 | every corner | trimmed | met |
-| access_time | access time at ss_cold, code 7 (extracted slice) | at most 5 ns | 3.31 ns | ss_cold, -40 C | access_time | met |
-| bitline_differential | differential at SE after trim (extracted slice) | at least 80 mV | 87.2 mV | ss_cold | trimmed | met |
-| sa_offset_sigma | amplifier offset sigma, 40 samples (extracted slice) | at most 10 mV | 8.41 mV | tt | sa_offset | met |
+| access_time | access time at ss_cold, code 7 (extracted slice) | at most 5 ns | 3.37 ns | ss_cold, -40 C | access_time | met |
+| bitline_differential | differential at SE after trim (extracted slice) | at least 80 mV | 92.2 mV | ss_cold | trimmed | met |
+| sa_offset_sigma | amplifier offset sigma, 40 samples (extracted slice) | at most 10 mV | 9.57 mV | tt | sa_offset | met |
 | read_snm | read static noise margin | at least 120 mV | 164 mV | fs_hot | read_snm | met |
-| read_energy | energy of one read (extracted slice) | at most 2 pJ | 1.98 pJ | tt | read_energy | met |
-| model_access_agreement | model against transistors, access time (model and extracted slice) | at most 15% | 13.5% | ss_cold | model | met |
+| read_energy | mean energy of bench read_energy's eight reads (extracted slice) | at most 2 pJ | 1.90 pJ | tt | read_energy | met |
+| model_access_agreement | model against transistors, access time (model and extracted slice) | at most 15% | 13.3% | ss_cold | model | met |
 | logic_bench, logic_reset | logic bench and reset test | 0 failures, 0 unknown |  |  |  | not built |
 | flow rows | slack and route violations of the logic | 0 ns, 0 violations |  |  |  | not built |
-| standby_leakage (stretch) | standby current at ff_hot | at most 0.5 uA | 4.22 uA | ff_hot | standby | missed |
-| model_yield (stretch) | trim yield over 200 dice (model) | at least 99% | 80% | ss_cold | model | missed |
-| sense_code0 | differential at SE at code 0 in the trim search | 0 to 15 mV | 2.11 mV | fs process | trimmed | met |
+| standby_leakage (stretch) | standby current at ff_hot | at most 0.5 uA | 4.06 uA | ff_hot | standby | missed |
+| model_yield (stretch) | trim yield over 200 dice (model) | at least 99% | 82.5% | ss_cold | model | missed |
+| sense_code0 | differential at SE at code 0 in the trim search | 0 to 15 mV | 2.83 mV to 3.43 mV | every process | trimmed | met |
 | trimmed_dice_errors | two mismatch dice, each after its own trim | at most 0 errors | 0 | ss_cold | trimmed_dice | met |
-| sa_offset_mean | mean offset of the same 40 samples | -5 to 5 mV | 4.28 mV | tt | sa_offset | met |
-| sa_offset_reference_sigma | offset sigma with the series gates at VDD | at most 10 mV | 8.58 mV | tt | sa_offset_reference | met |
+| sa_offset_mean | mean offset of the same 40 samples | -5 to 5 mV | -4.47 mV | tt | sa_offset | met |
+| sa_offset_reference_sigma | offset sigma with the series gates at VDD | at most 10 mV | 9.64 mV | tt | sa_offset_reference | met |
 | sa_wrong_decisions | amplifier decisions after the opposite one | at most 0 | 0 | every corner | sa_decision | met |
-| sa_full_levels | amplifier outputs 250 ps after SE | at most 10% from the rails | 56.6% | fs_hot | sa_decision | missed |
+| sa_full_levels | amplifier outputs 250 ps after SE | at most 10% from the rails | 56.2% | fs_hot | sa_decision | missed |
 | cell_write_time | bitcell write | at most 1 ns | 0.46 ns | ss_cold | cell_write | met |
 | cell_read_current | bitcell read current | at least 20 uA | 29.0 uA | ss_cold | cell_write | met |
 | slice_write_time | write driver to 100 mV from WSEL (extracted slice) | at most 0.5 ns | 0.23 ns | ss_cold | slice_write | met |
-| delay_step_spread | trim step spread | at most 20% | 18.4% | ss_cold | delay_codes | met |
+| delay_step_spread | trim step spread | at most 20% | 18.2% | ff_hot | delay_codes | met |
 | delay_monotonic | delay rises with the code | 1 | 1 | every corner | delay_codes | met |
 | ctrl_register_errors | control block alone, registered inputs | at most 0 | 0 | tt, ss_cold, ff_hot | ctrl_sequence | met |
 | ctrl_low_phase_errors | control block alone, pulses while CLK is low | at most 0 | 0 | tt, ss_cold, ff_hot | ctrl_sequence | met |
@@ -88,25 +88,28 @@ names its bench.
 | cos4_near_trip | cells near their trip point at the first edge | at most 0 | 0 | tt | cos4_window | met |
 | trimmed_pulses | the same after trim | at most 0 | 0 | every corner | trimmed | met |
 | wordline_after_se | wordline low after SE | at most 300 ps | 280 ps | ss_cold | trimmed | met |
-| bitline_differential_high | differential at SE after trim | at most 250 mV | 130.5 mV | ff_hot | trimmed | met |
-| top_code_differential | differential at SE at code 5, the top trimmed code | at most 250 mV | 229.2 mV | tt | trimmed | met |
-| die_margin_tt to die_margin_fs_hot | nominal die's worst trimmed read against the spread's need | at least 120 mV (tt, ff_hot), 131 mV (1.08 V corners) | 87.2 mV against 131 mV | ss_cold | trimmed | missed |
-| spread_required_differential | nominal differential that a die's worst read needs | at most 250 mV | 128.3 mV | ss_cold | spread | met |
+| bitline_differential_high | differential at SE after trim | at most 250 mV | 122.5 mV | tt | trimmed | met |
+| top_code_differential | differential at SE at code 5, the top trimmed code | at most 250 mV | 229.3 mV | tt | trimmed | met |
+| die_margin_tt to die_margin_fs_hot | nominal die's worst trimmed read against the spread's need | at least 120 mV (tt, ff_hot), 131 mV (1.08 V corners) | 92.2 mV against 131 mV | ss_cold | trimmed | missed |
+| spread_required_differential | nominal differential that a die's worst read needs | at most 250 mV | 128.5 mV | ss_cold | spread | met |
 | hold_capture | inputs launched by kit flops on the same edge | at most 0 errors | 0 | every corner | hold | met |
 | model_differential | model's differential at SE against the macro's, codes 1 and 3 (model and extracted slice) | at most 5 mV | 20.6 mV | tt | model | missed |
-| model_trimmed_slow | model's nominal die after trim at the slowest corner (model) | at least 80 mV | 97.5 mV | ss_cold | model | met |
-| model_decision_disagreements | planted-offset reads the model decides otherwise | at most 0 | 4 of 32 | tt | model_decision | missed |
-| read_energy_free_state (stretch) | read energy with no initial state in the cells | at most 2 pJ | 1.92 pJ | tt | read_energy_free | met |
+| model_trimmed_slow | model's nominal die after trim at the slowest corner (model) | at least 80 mV | 103.8 mV | ss_cold | model | met |
+| model_decision_disagreements | planted-offset reads the model decides otherwise | at most 0 | 2 of 32 | tt | model_decision | missed |
+| read_energy_worst_read | worst read of bench read_energy, address 63 (1111) after address 0 (0000), every address and DOUT bit rising (extracted slice) | at most 2 pJ | 1.989 pJ | tt | read_energy | met |
+| read_energy_free_state (stretch) | read energy with no initial state in the cells | at most 2 pJ | 1.81 pJ | tt | read_energy_free | met |
 
 The first twelve lines hold the specification's rows, the rest the design's.
-The rows of the model come from the CI run of commit 51023eb, the
-others from the CI run of commit 9b74b6a, which ended
-signoff/jinsa.toml with SIGNOFF OPEN and signoff/slice.toml with SIGNOFF
-PASS. Every binding row that is built is met on the nominal die, and the
-sense amplifier misses the design's full-level target. Row 4 is not met
-over mismatch. Bench spread asks for 128.3 mV on the nominal die at ss_cold,
-where its worst trimmed read is 87.2 mV, and predicts that about half of all dice read a
-worst column under 80 mV there (datasheet, section 4.5).
+Every figure comes from the clean-clone CI run of commit fca27be, which
+ended signoff/jinsa.toml with SIGNOFF OPEN and signoff/slice.toml with
+SIGNOFF PASS. Every binding row that is built is met on the nominal die,
+and the sense amplifier misses the design's full-level target. The worst
+read of bench read_energy, address 63 (1111) after address 0 (0000) with
+every address and DOUT bit rising, takes 1.989 pJ at tt. Row 4 is not met
+over mismatch. Bench spread asks for 128.5 mV on the nominal die at
+ss_cold, where its worst trimmed read is 92.2 mV, and predicts that about a
+third of all dice read a worst column under 80 mV there (datasheet, section
+4.5).
 
 ## 3 Set-up
 
