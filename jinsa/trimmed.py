@@ -218,14 +218,22 @@ def corner_step(header, folder, root, vdd):
 
 
 def merged(results):
-    """Figures of the proof's two halves as of one run."""
+    """Figures of the proof's two halves as of one run.
+
+    A figure that one half could not measure stays NaN, as in one run,
+    because min and max would drop a NaN that comes second.
+    """
+    def pick(name, choose):
+        values = [result[name] for result in results]
+        return float("nan") if any(math.isnan(value) for value in values) else choose(values)
+
     return {
         "bit_errors": sum(result["bit_errors"] for result in results),
         "reads": sum(result["reads"] for result in results),
         "pulse_faults": sum(result["pulse_faults"] for result in results),
-        "bitline_low_v": min(result["bitline_low_v"] for result in results),
-        "se_to_wordline_fall_ps": max(result["se_to_wordline_fall_ps"] for result in results),
-        "t_access_ns": max(result["t_access_ns"] for result in results),
+        "bitline_low_v": pick("bitline_low_v", min),
+        "se_to_wordline_fall_ps": pick("se_to_wordline_fall_ps", max),
+        "t_access_ns": pick("t_access_ns", max),
     }
 
 

@@ -11,7 +11,7 @@
 * Master, open while CLKP is low
 * ------------------------------------------------------------------------------
 
-XMTN    D      CLKB   MASTER  VSS sg13_lv_nmos w=0.20u l=0.13u ng=1
+XMTN    D      CLKB   MASTER  VSS sg13_lv_nmos w=0.20u l=0.13u ng=1   $ narrow, the clock phases drive 26 of these
 XMTP    D      CLKP   MASTER  VDD sg13_lv_pmos w=0.20u l=0.13u ng=1
 XMIN    MASTER_B MASTER VSS   VSS sg13_lv_nmos w=0.30u l=0.13u ng=1
 XMIP    MASTER_B MASTER VDD   VDD sg13_lv_pmos w=0.45u l=0.13u ng=1

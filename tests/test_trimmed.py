@@ -163,3 +163,14 @@ def test_proof_halves_merge_as_one_run():
                "se_to_wordline_fall_ps": 174.0, "t_access_ns": 1.80}]
     assert trimmed.merged(halves) == {"bit_errors": 2, "reads": 37, "pulse_faults": 1, "bitline_low_v": 0.50,
                                       "se_to_wordline_fall_ps": 174.0, "t_access_ns": 1.86}
+
+
+def test_proof_halves_keep_a_figure_that_one_half_missed():
+    measured = {"bit_errors": 0, "reads": 20, "pulse_faults": 0, "bitline_low_v": 0.52,
+                "se_to_wordline_fall_ps": 171.0, "t_access_ns": 1.86}
+    missed = dict(measured, se_to_wordline_fall_ps=float("nan"), t_access_ns=float("nan"))
+    for halves in ([measured, missed], [missed, measured]):
+        figures = trimmed.merged(halves)
+        assert np.isnan(figures["se_to_wordline_fall_ps"])
+        assert np.isnan(figures["t_access_ns"])
+        assert figures["bitline_low_v"] == 0.52
