@@ -524,7 +524,7 @@ run again with the step grid.
 
 Each block's shortest bench was run once with ``make crossings`` (signoff
 run on crossings/jinsa_crossings.toml, outside CI) at four crossings of the
-specification's ranges, on this tree with the drawn slice extracted. The
+specification's ranges, on commit ab6a71b with the drawn slice extracted. The
 corners are ss at 1.08 V and -40 C with the best-case passives, ff at
 1.08 V and 125 C, ff at 1.32 V and 125 C with the worst-case passives, and
 ss at 1.08 V and 125 C. The table below gives the worst figure of each row
@@ -537,21 +537,23 @@ read_snm                at least 120 mV   173.8 mV    ff, 1.08 V, 125 C
 cell_write_time         at most 1 ns      0.45 ns     ss, 1.08 V, 125 C
 cell_read_current       at least 20 uA    27.9 uA     ss, 1.08 V, 125 C
 sa_wrong_decisions      0                 0           every crossing
-sa_full_levels          at most 10%       57.6%       ss, 1.08 V, 125 C
+sa_full_levels          at most 10%       57.3%       ss, 1.08 V, 125 C
 slice_write_time        at most 0.5 ns    0.25 ns     ss, 1.08 V, 125 C
-delay_step_spread       at most 20%       20.6%       ff, 1.32 V, 125 C, slow passives
+delay_step_spread       at most 20%       20.8%       ss, 1.08 V, -40 C, fast passives
 delay_monotonic         1                 1           every crossing
 ctrl_register_errors    0                 0           every crossing
 ctrl_low_phase_errors   0                 0           every crossing
-access_time             at most 5 ns      3.26 ns     ss, 1.08 V, 125 C
+access_time             at most 5 ns      3.33 ns     ss, 1.08 V, 125 C
 access bit errors       0                 0           every crossing
 ======================  ================  ==========  ===============================
 
-Every block works at every crossing. The trim steps spread by 20.6% at the
-fast process with slow passives, just past the project's 20%, and the
-amplifier misses full levels there as at the sign-off corners. Both stand in
-signoff/pending. The write of the extracted slice, now timed from WSEL at
-the slice, meets 0.5 ns at ss, 1.08 V and 125 C with 0.25 ns to spare.
+Every block works at every crossing. The trim steps spread by 20.8% at the
+slow process with fast passives and by 20.8% at the fast process with slow
+passives, just past the project's 20%, where the run before the circuits
+of design note 47 gave 20.6% at the second alone, and the amplifier misses
+full levels there as at the sign-off corners. Both stand in
+signoff/pending. The write of the extracted slice, timed from WSEL at the
+slice, meets 0.5 ns at ss, 1.08 V and 125 C with 0.25 ns to spare.
 
 11 Simulation cost
 ------------------

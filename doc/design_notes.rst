@@ -837,7 +837,11 @@ Fix, with what each part saved on the worst read in scratch runs at tt:
    20 mV.
 
 The worst read then took 1.989 pJ and the mean 1.898 pJ (``signoff sim`` of
-bench read_energy at tt on the scratch tree, extracted slice).
+bench read_energy at tt on the scratch tree, extracted slice). At the
+crossings of ``make crossings`` the trim steps then spread by 20.8% at ss,
+1.08 V and -40 C with the best-case passives, where they had stayed under
+20%, and by 20.8% against 20.6% at ff, 1.32 V and 125 C with the
+worst-case passives (commit ab6a71b). Both stay in signoff/pending.
 
 Five more parts were tried and not kept. The first form of part 1 took
 DONEB from a NOR of the output latch's set and reset inputs, so that the
