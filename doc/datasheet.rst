@@ -62,7 +62,7 @@ falls only after the wordline is low.
 A read takes at most 1.989 pJ at tt, for address 63 (1111) after address 0
 (0000), the costliest read of bench read_energy, in which every address
 bit and every DOUT bit rises. Section 7 gives every read of the bench and
-each block's share.
+each block's share, from the clean-clone CI run of commit fca27be.
 
 3 Timing
 --------
@@ -70,7 +70,8 @@ each block's share.
 The table below gives the clock-to-data access time, from CLK at 50% to DOUT
 at 50%, for reads of 0 and 1 after the opposite value. The code-3 figures
 come from the proof reads of bench trimmed, and the code-7 figures from
-bench access_time at ss_cold and 1.08 V. The specification's limit is 5 ns.
+bench access_time at ss_cold and 1.08 V, in the clean-clone CI run of
+commit fca27be. The specification's limit is 5 ns.
 
 =========  ======================  ==================================
 Corner     Access at code 3 (ns)   Access at code 7 (ns)
@@ -99,7 +100,7 @@ tracks the cell's, and TRIM switches binary-weighted MOS capacitors onto
 the starved node. Once SE has fired, SE_B turns the starved NMOS off, so
 the starved node stops near DLY's trip point. The table below gives the
 delay from the replica wordline at 50% to DLY at 50% (bench delay_codes,
-schematic).
+schematic, clean-clone CI run of commit fca27be).
 
 =========  ======  ======  ======  ==============  ==========
 Corner     Code 0  Code 3  Code 7  Mean step (ps)  Step spread
@@ -303,7 +304,7 @@ PMOS across each series NMOS completes the latch once DONEB, SE inverted
 by one gate with a long NMOS, falls about 300 ps after SE at tt. The
 table below gives the block runs of bench sa_decision, where each decision
 follows the opposite one with 10, 80 and 250 mV on the inputs (schematic
-amplifier alone).
+amplifier alone, clean-clone CI run of commit fca27be).
 
 =========  ===============  ===================  ==========================
 Corner     Wrong decisions  Worst rail error at  Slowest time to full
@@ -330,8 +331,8 @@ As built, series NMOS gated by the bitlines    9.57
 Series NMOS gates at VDD                       9.64            5.71
 =============================================  ==============  ==============
 
-The sigmas come from bench sa_offset and bench sa_offset_reference on this
-tree, and the paired difference is the largest difference between the two
+The sigmas come from bench sa_offset and bench sa_offset_reference in the
+clean-clone CI run of commit fca27be, and the paired difference is the largest difference between the two
 offsets of one seed. The 40 samples of bench sa_offset have a mean of
 -4.47 mV, held by the project's row sa_offset_mean to 5 mV, against
 -0.26 mV with the series gates at VDD, so the shift comes with the series
@@ -347,7 +348,7 @@ note 11).
 
 The cell has a 0.3 um pull-down, a 0.15 um pull-up and a 0.2 um pass gate,
 all at 0.13 um. The table below gives its figures (benches read_snm and
-cell_write, schematic).
+cell_write, schematic, clean-clone CI run of commit fca27be).
 
 =========  ============  ===========  ==================
 Corner     Read SNM      Write (ns)   Read current (uA)
@@ -369,7 +370,7 @@ cycle, with the four words stored in the cells from the start. It takes the
 energy of each read as VDD times the macro's supply charge from its rising
 CLK edge to the next. The reads of words 22 and 41 move every address and
 data bit, and the reads of word 63 raise every DOUT bit. The table below
-gives each read.
+gives each read in the clean-clone CI run of commit fca27be.
 
 =====  =======  ====  ===========
 Cycle  Address  Data  Energy (pJ)
@@ -466,8 +467,8 @@ a channel where both fit, and no other riser runs beside the risers of the
 outputs OUT and OUTB, because about 1 fF more on one output moves the
 amplifier's offset by about 20 mV (design note 34). The risers of switched
 nets keep two tracks from those of IN and INB, because SE beside INB split
-the two polarities at code 0 by about 20 mV (design note 47).
-Configuration slice finds no DRC error in the kit's KLayout deck, an LVS
+the two polarities at code 0 by about 20 mV (design note 47). In the
+clean-clone CI run of commit fca27be, configuration slice finds no DRC error in the kit's KLayout deck, an LVS
 match of 72 devices in Magic and Netgen, and a write within 0.23 ns at
 ss_cold on the extracted slice, timed from WSEL at the slice (bench
 slice_write, limit 0.5 ns). The extraction carries 142 fF of wiring,
