@@ -43,11 +43,14 @@ The decks are these.
    stair, then reads at 10 mV and 100 mV beyond each slice's own flip.
 6. Margin: one extracted slice with two columns of cells attached and a
    planted offset, found by bisection (see decision_margin).
-7. Whole macro: the corner only, worst-column reads at codes 0, 1, 3 and 7,
-   slices 0 and 2 reading one polarity while slices 1 and 3 read the other,
-   from which wordline_start is fitted.
+7. Whole macro: the corner only, worst-column reads at codes 0, 1, 3, 7
+   and 5, slices 0 and 2 reading one polarity while slices 1 and 3 read the
+   other, from which wordline_start is fitted. The read at code 5, the top
+   code that the trim sets, also gives the project's row
+   top_code_differential, and codes 0 and 7 the trim step.
 
-Decks that do not depend on each other run two at a time.
+Decks that do not depend on each other run four at a time, so that a
+planted fault that reruns this bench alone ends sooner.
 
 The offset follows the model's sign: positive favours reading 1, so it is
 the flip point of V(BL) - V(BLB) with its sign turned.
@@ -73,12 +76,12 @@ REFERENCE_TEMP = trimmed.TRIM_TEMP
 REPEATS        = 20
 CODES          = range(8)
 SIGMA_CODE     = 3
-MACRO_CODES    = (0, 1, 3, 7)
+MACRO_CODES    = (0, 1, 3, 7, 5)   # code 5 last, so that the reads of the fit come as before it
 FIT_CODES      = (0, 7)
 ERROR_CODES    = (1, 3)
 OPPOSITE       = 15
 PARAMETERS     = "model_parameters.txt"
-WORKERS        = 2
+WORKERS        = 4
 
 # cells
 LEAK_WINDOW   = (1.0e-9, 2.0e-9)
@@ -1142,6 +1145,21 @@ def macro_reads(header, folder, root, vdd, codes=MACRO_CODES, name="macro"):
     return results, found
 
 
+def trim_steps(reads, fastest=0, slowest=7):
+    """Each slice's mean step of one code, from its reads at the fastest and slowest codes.
+
+    The two reads alternate addresses, so each slice reads the opposite
+    polarity at the slowest code.
+    """
+    found = {}
+    for code in (fastest, slowest):
+        chosen = [read["sensed"] for read in reads if read["code"] == code]
+        if len(chosen) != 1:
+            raise ModelError(f"{len(chosen)} whole-macro reads at code {code}, expected one")
+        found[code] = chosen[0]
+    return [(slow - fast) / (slowest - fastest) for fast, slow in zip(found[fastest], found[slowest])]
+
+
 # ------------------------------------------------------------------------------
 # Model
 # ------------------------------------------------------------------------------
@@ -1289,7 +1307,7 @@ def block_tasks(header, folder, vdd, side):
 
 
 def measure_blocks(header, folder, vdd, side):
-    """Every block deck of one condition, two at a time, with its figures printed."""
+    """Every block deck of one condition, WORKERS at a time, with its figures printed."""
     values = {}
     for found in run_pool(block_tasks(header, folder, vdd, side)).values():
         values.update(found)
@@ -1315,7 +1333,7 @@ def main():
     print(f"corner: {corner_vdd} V, {corner_temperature} C; reference: {REFERENCE_VDD} V, {REFERENCE_TEMP} C")
     same = reference == header
 
-    # transistor decks, two at a time
+    # transistor decks, WORKERS at a time
     tasks = [("macro", lambda: macro_reads(header, folder, root, corner_vdd))]
     tasks += block_tasks(reference, folder, REFERENCE_VDD, "reference")
     if not same:
@@ -1360,11 +1378,15 @@ def main():
         report(f"transistor_dv_code{code}_mv", 1e3 * transistor_dv)
         report(f"model_dv_code{code}_mv", 1e3 * float(np.mean([records[code][f"dv{p}"] for p in trim.POLARITIES])))
         report(f"transistor_dv_code{code}_min_mv", 1e3 * min(value for read in chosen_reads for value in read["sensed"]))
+        report(f"transistor_dv_code{code}_max_mv", 1e3 * max(value for read in chosen_reads for value in read["sensed"]))
         report(f"transistor_clock_to_se_code{code}_ps", 1e12 * float(np.mean([read["clock_to_se"] for read in chosen_reads])))
         report(f"model_clock_to_se_code{code}_ps", 1e12 * records[code]["se"])
         report(f"transistor_access_code{code}_ps",
                1e12 * max(read[f"access{p}"] for read in chosen_reads for p in trim.POLARITIES))
         report(f"model_access_code{code}_ps", 1e12 * records[code]["access"])
+    steps = trim_steps(reads)
+    report("transistor_step_mv", 1e3 * min(steps))
+    report("transistor_step_max_mv", 1e3 * max(steps))
     access, differential = comparison_pairs(records, reads, set(ERROR_CODES) | {chosen.code})
     report("access_error_pct", relative_error_pct(access))
     report("differential_error_mv", 1e3 * absolute_error(differential))

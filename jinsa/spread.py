@@ -4,19 +4,20 @@
 """Spread of the worst-column read over repeated dice in one transient.
 
 Run by the sign-off run as a command bench, once for each corner and
-mismatch sample. One deck holds eight read paths, each with its own control
+mismatch sample. A sample holds eight read paths, each with its own control
 block, delay line, row decoder, extracted slice and four columns of sixteen
-cells, driven from common sources through kit buffers. Each die reads
-address 1, 0 and 1 after an idle cycle at code 3, and the last two reads are
-measured, with ngspice held to 10 ps steps through their timing as in bench
-trimmed. Forty more cells give the spread of the read current. The figures
-give the nominal differential that a die's worst read needs.
+cells, driven from common sources through kit buffers, two to a deck. Each
+die reads address 1, 0 and 1 after an idle cycle at code 3, and the last two
+reads are measured, with ngspice held to 10 ps steps through their timing as
+in bench trimmed. Forty more cells in the first deck give the spread of the
+read current. The figures give the nominal differential that a die's worst
+read needs.
 
-With --starved a second run of the same deck, with mismatch left on the
-delay line's starved device alone, gives that device's share of the SE
-timing variance. It runs beside the first in a folder of its own, so a
-sample takes two cores. Bench spread_starved runs it, and no row reads it,
-so the sign-off run leaves it out.
+With --starved a second run of each deck, with mismatch left on the delay
+line's starved device alone, gives that device's share of the SE timing
+variance. It runs beside the first in a folder of its own, so a sample takes
+two cores. Bench spread_starved runs it, and no row reads it, so the
+sign-off run leaves it out.
 """
 
 import argparse
@@ -32,7 +33,9 @@ import numpy as np
 
 from . import ngspice, offset, readback, stimulus, trimmed
 
-DICE         = 8       # sixteen ran past 55 minutes of CPU in one deck, eight take about 20
+DICE         = 8
+GROUP        = 2       # dice a deck: every die's edges cut the steps of all, so one deck of eight took 3.8 times the CPU of four of two
+SEED_STEP    = 100     # deck k of sample seed s draws from seed 100 s + k
 CODE         = 3
 READ_CELLS   = 40
 ROWS         = 16
@@ -304,29 +307,40 @@ def die():
     return "\n".join(lines)
 
 
-def initial_states(count, vdd_text="{vdd}"):
-    """Every cell, flop and output latch of every die, and the read-current cells."""
+def initial_states(dice, read_cells=True, vdd_text="{vdd}"):
+    """Every cell, flop and output latch of the dice, and the read-current cells; Q alone of each cell."""
     state = stimulus.worst_columns()
     first = 1 - (pattern().expectations()[0]["data"] & 1)
     lines = []
-    for index in range(1, count + 1):
+    for index in dice:
         name = f"xdie{index:02d}"
         for r in range(ROWS):
             for c in range(COLUMNS):
-                q = state[r][c]
-                cell = f"{name}.xr{r}c{c}"
-                lines.append(f".ic v({cell}.q)={vdd_text if q else '0'} v({cell}.qb)={'0' if q else vdd_text}")
+                lines.append(f".ic v({name}.xr{r}c{c}.q)={vdd_text if state[r][c] else '0'}")
         for flop in stimulus.FLOPS:
             flop = flop.replace(f"{stimulus.CORE}.", f"{name}.")
             lines.append(f".ic v({flop}.master)=0 v({flop}.slave)={vdd_text}")
         lines.append(f".ic v({name}.xslice.latch)={vdd_text if first else '0'} "
                      f"v({name}.xslice.latch_b)={'0' if first else vdd_text}")
-    for index in range(1, READ_CELLS + 1):
-        lines.append(f".ic v(xcell{index:02d}.q)=0 v(xcell{index:02d}.qb)={vdd_text}")
+    for index in range(1, READ_CELLS + 1 if read_cells else 1):
+        lines.append(f".ic v(xcell{index:02d}.q)=0")
     return lines
 
 
-def deck(header, netlist, loads, cells, count, stop, waves="waves.txt", starved=False):
+def groups(count=DICE, size=GROUP):
+    """Die numbers from 1, size to a deck."""
+    return [list(range(start, min(start + size, count + 1))) for start in range(1, count + 1, size)]
+
+
+def seeded(header, group):
+    """The header with seed s moved to SEED_STEP s + group, so that each deck draws dice of its own."""
+    text, found = re.subn(r"(?im)^(\.option\b.*\bseed=)(\d+)", lambda m: f"{m[1]}{SEED_STEP * int(m[2]) + group}", header)
+    if found != 1:
+        raise SpreadError(f"the header sets {found} seeds, expected one")
+    return text
+
+
+def deck(header, netlist, loads, cells, dice, stop, waves="waves.txt", starved=False, read_cells=True):
     steps = pattern()
     own = f"{loads}\n\n{die()}"
     if starved:
@@ -334,7 +348,7 @@ def deck(header, netlist, loads, cells, count, stop, waves="waves.txt", starved=
         if kept:
             raise SpreadError("the bench's own devices hold a starved device")
     lines = [
-        f"* spread : {count} read paths at code {CODE} and {READ_CELLS} read cells",
+        f"* spread : {len(dice)} read paths at code {CODE}" + (f" and {READ_CELLS} read cells" if read_cells else ""),
         header,
         netlist,
         f".include {cells}",
@@ -357,20 +371,20 @@ def deck(header, netlist, loads, cells, count, stop, waves="waves.txt", starved=
         "",
         "* dice",
     ]
-    lines += [f"XDIE{index:02d} clk_source en_source addr0_source low high vdd_dice 0 spread_die"
-              for index in range(1, count + 1)]
-    lines += ["", "* read current of worst-column cells holding 0, BL held at VDD"]
-    for index in range(1, READ_CELLS + 1):
-        lines.append(f"VREAD{index:02d} read{index:02d} 0 {{vdd}}")
-        lines.append(f"XCELL{index:02d} read{index:02d} vdd_cells vdd_cells vdd_cells 0 jinsa_bitcell")
-    lines += ["", "* initial states"] + initial_states(count) + [""]
+    lines += [f"XDIE{index:02d} clk_source en_source addr0_source low high vdd_dice 0 spread_die" for index in dice]
+    if read_cells:
+        lines += ["", "* read current of worst-column cells holding 0, BL held at VDD"]
+        for index in range(1, READ_CELLS + 1):
+            lines.append(f"VREAD{index:02d} read{index:02d} 0 {{vdd}}")
+            lines.append(f"XCELL{index:02d} read{index:02d} vdd_cells vdd_cells vdd_cells 0 jinsa_bitcell")
+    lines += ["", "* initial states"] + initial_states(dice, read_cells) + [""]
 
     saved = []
-    for index in range(1, count + 1):
+    for index in dice:
         name = f"xdie{index:02d}"
         saved += [f"{name}.se", f"{name}.wl0", f"{name}.xslice.in", f"{name}.xslice.inb", f"{name}.dout"]
     lines += [f".save {' '.join(saved[start:start + 10])}" for start in range(0, len(saved), 10)]
-    currents = [f"i(vread{index:02d})" for index in range(1, READ_CELLS + 1)]
+    currents = [f"i(vread{index:02d})" for index in range(1, READ_CELLS + 1 if read_cells else 1)]
     lines += [f".save {' '.join(currents[start:start + 10])}" for start in range(0, len(currents), 10)]
     lines += [
         ".control",
@@ -390,13 +404,13 @@ def deck(header, netlist, loads, cells, count, stop, waves="waves.txt", starved=
 # Figures
 # ------------------------------------------------------------------------------
 
-def reads(waves, count, vdd):
+def reads(waves, dice, vdd):
     """Each die's measured reads: (t_se - t_wl in s, differential in V, slope in V/s, read correct)."""
     time = readback.wave(waves, "time")
     steps = pattern()
     expected = {read["cycle"]: read["data"] & 1 for read in steps.expectations()}
     found = []
-    for index in range(1, count + 1):
+    for index in dice:
         name = f"xdie{index:02d}"
         se = readback.wave(waves, f"{name}.se")
         wordline = readback.wave(waves, f"{name}.wl0")
@@ -442,9 +456,9 @@ def timing_sigma(found):
 # Command bench
 # ------------------------------------------------------------------------------
 
-def simulate(header, netlist, cells, folder, name, count, stop, starved=False):
+def simulate(header, netlist, cells, folder, name, dice, stop, starved=False, read_cells=True):
     loads = slice_loads(netlist)
-    text = deck(header, netlist, loads, cells, count, stop, f"{name}.txt", starved)
+    text = deck(header, netlist, loads, cells, dice, stop, f"{name}.txt", starved, read_cells)
     if stray := offset.project_includes(text, folder):
         raise SpreadError(f"the deck includes a leaf cell of the project beside $SIGNOFF_NETLIST: {stray[0]}")
     ngspice.run(text, folder, name)
@@ -487,18 +501,24 @@ def main(argv=None):
             raise SpreadError("the kit's standard cells hold a device kept with mismatch")
         (copies / cells.name).write_text(kit)
 
-    # both decks at once, where asked
-    with ThreadPoolExecutor(max_workers=2) as pool:
-        whole = pool.submit(simulate, header, netlist, cells, folder, "spread", args.dice, stop)
+    # decks one after another, each beside its starved copy where asked
+    found, starved_found, currents = [], [], None
+    for number, dice in enumerate(groups(args.dice), start=1):
+        deck_header = seeded(header, number)
+        name, first = f"spread{number}", number == 1
+        with ThreadPoolExecutor(max_workers=2) as pool:
+            whole = pool.submit(simulate, deck_header, netlist, cells, folder, name, dice, stop, False, first)
+            if starved_run:
+                starved = pool.submit(simulate, deck_header, alone, copies / cells.name, copies, name, dice, stop,
+                                      True, first)
+            waves = whole.result()
+            starved_waves = starved.result() if starved_run else None
+        found += reads(waves, dice, vdd)
+        if first:
+            currents = cell_currents(waves)
         if starved_run:
-            starved = pool.submit(simulate, header, alone, copies / cells.name, copies, "starved", args.dice, stop, True)
-        waves = whole.result()
-        starved_waves = starved.result() if starved_run else None
-
-    # all devices with their mismatch
-    found = reads(waves, args.dice, vdd)
-    currents = cell_currents(waves)
-    del waves
+            starved_found += reads(starved_waves, dice, vdd)
+        del waves, starved_waves
 
     se_sigma, per_die = timing_sigma(found)
     sensed = np.array([read[1] for die_reads in found for read in die_reads])
@@ -529,7 +549,7 @@ def main(argv=None):
 
     # share of the starved device
     if starved_run:
-        starved_sigma, starved_per_die = timing_sigma(reads(starved_waves, args.dice, vdd))
+        starved_sigma, starved_per_die = timing_sigma(starved_found)
         if not se_sigma > 0:
             raise SpreadError("the dice show no spread of SE under mismatch")
         report("starved_switched_devices", switched)

@@ -9,7 +9,6 @@ from pathlib import Path
 
 from . import window
 from .array import COLUMNS, ROWS, cell
-from .trim import TOP_CODE
 
 PERIOD      = 1 / 38.4e6
 FIRST_EDGE  = 3e-9
@@ -142,12 +141,14 @@ class Stimulus:
         if self.launched:
             release = FIRST_EDGE - 1e-9
             lines.append(f"VRESET reset_source 0 PWL(0 0 {release * 1e9:.4f}n 0 {(release + SOURCE_EDGE) * 1e9:.4f}n {{vdd}})")
+        # Q alone of each cell: the operating point scans every node once for
+        # each .ic node, which cost 60 s a deck with both sides held, and the
+        # cell's own inverter sets QB.
         lines += ["", "* array state"]
         for r in range(ROWS if self.initial_state else 0):
             for c in range(COLUMNS):
                 q = self.state[r][c]
-                name = f"{ARRAY}.{cell(r, c)}"
-                lines.append(f".ic v({name}.q)={'{vdd}' if q else '0'} v({name}.qb)={'0' if q else '{vdd}'}")
+                lines.append(f".ic v({ARRAY}.{cell(r, c)}.q)={'{vdd}' if q else '0'}")
         lines += ["", "* flops and output latches"]
         lines += self.latches() if self.initial_state else []
         lines += ["", f".param tstop={(self.stop() + TAIL) * 1e9:.4f}n", ""]
@@ -229,15 +230,6 @@ def trim_search():
         cycles += [Cycle("read", 0, trim=code, tag="zero"), Cycle("read", 1, trim=code, tag="one")]
     cycles += [Cycle()]
     return Stimulus("trim_search", cycles, worst_columns())
-
-
-def step_sweep():
-    """Worst-column reads at the fastest code, the top code and the slowest, at a corner's own conditions."""
-    cycles = [Cycle(), warm(0)]
-    for code in (0, TOP_CODE, 7):
-        cycles += [Cycle("read", 0, trim=code, tag="zero"), Cycle("read", 1, trim=code, tag="one")]
-    cycles += [Cycle()]
-    return Stimulus("step_sweep", cycles, worst_columns())
 
 
 def checkerboard(code, inverse=False):

@@ -200,23 +200,6 @@ def trim_die(header, folder, root):
     return code, reason, lines
 
 
-def corner_step(header, folder, root, vdd):
-    """Mean step of one code from reads at codes 0 and 7, and the top code's reads, at the corner's own conditions."""
-    sweep = stimulus.step_sweep()
-    _, waves = simulate(header, sweep, folder / "step", root)
-    _, _, worst = worst_reads(waves, sweep, vdd)
-    steps = []
-    for tag in ("zero", "one"):
-        fastest, slowest = ([row["sensed"] for row in worst if row["tag"] == tag and row["trim"] == code]
-                            for code in (0, 7))
-        steps += [(slow - fast) / 7 for fast, slow in zip(fastest[0], slowest[0])]
-    top = [value for row in worst if row["trim"] == trim.TOP_CODE for value in row["sensed"]]
-    return [f"step_mv = {1e3 * min(steps):.6g}",
-            f"step_max_mv = {1e3 * max(steps):.6g}",
-            f"dv_code{trim.TOP_CODE}_min_mv = {1e3 * min(top):.6g}",
-            f"dv_code{trim.TOP_CODE}_max_mv = {1e3 * max(top):.6g}"]
-
-
 def merged(results):
     """Figures of the proof's two halves as of one run.
 
@@ -257,26 +240,18 @@ def proof(header, folder, root, vdd, code):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m jinsa.trimmed", description="trim at 27 C and 1.2 V, then proof at the corner")
-    parser.add_argument("--die", action="store_true",
-                        help="a mismatch die: trim and proof alone, without the step sweep of the nominal die's rows")
-    args = parser.parse_args(argv)
+    parser.parse_args(argv)
     root = Path.cwd()
     folder = Path(os.environ["SIGNOFF_DIR"])
     vdd = float(os.environ["SIGNOFF_VDD"])
     header = ngspice.header()
 
-    # trim at 27 C and 1.2 V, and the step at the corner beside it
-    with ThreadPoolExecutor(max_workers=2) as pool:
-        search = pool.submit(trim_die, header, folder, root)
-        step = None if args.die else pool.submit(corner_step, header, folder, root, vdd)
-        code, reason, lines = search.result()
-        step_lines = step.result() if step else []
+    # trim at 27 C and 1.2 V
+    code, reason, lines = trim_die(header, folder, root)
     print("\n".join(lines))
     if code is None:
         raise SystemExit(f"the trim rejects this die: {reason}")
     print(f"trim_code = {code}")
-    if step_lines:
-        print("\n".join(step_lines))
 
     # proof at the corner
     results, rows, worst, near_trip = proof(header, folder, root, vdd, code)

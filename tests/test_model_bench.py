@@ -291,6 +291,21 @@ def test_macro_pattern_reads_both_polarities_at_every_code():
     assert len(pattern.cycles) == 2 + 2 * len(model.MACRO_CODES) - 1
 
 
+def test_trim_steps_pair_each_slice_across_codes_0_and_7():
+    reads = [{"code": 0, "sensed": [0.001, 0.002, 0.003, 0.004]},
+             {"code": 3, "sensed": [0.1, 0.1, 0.1, 0.1]},
+             {"code": 7, "sensed": [0.281, 0.282, 0.303, 0.144]}]
+    assert model.trim_steps(reads) == pytest.approx([0.04, 0.04, 0.3 / 7, 0.02])
+    with pytest.raises(model.ModelError):
+        model.trim_steps(reads[:2])
+
+
+def test_macro_pattern_reads_the_top_code_last():
+    reads = [read for read in model.macro_pattern().expectations() if read["tag"] in ("zero", "one")]
+    assert reads[-1]["trim"] == 5
+    assert [read["trim"] for read in reads[:-1]] == [0, 1, 3, 7]
+
+
 def test_macro_pattern_moves_every_dout_and_the_code_only_when_idle():
     pattern = model.macro_pattern()
     reads = pattern.expectations()

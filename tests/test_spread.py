@@ -151,19 +151,40 @@ def test_slice_without_a_select_gate_raises():
 def test_deck_repeats_every_die(tmp_path):
     cells = tmp_path / "cells.spice"
     cells.write_text("")
-    text = spread.deck("* header", "* netlist", spread.slice_loads(slice_netlist()), cells, 4, 90e-9)
-    assert len(re.findall(r"(?m)^XDIE\d\d .* spread_die$", text)) == 4
+    text = spread.deck("* header", "* netlist", spread.slice_loads(slice_netlist()), cells, [3, 4], 90e-9)
+    assert re.findall(r"(?m)^XDIE(\d\d) .* spread_die$", text) == ["03", "04"]
     assert not re.search(r"(?im)\bm\s*=", text)
     assert "set num_threads=1" in text
-    assert len(re.findall(r"(?m)^\.ic v\(xdie03\.xr\d+c\d\.q\)", text)) == spread.ROWS * spread.COLUMNS
+    assert len(re.findall(r"(?m)^\.ic v\(xdie03\.xr\d+c\d\.q\)=\S+$", text)) == spread.ROWS * spread.COLUMNS
+    assert len(re.findall(r"(?m)^XCELL\d\d ", text)) == spread.READ_CELLS
+
+
+def test_later_decks_leave_out_the_read_cells(tmp_path):
+    cells = tmp_path / "cells.spice"
+    cells.write_text("")
+    text = spread.deck("* header", "* netlist", spread.slice_loads(slice_netlist()), cells, [5, 6], 90e-9,
+                       read_cells=False)
+    assert not re.search(r"(?im)^(XCELL|VREAD)|vread|xcell", text)
+
+
+def test_groups_cover_every_die_once():
+    assert spread.groups(8, 2) == [[1, 2], [3, 4], [5, 6], [7, 8]]
+    assert spread.groups(5, 2) == [[1, 2], [3, 4], [5]]
+
+
+def test_each_deck_draws_from_its_own_seed():
+    header = "* tt sample 2\n.option seed=2 method=gear klu\n.temp 27\n"
+    assert ".option seed=203 method=gear klu" in spread.seeded(header, 3)
+    with pytest.raises(spread.SpreadError):
+        spread.seeded("* no seed\n.temp 27\n", 1)
 
 
 def test_initial_state_is_the_worst_column():
-    lines = spread.initial_states(1)
-    assert ".ic v(xdie01.xr0c0.q)=0 v(xdie01.xr0c0.qb)={vdd}" in lines
-    assert ".ic v(xdie01.xr1c0.q)={vdd} v(xdie01.xr1c0.qb)=0" in lines
-    assert ".ic v(xdie01.xr0c1.q)={vdd} v(xdie01.xr0c1.qb)=0" in lines
-    assert ".ic v(xdie01.xr5c1.q)=0 v(xdie01.xr5c1.qb)={vdd}" in lines
+    lines = spread.initial_states([1])
+    assert ".ic v(xdie01.xr0c0.q)=0" in lines
+    assert ".ic v(xdie01.xr1c0.q)={vdd}" in lines
+    assert ".ic v(xdie01.xr0c1.q)={vdd}" in lines
+    assert ".ic v(xdie01.xr5c1.q)=0" in lines
     # the first read is a 1, so the output latch starts at 0
     assert ".ic v(xdie01.xslice.latch)=0 v(xdie01.xslice.latch_b)={vdd}" in lines
 

@@ -102,7 +102,7 @@ def test_trim_search_alternates_polarity():
     assert [read["data"] for read in reads] == [0, 15] * 8
 
 
-@pytest.mark.parametrize("pattern", [stimulus.trim_search(), stimulus.step_sweep(), stimulus.checkerboard(3),
+@pytest.mark.parametrize("pattern", [stimulus.trim_search(), stimulus.checkerboard(3),
                                      stimulus.checkerboard(3, True)])
 def test_no_worst_column_read_comes_first(pattern):
     reads = pattern.expectations()
