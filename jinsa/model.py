@@ -43,11 +43,13 @@ The decks are these.
    stair, then reads at 10 mV and 100 mV beyond each slice's own flip.
 6. Margin: one extracted slice with two columns of cells attached and a
    planted offset, found by bisection (see decision_margin).
-7. Whole macro: the corner only, worst-column reads at codes 0, 1, 3, 7
-   and 5, slices 0 and 2 reading one polarity while slices 1 and 3 read the
-   other, from which wordline_start is fitted. The read at code 5, the top
-   code that the trim sets, also gives the project's row
-   top_code_differential, and codes 0 and 7 the trim step.
+7. Whole macro: the corner only, worst-column reads at codes 0, 1, 3 and 7,
+   slices 0 and 2 reading one polarity while slices 1 and 3 read the other,
+   from which wordline_start is fitted, and codes 0 and 7 give the trim
+   step. Two reads at code 5, the top code that the trim sets, follow for
+   the project's row top_code_differential. The first, right after code 7,
+   read 19 mV to 29 mV more than the second in slices 1 and 3, and a die
+   keeps one code, so the row takes the second.
 
 Decks that do not depend on each other run four at a time, so that a
 planted fault that reruns this bench alone ends sooner.
@@ -76,7 +78,8 @@ REFERENCE_TEMP = trimmed.TRIM_TEMP
 REPEATS        = 20
 CODES          = range(8)
 SIGMA_CODE     = 3
-MACRO_CODES    = (0, 1, 3, 7, 5)   # code 5 last, so that the reads of the fit come as before it
+MACRO_CODES    = (0, 1, 3, 7)
+TOP_READS      = (5, 5)   # after the others, so the fit's reads come as before them
 FIT_CODES      = (0, 7)
 ERROR_CODES    = (1, 3)
 OPPOSITE       = 15
@@ -1082,7 +1085,7 @@ def split_columns():
     return state
 
 
-def macro_pattern(codes=MACRO_CODES):
+def macro_pattern(codes=MACRO_CODES + TOP_READS):
     """Worst-column reads at each code after a warm read, the code set at an idle cycle before its read.
 
     Addresses 0 and 1 alternate, so every bit of DOUT moves at every read.
@@ -1106,7 +1109,7 @@ def macro_deck(header, pattern, root):
     return text
 
 
-def macro_reads(header, folder, root, vdd, codes=MACRO_CODES, name="macro"):
+def macro_reads(header, folder, root, vdd, codes=MACRO_CODES + TOP_READS, name="macro"):
     """Differential at SE, SE time and access time of each measured read of the corner's whole macro.
 
     The deck runs in the subfolder name of folder. Each read gives, by
@@ -1351,8 +1354,14 @@ def main():
         for name, value in measured.items():
             values[f"{name}.{side}"] = value
 
-    # whole macro at the corner
+    # whole macro at the corner, and the settled read at the top code
     results, reads = done["macro"]
+    reads, top = reads[:len(MACRO_CODES)], reads[len(MACRO_CODES):]
+    if [read["code"] for read in top] != list(TOP_READS):
+        raise ModelError(f"the whole-macro deck read codes {[read['code'] for read in top]} after its fit's reads")
+    report("transistor_top_code_max_mv", 1e3 * max(top[-1]["sensed"]))
+    report("transistor_top_code_min_mv", 1e3 * min(top[-1]["sensed"]))
+    report("transistor_top_code_first_max_mv", 1e3 * max(top[0]["sensed"]))
     values["wordline_start.corner"] = fit_wordline_start(values, reads)
     report("macro_bit_errors", results["bit_errors"])
     report("macro_pulse_faults", results["pulse_faults"])
@@ -1378,7 +1387,6 @@ def main():
         report(f"transistor_dv_code{code}_mv", 1e3 * transistor_dv)
         report(f"model_dv_code{code}_mv", 1e3 * float(np.mean([records[code][f"dv{p}"] for p in trim.POLARITIES])))
         report(f"transistor_dv_code{code}_min_mv", 1e3 * min(value for read in chosen_reads for value in read["sensed"]))
-        report(f"transistor_dv_code{code}_max_mv", 1e3 * max(value for read in chosen_reads for value in read["sensed"]))
         report(f"transistor_clock_to_se_code{code}_ps", 1e12 * float(np.mean([read["clock_to_se"] for read in chosen_reads])))
         report(f"model_clock_to_se_code{code}_ps", 1e12 * records[code]["se"])
         report(f"transistor_access_code{code}_ps",

@@ -1,7 +1,7 @@
 # ==============================================================================
 # spread.py : mismatch spread of the read path at trim code 3
 # ==============================================================================
-"""Spread of the worst-column read over repeated dice in one transient.
+"""Spread of the worst-column read over repeated dice, two to a transient.
 
 Run by the sign-off run as a command bench, once for each corner and
 mismatch sample. A sample holds eight read paths, each with its own control

@@ -27,6 +27,11 @@ GRID_STEP  = 10e-12    # longest step inside a window
 GRID_RAMP  = 50e-12
 GRID_TONE  = 15e9      # gives steps of at most 10 ps on a 1 pF load
 
+# The trim search times its reads finely only where it decides. Codes 0 and
+# 1 read within about 30 mV of the trip point. With 0.1 ns steps codes 2 to
+# 7 read 13 mV to 19 mV low at tt, and code 2 still reads 52 mV or more.
+SEARCH_TIMED = (0, 1)
+
 
 # ------------------------------------------------------------------------------
 # Decks
@@ -56,8 +61,8 @@ def kit_cells():
     return path
 
 
-def grid(pattern):
-    """A source that holds ngspice's steps to 10 ps through each measured read's timing.
+def grid(pattern, codes=None):
+    """A source that holds ngspice's steps to 10 ps through each measured read's timing, at the given codes or all.
 
     With steps of up to 0.1 ns the wordline-to-SE delay came out up to
     12 ps wrong at ss_cold, and the differential at SE moved by as much from
@@ -66,7 +71,8 @@ def grid(pattern):
     launch of the timing to SE, so the steps stay short there and long
     elsewhere. The source drives only its own capacitor and resistors.
     """
-    return grid_source([read["edge"] for read in pattern.expectations() if read["tag"] in MEASURED])
+    return grid_source([read["edge"] for read in pattern.expectations()
+                        if read["tag"] in MEASURED and (codes is None or read["trim"] in codes)])
 
 
 def grid_source(edges):
@@ -102,7 +108,7 @@ def tone_source(corners):
     return "\n".join(lines)
 
 
-def deck(header, pattern, root):
+def deck(header, pattern, root, timed=None):
     sense = " ".join(f"{readback.CORE}.xslice{bit}.{node}" for bit in range(4) for node in SENSE)
     return "\n".join([
         f"* {pattern.name} : whole macro, {len(pattern.cycles)} cycles",
@@ -112,7 +118,7 @@ def deck(header, pattern, root):
         f".include {root}/bench/macro.sp",
         f".include {root}/bench/drive_buffers.sp",
         f".include {pattern.name}.stim",
-        grid(pattern),
+        grid(pattern, timed),
         f".save {sense}",
         ".control",
         "set num_threads=1",
@@ -127,11 +133,11 @@ def deck(header, pattern, root):
     ])
 
 
-def simulate(header, pattern, folder, root):
+def simulate(header, pattern, folder, root, timed=None):
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     pattern.write(folder)
-    figures = ngspice.run(deck(header, pattern, root), folder, pattern.name, wanted=["near_trip_cells"])
+    figures = ngspice.run(deck(header, pattern, root, timed), folder, pattern.name, wanted=["near_trip_cells"])
     return figures, readback.load(folder / "waves.txt")
 
 
@@ -177,7 +183,7 @@ def worst_reads(waves, pattern, vdd):
 def trim_die(header, folder, root):
     """Trim search at 27 C and 1.2 V: the code, its reason, and the lines that report the search."""
     search = stimulus.trim_search()
-    _, waves = simulate(conditions(header, TRIM_VDD, TRIM_TEMP), search, folder / "trim", root)
+    _, waves = simulate(conditions(header, TRIM_VDD, TRIM_TEMP), search, folder / "trim", root, SEARCH_TIMED)
     _, _, worst = worst_reads(waves, search, TRIM_VDD)
     passed = {}
     sensed_mv = {}

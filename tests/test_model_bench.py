@@ -285,10 +285,10 @@ def test_split_columns_keep_every_read_against_its_column():
 def test_macro_pattern_reads_both_polarities_at_every_code():
     pattern = model.macro_pattern()
     reads = [read for read in pattern.expectations() if read["tag"] in ("zero", "one")]
-    assert [read["trim"] for read in reads] == list(model.MACRO_CODES)
+    assert [read["trim"] for read in reads] == list(model.MACRO_CODES + model.TOP_READS)
     for read in reads:
         assert read["data"] in (0b1010, 0b0101)
-    assert len(pattern.cycles) == 2 + 2 * len(model.MACRO_CODES) - 1
+    assert len(pattern.cycles) == 2 + 2 * len(model.MACRO_CODES + model.TOP_READS) - 1
 
 
 def test_trim_steps_pair_each_slice_across_codes_0_and_7():
@@ -300,10 +300,9 @@ def test_trim_steps_pair_each_slice_across_codes_0_and_7():
         model.trim_steps(reads[:2])
 
 
-def test_macro_pattern_reads_the_top_code_last():
+def test_macro_pattern_reads_the_top_code_twice_last():
     reads = [read for read in model.macro_pattern().expectations() if read["tag"] in ("zero", "one")]
-    assert reads[-1]["trim"] == 5
-    assert [read["trim"] for read in reads[:-1]] == [0, 1, 3, 7]
+    assert [read["trim"] for read in reads] == [0, 1, 3, 7, 5, 5]
 
 
 def test_macro_pattern_moves_every_dout_and_the_code_only_when_idle():

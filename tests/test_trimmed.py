@@ -131,6 +131,14 @@ def test_grid_covers_each_measured_read():
         assert stop == pytest.approx(edge + 2.1e-9, abs=1e-13)
 
 
+def test_search_grid_times_codes_0_and_1_alone():
+    pattern = stimulus.trim_search()
+    spans = open_spans(trimmed.grid(pattern, trimmed.SEARCH_TIMED))
+    timed = [read["edge"] for read in pattern.expectations() if read["tag"] in ("zero", "one") and read["trim"] < 2]
+    assert len(timed) == 4
+    assert [start for start, _ in spans] == pytest.approx([edge + 0.5e-9 for edge in timed], abs=1e-13)
+
+
 def test_grid_leaves_other_reads_alone():
     pattern = stimulus.checkerboard(3)
     spans = open_spans(trimmed.grid(pattern))
