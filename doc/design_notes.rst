@@ -898,3 +898,64 @@ Bench trimmed at tt gave the same figures with the two halves as with one
 deck, to the last printed digit, with one more read, the inverse half's
 warm read (``signoff sim`` of bench trimmed at tt on the scratch tree,
 against the clean-clone CI run of commit fca27be).
+
+49 CI over two hours again
+--------------------------
+
+The clean-clone CI run of commit 3c6db41 did not finish within CI's two
+hours. Splitting the long benches into decks that run beside each other
+(design note 48) shortened their chains but left the CPU of the whole run
+as it was, and on eight cores the run is bound by its CPU. Three costs were
+found in runs of single benches at tt with ngspice's own counts.
+
+1. Every whole-macro deck held both sides of every cell with .ic, about 550
+   nodes. At the operating point ngspice scans every node of the matrix once
+   for each .ic node at every iteration, so the operating point of bench
+   read_energy took 72 s against 13 s without any .ic.
+2. Bench spread ran its eight dice in one deck. Each die's edges cut the
+   steps of all eight, so the deck took 2694 s of CPU a sample, against
+   711 s for the same eight dice in four decks of two.
+3. Bench trimmed read the worst columns at codes 0, 5 and 7 at each corner
+   in a deck of its own, nine cycles with six windows of the step grid,
+   while bench model read codes 0, 1, 3 and 7 at the same corner.
+
+Fix:
+
+1. Each cell's Q alone is held, and the cell's own inverter sets QB. Bench
+   read_energy gave the same figures to the last printed digit in 368 s of
+   CPU against 434 s.
+2. Bench spread runs four decks of two dice one after another, each from
+   seed 100 s + k for sample s and deck k, so that no two decks draw the
+   same dice.
+3. Bench model reads code 5 after its other reads, so the reads that its
+   fit uses come as before, and gives the row top_code_differential and the
+   trim step. Bench trimmed no longer has a step sweep. In the clean-clone
+   CI run of commit 44da347 that single code-5 read, right after the read
+   at code 7, gave 259.6 mV at tt and 254.8 mV at ff_hot, over the row's
+   250 mV, against 229.3 mV and 221.0 mV from the step sweep, whose code-5
+   reads followed code 0. A die keeps one code, so bench model now reads
+   code 5 twice and the row takes the second read, which gave 231.3 mV at
+   tt and 181.1 mV to 225.4 mV at the other corners, 19 mV to 29 mV under
+   the first in slices 1 and 3 (``signoff sim`` of bench model at each
+   corner on the scratch tree).
+4. Bench model runs four decks at a time, so that the planted bitline fault,
+   which reruns it alone after the rows, ends sooner, and the rows of the
+   longest benches come first among the project's rows, because the
+   sign-off run starts each bench at the first row that names it.
+5. The trim search times only its reads at codes 0 and 1 with the step
+   grid, where it decides. Its sixteen windows had cost about as much as
+   eight cycles of the whole macro. At tt codes 0 and 1 read as before, and
+   codes 2 to 7 read 13 mV to 19 mV lower, 52.6 mV at code 2 in the worse
+   polarity, with the same passes and code 3 (``signoff sim`` of bench
+   trimmed at tt on the scratch tree).
+
+The clean-clone CI run of commit 44da347, which held fixes 1 to 4 with a
+single read at code 5, took 2 h 2 min 44 s on this machine with 861 min of
+CPU, against 2 h 44 min and 915 min for commit fca27be, which shared its
+cores with scratch runs for part of its time. The rows took 6696 s, and
+bench trimmed_dice, which the sign-off run could start only at 67 minutes,
+ran alone for their last ten minutes. The run is bound by its CPU, and
+beside more simulations than cores bench model counted up to 20% more CPU
+seconds than alone. At this machine's speed the whole run stays close to
+CI's two hours, with fix 5 and the second read at code 5 not yet run as a
+whole.

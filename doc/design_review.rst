@@ -274,8 +274,8 @@ read of bench read_energy added D7.
      - moderate
      - Each spread comes from one transient of twenty repeated instances
        with the kit's mismatch, the amplifier's offset from a coarse and a
-       fine staircase, the whole macro from nine cycles with both
-       polarities in one read, two decks at a time. The decision-rule
+       fine staircase, the whole macro from eleven cycles with both
+       polarities in one read, four decks at a time. The decision-rule
        bench runs at tt alone, and the model's fault aims at a row that
        runs at ss_cold alone.
      - The CPU seconds of bench model and bench model_decision in the
@@ -326,13 +326,12 @@ read of bench read_energy added D7.
        cut its step to 1 ps and its order to one.
      - serious
      - The grid is a windowed tone that bounds the step through a
-       capacitor's truncation error, bench spread ran its two decks at
-       once, and bench trimmed_dice leaves out the step sweep (design
-       note 42).
+       capacitor's truncation error, and the trim search takes it at codes
+       0 and 1 alone. Each cell's Q alone carries its initial state, bench
+       spread runs four decks of two dice, bench model reads the top code
+       in place of a step sweep, and bench trimmed runs its proof's halves
+       at once (design notes 42, 48 and 49).
      - tests/test_trimmed.py, which runs the grid alone in ngspice and
        holds its steps to 10 ps, and the clean-clone CI run of commit
-       6725d40, which took 95 min 29 s. The CI run of commit 519f4f1 passed
-       two hours again, so bench spread now leaves its second deck, for
-       the starved device's share, to bench spread_starved, which no row
-       reads and the sign-off run leaves out, and bench trimmed runs its
-       decks two at a time (design note 48).
+       44da347, which took 2 h 2 min on this machine (datasheet, section
+       11).
