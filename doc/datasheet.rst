@@ -172,7 +172,7 @@ after the read at code 7, read 19 mV to 29 mV more in slices 1 and 3
 (259.7 mV at tt), and a die keeps one code, so the
 row takes the second. The cause was not isolated. The code-5
 figures come from ``signoff sim`` of bench model at each corner on the
-scratch tree of the final commit, and every other figure of the table
+scratch tree of commit 0f79312, and every other figure of the table
 from the clean-clone CI run of commit 44da347. The specification's row
 bitline_differential asks for at least 80 mV at SE, and the project's rows
 bitline_differential_high and top_code_differential for at most 250 mV.

@@ -102,7 +102,7 @@ names its bench.
 The first twelve lines hold the specification's rows, the rest the design's.
 Every figure comes from the clean-clone CI run of commit 44da347, except
 row top_code_differential, whose settled read at code 5 comes from
-`signoff sim` of bench model at each corner on the final tree. That run
+`signoff sim` of bench model at each corner on commit 0f79312. That run
 ended signoff/jinsa.toml with SIGNOFF FAIL, because its single read at
 code 5 came right after a read at code 7 and read 259.6 mV at tt, and
 signoff/slice.toml with SIGNOFF PASS (datasheet, section 4.3). Every
