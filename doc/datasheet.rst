@@ -160,22 +160,22 @@ process fail code 0 in its reads of 0 until the outputs were balanced
 The trimmed code is proven at each corner's own supply and temperature.
 Each polarity of the worst columns is read twice after a read of column 2,
 and the checkerboard is then written and read back. The bench runs the
-checkerboard's inverse as a second deck beside the first, whose cells
-start with the first deck's words, so that each write still flips its
-cells (design note 48). Bench model's whole-macro deck reads the worst
-columns at the corner at codes 0, 1, 3 and 7, each slice in one polarity a
-read (section 12.3), and then twice at code 5, the slowest code that the
-trim sets. The table gives the smallest step of a slice from code 0 to
-code 7, whose two reads are of opposite polarities, and the largest
-differential of the second read at code 5. The first read at code 5, right
-after the read at code 7, read 19 mV to 29 mV more in slices 1 and 3
-(259.7 mV at tt), and a die keeps one code, so the
-row takes the second. The cause was not isolated. The code-5
-figures come from ``signoff sim`` of bench model at each corner on the
-scratch tree of commit 0f79312, and every other figure of the table
-from the clean-clone CI run of commit 44da347. The specification's row
-bitline_differential asks for at least 80 mV at SE, and the project's rows
-bitline_differential_high and top_code_differential for at most 250 mV.
+checkerboard's inverse as a second deck beside the first, whose cells start
+with the first deck's words, so that each write still flips its cells
+(design note 48). Bench model's whole-macro deck reads the worst columns at
+the corner at codes 0, 1, 3 and 7, each slice in one polarity a read
+(section 12.3), and then twice at code 5, the slowest code that the trim
+sets. The table gives the smallest step of a slice from code 0 to code 7,
+whose two reads are of opposite polarities, and the largest differential of
+the second read at code 5. The first read at code 5, right after the read
+at code 7, read 19 mV to 29 mV more in slices 1 and 3 (259.7 mV at tt), and
+a die keeps one code, so the row takes the second. The cause was not
+isolated. The code-5 figures come from ``signoff sim`` of bench model at
+each corner on the scratch tree of commit 0f79312, and every other figure
+of the table from the clean-clone CI run of commit 44da347. The
+specification's row bitline_differential asks for at least 80 mV at SE, and
+the project's rows bitline_differential_high and top_code_differential for
+at most 250 mV.
 
 =========  ====  ======  ==============  =========  ===========  =============  =============
 Corner     Code  Errors  At SE (mV)      Step (mV)  Code 5 (mV)  SE to WL (ps)  Lowest BL (V)
