@@ -274,7 +274,7 @@ read of bench read_energy added D7.
      - moderate
      - Each spread comes from one transient of twenty repeated instances
        with the kit's mismatch, the amplifier's offset from a coarse and a
-       fine staircase, the whole macro from eleven cycles with both
+       fine staircase, the whole macro from thirteen cycles with both
        polarities in one read, four decks at a time. The decision-rule
        bench runs at tt alone, and the model's fault aims at a row that
        runs at ss_cold alone.
