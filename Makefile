@@ -6,7 +6,7 @@ PYTHON   ?= python3
 CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BUILT    := build/generated
 
-.PHONY: all netlists stimulus generated layout test signoff check crossings account plots clean
+.PHONY: all netlists stimulus generated layout test signoff check crossings offset account plots clean
 
 all: check
 
@@ -45,6 +45,11 @@ check: test signoff
 # Block benches at the crossings of the ranges, outside CI
 crossings: generated layout
 	signoff run crossings/jinsa_crossings.toml
+
+# Amplifier offset over 200 samples and each run of 40, outside CI
+offset: generated layout
+	status=0; signoff run offset/jinsa_offset.toml || status=1; \
+	$(PYTHON) -m jinsa.offset_runs build/signoff/jinsa_offset/spec/sa_offset || status=1; exit $$status
 
 # Net-by-net account of the read energy, after signoff sim of read_energy at tt, outside CI
 account:
