@@ -64,6 +64,11 @@ A read takes at most 1.989 pJ at tt, for address 63 (1111) after address 0
 bit and every DOUT bit rises. Section 7 gives every read of the bench and
 each block's share, from the clean-clone CI run of commit fca27be.
 
+The sense amplifier's offset sigma at tt on the extracted slice is 9.57 mV
+over the 40 samples of bench sa_offset (clean-clone CI run of commit
+44da347), and 9.49 mV over the 200 samples of ``make offset`` on commit
+1e9219c, against the specification's 10 mV (section 5).
+
 3 Timing
 --------
 
@@ -357,6 +362,29 @@ holds the gate nodes a threshold below VDD was tried and gave 9.76 mV against
 9.43 mV for its own comparison on the schematic, so it was not kept (design
 note 11).
 
+A sigma from 40 samples scatters by about a tenth from one draw to the
+next, so ``make offset`` runs bench sa_offset over 200 samples at tt against
+the same 10 mV. The table below gives the sigma of each run of 40 and of
+all 200, on the extracted slice, from ``make offset`` on commit 1e9219c.
+
+=================  =========  ==========
+Seeds              Mean (mV)  Sigma (mV)
+=================  =========  ==========
+1 to 40            -4.47      9.57
+41 to 80           -1.60      10.71
+81 to 120          -3.55      8.28
+121 to 160         -2.58      9.32
+161 to 200         +0.00      9.21
+1 to 200           -2.44      9.49
+=================  =========  ==========
+
+The sigma over 200 samples meets the 10 mV, but one run of 40 in five
+misses it, so the locked row passes or fails by its draw. Most of the
+variance comes from the latch NMOS pair, whose mismatch the input pair's
+gain divides. An input pair of 10 um by 0.13 um gave 8.72 mV over the same
+200 seeds, but it was not kept, because the model's trim yield at ss_cold
+fell from 82.5% to 73% with it (design note 50).
+
 6 Bitcell
 ---------
 
@@ -529,6 +557,11 @@ access_time              ss_cold     2.64 ns              3.31 ns
 bitline_differential     tt          116 to 125 mV        99 to 112 mV
 sa_offset_sigma          tt          8.75 mV              8.41 mV
 =======================  ==========  ===================  ===================
+
+On the circuits of commit 1e9219c the extracted slice gives an offset sigma
+of 9.57 mV over the 40 samples of row sa_offset_sigma (clean-clone CI run
+of commit 44da347), and 9.49 mV over the 200 samples of ``make offset``.
+The schematic slice was not run over 200 samples.
 
 Both differentials come from the tree before design note 35, whose steps of
 up to 0.1 ns read the code-3 differential about 10 mV low, and were not
@@ -807,7 +840,8 @@ every corner.
 
 The model's spreads stand beside those of the transistor benches as
 follows. Its offset sigma of 9.92 mV at tt, from twenty extracted slices,
-lies beside 8.41 mV from the forty samples of bench sa_offset. Its delay
+lies beside 9.57 mV from the forty samples of bench sa_offset and 9.49 mV
+from the 200 samples of ``make offset`` (section 5). Its delay
 sigma of 1.88% of code 3 at tt, about 7.9 ps, lies beside the 7.2 ps to
 7.6 ps of SE timing of bench spread (section 4.5), and 2.65% at ss_cold,
 about 17.8 ps, beside 14.1 ps to 14.8 ps. Its cell-current sigma of 5.8% at

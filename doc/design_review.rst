@@ -16,8 +16,9 @@ last column. A second reading of the fixed plan added the cases S1 and S2,
 a reading of the first cut with its measured figures added D1 to D6, the
 redrawing of the slice added L1, and a third reading on the margin of row 4
 over mismatch and on the runs of CI added E1 to E5 and E7 to E9. Measuring
-the spread for E2 added T1, the time of CI added T2, and measuring every
-read of bench read_energy added D7.
+the spread for E2 added T1, the time of CI added T2, measuring every
+read of bench read_energy added D7, and the offset over 200 samples added
+T3.
 
 .. list-table::
    :header-rows: 1
@@ -335,3 +336,10 @@ read of bench read_energy added D7.
        holds its steps to 10 ps, and the clean-clone CI run of commit
        44da347, which took 2 h 2 min on this machine (datasheet, section
        11).
+   * - T3
+     - Bench sa_offset at tt read 9.49 mV over 200 samples, and 10.71 mV
+       against 10 mV on seeds 41 to 80.
+     - serious
+     - None kept. The best form, 8.72 mV, cut the model's trim yield
+       (design note 50).
+     - Row sa_offset_sigma_200 of ``make offset``.

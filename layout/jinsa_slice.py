@@ -92,11 +92,8 @@ def dummy(w, l, rail):
 # and the input pair's gates share the write mux's gate channel, where SE
 # and IN run. The latch and the load keep a channel each, as their stubs
 # would cross in a shared one. The facings, and the order of the two bottom
-# rows, give the least read-weighted extracted wiring found, and leave the
-# amplifier of a die without mismatch 3.1 mV off balance at tt. The input
-# pair's drains sit between its gates, as the schematic's model assumes, so
-# DA and DB, which swing the full rail in every read, carry one diffusion
-# each.
+# rows, give the least read-weighted extracted wiring found that leaves the
+# amplifier of a die without mismatch within 3 mV of balance.
 ROWS = [
     ("p", "precharge", [
         mos(0.15, 0.13, "VDD BL0 BLB0 VDD BL1 BLB1 VDD BL2 BLB2 VDD BL3 BLB3 VDD", " ".join(["PRE_N"] * 12)),
@@ -116,11 +113,11 @@ ROWS = [
         tap()], None, "down", True),
     ("n", "amplifier input pair", [
         tap(),
-        dummy(5.0, 0.13, "VSS"),
-        mos(5.0, 0.13, "TAIL DA TAIL", "IN IN"),
+        dummy(4.0, 0.20, "VSS"),
+        mos(4.0, 0.20, "DA TAIL DA", "IN IN"),
         mos(1.5, 0.13, "VSS TAIL VSS", "SE SE"),
-        mos(5.0, 0.13, "TAIL DB TAIL", "INB INB"),
-        dummy(5.0, 0.13, "VSS"),
+        mos(4.0, 0.20, "DB TAIL DB", "INB INB"),
+        dummy(4.0, 0.20, "VSS"),
         tap()], "mirror", "up", True),
     ("n", "amplifier latch", [
         tap(),

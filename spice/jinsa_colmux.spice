@@ -14,7 +14,7 @@
 * ------------------------------------------------------------------------------
 * Read mux
 * ------------------------------------------------------------------------------
-* 1.5 um keeps the amplifier's 10.5 fF input within an estimated 20 mV of a
+* 1.5 um keeps the 14 fF amplifier input within an estimated 20 mV of a
 * bitline that falls at 0.55 mV/ps.
 
 XMR0    BL0     YSELB0  IN      VDD     sg13_lv_pmos w=1.5u  l=0.13u ng=1   $ 2 kohm at ss_cold, 1.5 fF on the bitline

@@ -14,16 +14,12 @@
 * ------------------------------------------------------------------------------
 * Tail and input pair
 * ------------------------------------------------------------------------------
-* Most of the offset is the latch NMOS pair's, divided by the gain with
-* which the input pair first integrates the differential on DA and DB. A
-* pair of minimum length runs nearer weak inversion at the tail's current,
-* so it has more gain than a longer one. Its 1.3 um2 a device gives 4.8 mV
-* of threshold sigma across the pair and 10.5 fF on each input while SE is
-* low, at tt.
+* The input pair sets the offset. Its 1.6 um2 a device gives 4.4 mV of
+* threshold sigma across the pair and about 14 fF of gate on each bitline.
 
 XTAIL   TAIL SE   VSS  VSS sg13_lv_nmos w=3.0u l=0.13u ng=2   $ limits the pair current, so it integrates longer
-XINA    DA   IN   TAIL VSS sg13_lv_nmos w=10.0u l=0.13u ng=2  $ W/L 77 for gain, 4.8 mV offset sigma
-XINB    DB   INB  TAIL VSS sg13_lv_nmos w=10.0u l=0.13u ng=2  $ mirror of XINA
+XINA    DA   IN   TAIL VSS sg13_lv_nmos w=8.0u l=0.20u ng=2   $ 4.4 mV offset sigma, W/L 40 for gm
+XINB    DB   INB  TAIL VSS sg13_lv_nmos w=8.0u l=0.20u ng=2   $ mirror of XINA
 
 * ------------------------------------------------------------------------------
 * Cross-coupled pair

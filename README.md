@@ -133,6 +133,13 @@ The tests of the measurement code run with:
 
 `make check` runs both, as CI does through `.ci/run`.
 
+The locked row sa_offset_sigma judges 40 mismatch samples, whose sigma
+scatters by about a tenth from one draw to the next. `make offset` runs the
+same bench over 200 samples at tt, outside CI, against the same 10 mV, and
+prints the sigma of each run of 40. It takes about 66 min of CPU. On
+commit 1e9219c it gave 9.49 mV over the 200 samples, and 8.28 mV to
+10.71 mV for the five runs of 40 (datasheet, section 5).
+
 ## 4 Documents
 
 The datasheet is doc/datasheet.rst. The review findings and the tests that
