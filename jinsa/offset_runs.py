@@ -27,11 +27,12 @@ def offsets(folder):
     folder = Path(folder)
     if not folder.is_dir():
         raise RunsError(f"{folder} is not a folder")
-    found = {}
+    found, corners = {}, set()
     for place in folder.iterdir():
         match = FOLDER.match(place.name)
         if not match:
             continue
+        corners.add(match["corner"])
         log = place / "command.log"
         if not log.is_file():
             raise RunsError(f"{log} does not exist")
@@ -41,6 +42,8 @@ def offsets(folder):
         found[int(match["sample"])] = float(values[-1])
     if not found:
         raise RunsError(f"{folder} holds no sample")
+    if len(corners) > 1:
+        raise RunsError(f"{folder} holds samples of {len(corners)} corners, {', '.join(sorted(corners))}")
     missing = sorted(set(range(1, max(found) + 1)) - set(found))
     if missing:
         raise RunsError(f"{folder} lacks samples {missing[:5]}")

@@ -70,6 +70,13 @@ def test_fewer_than_40_samples_fail(tmp_path):
         offset_runs.runs(offset_runs.offsets(tmp_path))
 
 
+def test_samples_of_two_corners_fail(tmp_path):
+    write_samples(tmp_path, [1.0] * 40)
+    write_samples(tmp_path, [2.0] * 40, corner="ss_cold")
+    with pytest.raises(offset_runs.RunsError, match="2 corners"):
+        offset_runs.offsets(tmp_path)
+
+
 def test_an_empty_folder_fails(tmp_path):
     with pytest.raises(offset_runs.RunsError, match="holds no sample"):
         offset_runs.offsets(tmp_path)
