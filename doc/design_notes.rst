@@ -975,7 +975,8 @@ sigma beyond that scatter.
 
 Cause: the table below gives the sigma over seeds 1 to 40 with the kit's
 mismatch on one group of devices at a time and off on every other
-(``mm_ok=0``), on the schematic slice at tt. The latch NMOS pair gives
+(``mm_ok=0``), on the schematic slice at tt (``signoff sim`` with
+``--schematic`` on scratch copies of commit 1e9219c). The latch NMOS pair gives
 about three quarters of the variance. Its mismatch is divided only by the
 gain with which the input pair integrates the differential on DA and DB
 before the latch pair conducts.
@@ -996,7 +997,9 @@ The table below gives the sizings that were tried, each over seeds 1 to 40
 of bench sa_offset on the schematic slice at tt, with the worst rail error
 of bench sa_decision at ff_hot and at fs_hot and the charge that bench
 sa_decision's supply delivers in a read at tt, amplifier and SE buffer
-together, as energy. Every sizing not named in a row is that of the first
+together, as energy, from ``signoff sim`` of both benches with
+``--schematic`` on scratch copies of commit 1e9219c with the sizes changed
+and an energy measure added to bench sa_decision. Every sizing not named in a row is that of the first
 row, with a latch NMOS pair of 3 um by 0.26 um and a tail of 3 um. A
 change that worsens a missed row, such as sa_full_levels or the model's
 trim yield, by more than a tenth is not kept.
@@ -1028,15 +1031,17 @@ inversion at the tail's current, was drawn and run whole. With its drains
 outside its gates, as now drawn, the slice gave 8.25 mV over 200 samples
 but its worst read of bench read_energy took 1.996 pJ at tt against
 1.989 pJ. With its drains between its gates it gave 8.72 mV over 200
-samples, no run of 40 over 9.53 mV, and a worst read of 1.988 pJ. In the
+samples, no run of 40 over 9.53 mV, and a worst read of 1.988 pJ (``make
+offset`` and ``signoff sim`` of bench read_energy at tt on scratch trees
+of both drawings). In the
 clean-clone CI run of that form, commit 8221ffb, every row held where it
 holds now, and sa_full_levels fell to 13.2% at ff_hot and 55.1% at fs_hot.
 The nominal die's worst trimmed read at ss_cold fell from 92.2 mV to
-90.2 mV, because the wider pair puts 10.5 fF on each input while SE is
-low against 9.4 fF. The model's trim yield at ss_cold fell from 82.5% to
+90.2 mV, with 10.5 fF on each input of the wider pair while SE is low
+against 9.4 fF (AC analysis of the schematic amplifier at tt). The model's trim yield at ss_cold fell from 82.5% to
 73%. The model draws its dice with the offset sigma of bench model's
 twenty slices, 6.4 mV to 7.2 mV at the trim condition against 9.8 mV to
-10.4 mV before, and with it every die took code 3 at ss where 48 of 200
+10.4 mV in the CI run of commit 44da347, and with it every die took code 3 at ss where 48 of 200
 had taken code 4, and 27% of the dice read under 80 mV at ss_cold against
 17.5%. That worsens a missed row by more than a tenth, so the form was not
 kept, and the amplifier stays as built.
