@@ -1041,7 +1041,7 @@ The nominal die's worst trimmed read at ss_cold fell from 92.2 mV to
 against 9.4 fF (AC analysis of the schematic amplifier at tt). The model's trim yield at ss_cold fell from 82.5% to
 73%. The model draws its dice with the offset sigma of bench model's
 twenty slices, 6.4 mV to 7.2 mV at the trim condition against 9.8 mV to
-10.4 mV before (datasheet, section 12.2), and with it every die took code 3 at ss where 48 of 200
-had taken code 4, and 27% of the dice read under 80 mV at ss_cold against
-17.5%. That worsens a missed row by more than a tenth, so the form was not
+10.4 mV before (datasheet, section 12.2), and with it every die took code 3
+at ss where 48 of 200 had taken code 4, and 27% of the dice read under
+80 mV at ss_cold against 17.5%. That worsens a missed row by more than a tenth, so the form was not
 kept, and the amplifier stays as built.
