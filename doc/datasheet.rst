@@ -34,6 +34,13 @@ TRIM[2:0]     input      sense-enable delay code, static, 0 fastest, 7 slowest
 VDD, VSS      supply     1.08 V to 1.32 V
 ============  =========  ======================================================
 
+The access times of section 3 and the read energies of section 7 hold for
+the load that benches trimmed, access_time and read_energy put on each DOUT
+bit, the D input of a kit flop (sg13g2_dfrbp_1) and 15 fF of wire. The DOUT
+driver charges that load from the macro's supply, so the read energy
+includes it. A heavier load slows DOUT and adds to the energy of every read
+in which a DOUT bit rises (section 7).
+
 Inputs must be stable 1.0 ns before the rising edge of CLK. The input flops
 sample on a clock phase that two inverters make from the pin, about 170 ps
 after CLK at tt. A kit flop clocked by the same edge changes its output
@@ -428,12 +435,15 @@ Cycle  Address  Data  Energy (pJ)
 =====  =======  ====  ===========
 
 The worst read, address 63 (1111) after address 0 (0000), takes 1.989 pJ
-against the specification's 2 pJ (row read_energy_worst_read), and the
-mean of the eight reads, which the locked row read_energy holds, is
-1.898 pJ. The table below gives each block's mean current over that worst
-read, and in standby at ff_hot with CLK stopped low and EN low (bench
-standby). The array's read current is drawn through the bitlines, so it
-appears in the slices' column.
+against the specification's 2 pJ (row read_energy_worst_read), and the mean
+of the eight reads, which the locked row read_energy holds, is 1.898 pJ.
+Each DOUT bit that rises costs VDD squared times any load added to that of
+section 1, 1.44 fJ for each femtofarad at 1.2 V. By that product, not by
+simulation, the 11 fJ left under 2 pJ allows about 1.9 fF more on each of
+the worst read's four rising DOUT bits. The table below gives each block's
+mean current over that worst read, and in standby at ff_hot with CLK stopped
+low and EN low (bench standby). The array's read current is drawn through
+the bitlines, so it appears in the slices' column.
 
 ============  =====================  ============================
 Block         Worst read at tt (uA)  Standby at ff_hot (nA)
