@@ -568,10 +568,9 @@ bitline_differential     tt          116 to 125 mV        99 to 112 mV
 sa_offset_sigma          tt          8.75 mV              8.41 mV
 =======================  ==========  ===================  ===================
 
-On the circuits of commit 1e9219c the extracted slice gives an offset sigma
-of 9.57 mV over the 40 samples of row sa_offset_sigma (clean-clone CI run
-of commit 44da347), and 9.49 mV over the 200 samples of ``make offset``.
-The schematic slice was not run over 200 samples.
+Section 5 gives the extracted slice's offset sigma on the present circuits,
+over the 40 samples of row sa_offset_sigma and the 200 samples of ``make
+offset``. The schematic slice was not run over 200 samples.
 
 Both differentials come from the tree before design note 35, whose steps of
 up to 0.1 ns read the code-3 differential about 10 mV low, and were not

@@ -964,21 +964,21 @@ whole.
 --------------------------------------
 
 The row sa_offset_sigma judges 40 mismatch samples, whose sigma scatters by
-about a tenth from one draw to the next. Over 200 samples of bench
-sa_offset at tt on the extracted slice (``make offset`` on commit 1e9219c)
-the sigma is 9.49 mV, within the specification's 10 mV, but the five runs
-of 40 read 9.57, 10.71, 8.28, 9.32 and 9.21 mV, so the locked row passes or
-fails by its draw. The same bench with the slice placed first in the deck
-draws other dice from each seed, and gave 9.69 mV over 200 and 7.74 to
-11.24 mV for the runs of 40, so the order of the deck does not move the
-sigma beyond that scatter.
+about a tenth from one draw to the next. Over 200 samples of bench sa_offset
+at tt on the extracted slice (``make offset`` on commit 1e9219c) the sigma
+is 9.49 mV, within the specification's 10 mV, but the five runs of 40 read
+9.57, 10.71, 8.28, 9.32 and 9.21 mV, so the locked row passes or fails by
+its draw. The same bench with the slice placed first in the deck draws other
+dice from each seed, and gave 9.69 mV over 200 and 7.74 to 11.24 mV for the
+runs of 40, so the order of the deck does not move the sigma beyond that
+scatter.
 
 Cause: the table below gives the sigma over seeds 1 to 40 with the kit's
 mismatch on one group of devices at a time and off on every other
 (``mm_ok=0``), on the schematic slice at tt (``signoff sim`` with
-``--schematic`` on scratch copies of commit 1e9219c). The latch NMOS pair gives
-about three quarters of the variance. Its mismatch is divided only by the
-gain with which the input pair integrates the differential on DA and DB
+``--schematic`` on scratch copies of commit 1e9219c). The latch NMOS pair
+gives about three quarters of the variance. Its mismatch is divided only by
+the gain with which the input pair integrates the differential on DA and DB
 before the latch pair conducts.
 
 =============================================  ===========
@@ -999,10 +999,10 @@ of bench sa_decision at ff_hot and at fs_hot and the charge that bench
 sa_decision's supply delivers in a read at tt, amplifier and SE buffer
 together, as energy, from ``signoff sim`` of both benches with
 ``--schematic`` on scratch copies of commit 1e9219c with the sizes changed
-and an energy measure added to bench sa_decision. Every sizing not named in a row is that of the first
-row, with a latch NMOS pair of 3 um by 0.26 um and a tail of 3 um. A
-change that worsens a missed row, such as sa_full_levels or the model's
-trim yield, by more than a tenth is not kept.
+and an energy measure added to bench sa_decision. Every sizing not named in
+a row is that of the first row, with a latch NMOS pair of 3 um by 0.26 um
+and a tail of 3 um. A change that worsens a missed row, such as
+sa_full_levels or the model's trim yield, by more than a tenth is not kept.
 
 ==========================================  =======  =========  =========  ==========
 Amplifier                                   Sigma    Rail at    Rail at    Energy at
@@ -1018,30 +1018,29 @@ Input pair 10 um by 0.13 um                 8.35     13.2       55.1       199.4
 Input pair 12 um by 0.13 um                 not run  14.7       55.9       209.4
 ==========================================  =======  =========  =========  ==========
 
-Latch NMOS of 3 um by 0.15 um, 0.2 um and 0.4 um gave 12.41 mV, 10.21 mV
-and 10.46 mV, and tails of 2 um, 4.5 um and 6 um gave 10.05 mV, 10.37 mV
-and 10.65 mV, all worse than 9.59 mV. A wider latch pair lowers the sigma
-but slows the full levels at ff_hot by over a tenth and costs 10 fJ to
-21 fJ an amplifier, four times in a read. The input pair of 8 um by
-0.15 um beside a latch of 4.5 um gave 8.38 mV for no more energy, but
-22.1% at ff_hot.
+Latch NMOS of 3 um by 0.15 um, 0.2 um and 0.4 um gave 12.41 mV, 10.21 mV and
+10.46 mV, and tails of 2 um, 4.5 um and 6 um gave 10.05 mV, 10.37 mV and
+10.65 mV, all worse than 9.59 mV. A wider latch pair lowers the sigma but
+slows the full levels at ff_hot by over a tenth and costs 10 fJ to 21 fJ an
+amplifier, four times in a read. The input pair of 8 um by 0.15 um beside a
+latch of 4.5 um gave 8.38 mV for no more energy, but 22.1% at ff_hot.
 
 The input pair of 10 um by 0.13 um, a W/L of 77 that runs nearer weak
 inversion at the tail's current, was drawn and run whole. With its drains
-outside its gates, as now drawn, the slice gave 8.25 mV over 200 samples
-but its worst read of bench read_energy took 1.996 pJ at tt against
-1.989 pJ. With its drains between its gates it gave 8.72 mV over 200
+outside its gates, as the built pair is drawn, the slice gave 8.25 mV over
+200 samples but its worst read of bench read_energy took 1.996 pJ at tt
+against 1.989 pJ. With its drains between its gates it gave 8.72 mV over 200
 samples, no run of 40 over 9.53 mV, and a worst read of 1.988 pJ (``make
-offset`` and ``signoff sim`` of bench read_energy at tt on scratch trees
-of both drawings). In the
-clean-clone CI run of that form, commit 8221ffb, every row held where it
-holds now, and sa_full_levels fell to 13.2% at ff_hot and 55.1% at fs_hot.
-The nominal die's worst trimmed read at ss_cold fell from 92.2 mV to
-90.2 mV, with 10.5 fF on each input of the wider pair while SE is low
-against 9.4 fF (AC analysis of the schematic amplifier at tt). The model's trim yield at ss_cold fell from 82.5% to
-73%. The model draws its dice with the offset sigma of bench model's
-twenty slices, 6.4 mV to 7.2 mV at the trim condition against 9.8 mV to
-10.4 mV before (datasheet, section 12.2), and with it every die took code 3
-at ss where 48 of 200 had taken code 4, and 27% of the dice read under
-80 mV at ss_cold against 17.5%. That worsens a missed row by more than a tenth, so the form was not
-kept, and the amplifier stays as built.
+offset`` and ``signoff sim`` of bench read_energy at tt on scratch trees of
+both drawings). In the clean-clone CI run of that form, commit 8221ffb,
+every row held where it holds now, and sa_full_levels fell to 13.2% at
+ff_hot and 55.1% at fs_hot. The nominal die's worst trimmed read at ss_cold
+fell from 92.2 mV to 90.2 mV, with 10.5 fF on each input of the wider pair
+while SE is low against 9.4 fF (AC analysis of the schematic amplifier at
+tt). The model's trim yield at ss_cold fell from 82.5% to 73%. The model
+draws its dice with the offset sigma of bench model's twenty slices, 6.4 mV
+to 7.2 mV at the trim condition against 9.8 mV to 10.4 mV before (datasheet,
+section 12.2), and with it every die took code 3 at ss where 48 of 200 had
+taken code 4, and 27% of the dice read under 80 mV at ss_cold against 17.5%.
+That worsens a missed row by more than a tenth, so the form was not kept,
+and the amplifier stays as built.

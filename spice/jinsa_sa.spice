@@ -14,8 +14,10 @@
 * ------------------------------------------------------------------------------
 * Tail and input pair
 * ------------------------------------------------------------------------------
-* The input pair sets the offset. Its 1.6 um2 a device gives 4.4 mV of
-* threshold sigma across the pair and about 14 fF of gate on each bitline.
+* Most of the offset is the latch NMOS pair's, divided by the gain with
+* which this pair first integrates the differential on DA and DB (design
+* note 50). Its 1.6 um2 a device gives 4.4 mV of threshold sigma across the
+* pair and about 14 fF of gate on each bitline.
 
 XTAIL   TAIL SE   VSS  VSS sg13_lv_nmos w=3.0u l=0.13u ng=2   $ limits the pair current, so it integrates longer
 XINA    DA   IN   TAIL VSS sg13_lv_nmos w=8.0u l=0.20u ng=2   $ 4.4 mV offset sigma, W/L 40 for gm
